@@ -1,0 +1,139 @@
+* ============================================================================
+* clkgen.sp   Phase order, gaps and edges of the clock generator
+* ============================================================================
+*
+* Raw phases through 100 ohm with 0.1 ns edges: off, start-up reset at 2 ns,
+* hold at 20 ns, frames from 40 ns (R c0-c2 60 ns, T c3-c4 40 ns).
+* Gaps (ns), later edge minus earlier edge, 50 % crossings:
+*   R -> T (100, 200 ns)   PHR off - AZ off; PHX on - PHR off; PHS on - AZ off (order only)
+*   T -> R (140, 240 ns)   AZ on - PHS off; PHR on - PHS off; PHX off - AZ on; PHX off - PHR on
+*   hold -> R (40 ns)      AZ on - PHS off; PHR on - PHS off
+*   start-up -> hold (20)  PHS on - PHR off; PHS on - AZ off (order only)
+* PHX and PHS wait for PHR, which opens after AZ: a gap to the later edge is
+* the one that is timed; gap_max leaves out the order-only gaps. edge_max_ns: 10-90 % of all eight
+* outputs at the frame edges; skew_max_ns: true and complement crossings.
+
+.param tr = 0.1n
+
+XDUT r t s az azb phr phrb phx phxb phs phsb vdd 0 clkgen
+
+VDD vdd 0 {vdd}
+VR r_src 0 pwl(0 0  2n 0  {2n+tr} {vdd}  20n {vdd}  {20n+tr} 0  40n 0  {40n+tr} {vdd}
++ 100n {vdd}  {100n+tr} 0  140n 0  {140n+tr} {vdd}  200n {vdd}  {200n+tr} 0  240n 0  {240n+tr} {vdd})
+VT t_src 0 pwl(0 0  100n 0  {100n+tr} {vdd}  140n {vdd}  {140n+tr} 0
++ 200n 0  {200n+tr} {vdd}  240n {vdd}  {240n+tr} 0)
+VS s_src 0 pwl(0 0  20n 0  {20n+tr} {vdd}  40n {vdd}  {40n+tr} 0
++ 100n 0  {100n+tr} {vdd}  140n {vdd}  {140n+tr} 0  200n 0  {200n+tr} {vdd}  240n {vdd}  {240n+tr} 0)
+RR r_src r 100
+RT t_src t 100
+RS s_src s 100
+
+* ---- switch gate loads ----
+CAZ az 0 50f
+CAZB azb 0 50f
+CPHR phr 0 150f
+CPHRB phrb 0 150f
+CPHX phx 0 300f
+CPHXB phxb 0 300f
+CPHS phs 0 120f
+CPHSB phsb 0 120f
+
+.options method=gear reltol=1e-4
+.save v(vdd) v(az) v(azb) v(phr) v(phrb) v(phx) v(phxb) v(phs) v(phsb)
+
+.control
+tran 5p 260n
+let mid = 0.5*v(vdd)[0]
+let lo = 0.1*v(vdd)[0]
+let hi = 0.9*v(vdd)[0]
+let gaps = vector(16)
+let orders = vector(4)
+let ng = 0
+let no = 0
+
+* ---- R -> T ----
+foreach t0 100e-9 200e-9
+  meas tran az_off when v(az)=$&mid fall=1 td=$t0
+  meas tran phr_off when v(phr)=$&mid fall=1 td=$t0
+  meas tran phx_on when v(phx)=$&mid rise=1 td=$t0
+  meas tran phs_on when v(phs)=$&mid rise=1 td=$t0
+  let gaps[ng] = phr_off - az_off
+  let gaps[ng+1] = phx_on - phr_off
+  let ng = ng + 2
+  let orders[no] = phs_on - az_off
+  let no = no + 1
+end
+
+* ---- T -> R; hold -> R (no PHX edge) ----
+foreach t0 140e-9 240e-9 40e-9
+  meas tran phs_off when v(phs)=$&mid fall=1 td=$t0
+  meas tran az_on when v(az)=$&mid rise=1 td=$t0
+  meas tran phr_on when v(phr)=$&mid rise=1 td=$t0
+  let gaps[ng] = az_on - phs_off
+  let gaps[ng+1] = phr_on - phs_off
+  let ng = ng + 2
+  if $t0 > 100e-9
+    meas tran phx_off when v(phx)=$&mid fall=1 td=$t0
+    let gaps[ng] = phx_off - az_on
+    let gaps[ng+1] = phx_off - phr_on
+    let ng = ng + 2
+  end
+end
+
+* ---- start-up -> hold ----
+meas tran az_off when v(az)=$&mid fall=1 td=20e-9
+meas tran phr_off when v(phr)=$&mid fall=1 td=20e-9
+meas tran phs_on when v(phs)=$&mid rise=1 td=20e-9
+let orders[no] = phs_on - az_off
+let gaps[ng] = phs_on - phr_off
+let no = no + 1
+let ng = ng + 1
+
+* ---- gap figures ----
+let windowed = gaps[0,ng-1]
+let ordered = orders[0,no-1]
+let gap_min_ns = 1e9*vecmin(windowed)
+let order_min_ns = 1e9*vecmin(ordered)
+if order_min_ns < gap_min_ns
+  let gap_min_ns = order_min_ns
+end
+let gap_max_ns = 1e9*vecmax(windowed)
+
+* ---- edges and complement skew, at 100 ns (R -> T) and 140 ns (T -> R) ----
+let edge_max = 0
+let skew_max = 0
+set trues = ( az phr phs phx )
+set complements = ( azb phrb phsb phxb )
+let k = 1
+repeat 4
+  set x = $trues[$&k]
+  set xb = $complements[$&k]
+  foreach t0 100e-9 140e-9
+    foreach node $x $xb
+      meas tran up trig v($node) val=$&lo rise=1 td=$t0 targ v($node) val=$&hi rise=1 td=$t0
+      meas tran down trig v($node) val=$&hi fall=1 td=$t0 targ v($node) val=$&lo fall=1 td=$t0
+      if up > edge_max
+        let edge_max = up
+      end
+      if down > edge_max
+        let edge_max = down
+      end
+    end
+    meas tran x_cross when v($x)=$&mid cross=1 td=$t0
+    meas tran xb_cross when v($xb)=$&mid cross=1 td=$t0
+    let skew = abs(x_cross - xb_cross)
+    if skew > skew_max
+      let skew_max = skew
+    end
+  end
+  let k = k + 1
+end
+let edge_max_ns = edge_max*1e9
+let skew_max_ns = skew_max*1e9
+
+echo "gap_min_ns = $&gap_min_ns"
+echo "gap_max_ns = $&gap_max_ns"
+echo "edge_max_ns = $&edge_max_ns"
+echo "skew_max_ns = $&skew_max_ns"
+.endc
+.end

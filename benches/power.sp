@@ -1,0 +1,50 @@
+power: readout with its sequencer at 10 MS/s
+* ============================================================================
+* power.sp   Supply power in frames at 10 MS/s
+* ============================================================================
+.include $ROOT/build/logic/seq.spice
+.include $ROOT/ip/frontend.spice
+.include $ROOT/ip/readout.spice
+.include $ROOT/benches/sensor.inc
+
+* ---- supplies and references -----------------------------------------------
+VDD VDD 0 {vdd}
+VEXCS VEXCI 0 {vexc}
+REXC VEXCI VEXC 20
+VCMS VCMI 0 {vcm}
+RVCM VCMI VCM 50
+IBIAS VDD IBIAS 5u
+RIBIAS VDD IBIAS 10meg
+VHALF VHALF 0 {vdd/2}
+
+* ---- readout: 50 MHz clock, reset, enable ------------------------------------
+* EN is sampled at 20 and 40 ns, EN_BIAS rises at 60 ns (cycle 0), READY at
+* cycle 128 (2620 ns). Three frames are measured: -FS, +FS, +FS. IBIAS is fed
+* from VDD, so its power is counted; the VEXC driver and VCM are not.
+VCLK CLKI 0 PULSE(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
+RCLK CLKI CLK 100
+VRSTN RSTNI 0 PWL(0 0 5n 0 5.1n {vdd})
+RRSTN RSTNI RSTN 100
+VEN ENI 0 PWL(0 0 15n 0 15.1n {vdd})
+REN ENI EN 100
+VKP KP 0 PWL(0 0 2740n 0 2741n 2)
+XSENS EXC INP INN KP sensor
+XADC ADCP ADCN adcload
+.ic v(adcp)=0 v(adcn)=0 v(inp)=0 v(inn)=0 v(xdut.xfe.cmc)=0
+XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY VDD 0 readout
+
+.control
+save i(vdd) v(ready) v(vhalf) v(vdd)
+tran 0.05n 2925n
+meas tran tready when v(ready)=v(vhalf) rise=1
+let ready_ns = tready*1e9
+if abs(ready_ns-2620) > 3
+  echo "power: READY at $&ready_ns ns, not at 2620 ns; frame timing is off"
+  quit 1
+end
+meas tran idd avg i(vdd) from=2620n to=2920n
+meas tran vdds find v(vdd) at=2700n
+let p_uw = -1e6*idd*vdds
+echo "p_uw = $&p_uw"
+.endc
+.end

@@ -1,0 +1,144 @@
+# Design notes
+
+## Sizing tables
+
+`make tables` (tools/tables.py, about 25 s on 8 cores) sweeps sg13_lv_nmos and sg13_lv_pmos in
+ngspice with the kit's PSP models (cornerMOSlv.lib mos_tt/ss/ff, OSDI loaded as in the kit's
+.spiceinit) at tt 1.2 V 27 C, ss 1.08 V -20 C and ff 1.32 V 85 C, one thread a run, nine runs side
+by side. Devices: W = 2 um, ng = 1, junction areas as in every ip/ file, bulk to source,
+|VDS| = VDD/2, |VGS| 0.1 V to VDD in 25 mV steps, L = 0.13, 0.2, 0.3, 0.45, 0.7, 1.0 um.
+gm, gds and Cgg (intrinsic plus overlaps; fT = gm / 2pi Cgg) are the PSP operating-point outputs,
+each checked against numerical derivatives of 5 mV sweeps and against a 1 V/us gate ramp
+(3 %, 10 %, 10 %). Outputs in build/tables: mos.csv (the sweep), gmid.csv (the sweep read at
+gm/ID 5 to 25 on its strong-inversion side), inverter.csv (self-biased inverters, Wn = 1 um,
+Wp/Wn 1 to 4, L 0.13/0.2/0.45 um: trip point, gm, gds, gain and current at the operating point,
+checked against the open-loop transfer curve; 50 % delays into ideal 20 and 100 fF for a 10 ps
+rail-to-rail input step). VGS and ID are magnitudes for both devices.
+
+Transistors at tt, read at fixed gm/ID: ID/W (uA/um) / gm/gds / fT (GHz).
+
+| gm/ID (1/V) | nmos L 0.13 | nmos L 0.45 | pmos L 0.13 | pmos L 0.45 |
+|---|---|---|---|---|
+| 5 | 114 / 15 / 52 | 50.1 / 21 / 9.0 | 46.9 / 12 / 26 | 13.3 / 41 / 2.4 |
+| 10 | 21.7 / 18 / 21 | 10.6 / 25 / 4.4 | 10.4 / 17 / 12 | 2.99 / 79 / 1.2 |
+| 15 | 5.64 / 16 / 9.1 | 3.42 / 25 / 2.5 | 3.45 / 19 / 6.3 | 1.06 / 111 / 0.7 |
+| 20 | 2.04 / 17 / 4.7 | 1.34 / 26 / 1.6 | 1.23 / 22 / 3.2 | 0.43 / 155 / 0.44 |
+
+Self-biased inverter at tt, Wn = 1 um (current and delay scale with width at a fixed C/W):
+
+| Wp/Wn | L (um) | trip (V) | gain gm/gds | I (uA) | gm/ID (1/V) | tp 20 fF (ps) | tp 100 fF (ps) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.13 | 0.582 | 16.9 | 15.1 | 19.7 | 59 | 246 |
+| 2 | 0.13 | 0.617 | 17.2 | 22.1 | 19.5 | 44 | 170 |
+| 3 | 0.13 | 0.637 | 17.3 | 26.9 | 19.7 | 40 | 145 |
+| 2 | 0.2 | 0.568 | 23.3 | 23.6 | 16.5 | 61 | 231 |
+| 3 | 0.2 | 0.591 | 24.0 | 29.0 | 16.5 | 53 | 191 |
+| 2 | 0.45 | 0.524 | 31.6 | 18.1 | 14.0 | 125 | 432 |
+| 4 | 0.45 | 0.569 | 34.0 | 25.8 | 13.8 | 105 | 313 |
+
+What the blocks are sized from:
+- NMOS intrinsic gain is low at every length: gm/gds 15-18 at L = 0.13 um, 21-26 at 0.45 um,
+  27-36 at 1 um (|VDS| = VDD/2); the PMOS reaches 80-155 at 0.45 um. A plain inverter at
+  L = 0.45 um gives a gain of 25-39 over the corners. With equal gm the inverter gain is
+  2 / (gds_n/gm + gds_p/gm): NMOS 1 um with PMOS 0.45 um gives about 55 at gm/ID 20, both at 1 um
+  about 60 at tt. A3 >= 60 at L 0.4-0.5 um needs a stacked output stage or a lower target.
+- The self-biased inverter current spreads over the corners by 30x (Wp/Wn = 2, L = 0.13 um:
+  2.4 uA at ss, 22 uA at tt, 72 uA at ff per um of Wn); trip points sit at 0.547 / 0.617 / 0.682 V.
+  An unregulated stage 2 or 3 cannot hold its current; the servo of the output-stage current
+  and the current-biased stage 1 are needed, as planned.
+- At gm/ID 10-20, ID/W is 1.15-1.6x higher at ss than at tt, while at a fixed VGS of 0.4-0.6 V
+  it falls 1.5-30x: size by gm/ID and current, never by VGS.
+- Width: at fixed gm/ID the NMOS ID/W rises about 10 % from W = 2 to 10 um (VGS 25 mV lower);
+  the PMOS falls by up to 6 %. The models are valid to W = 10 um a finger (a 20 um single-finger
+  PMOS jumps by 10 %): draw wider devices with ng.
+- Failure met: the width check of the sweep (ID/W at W = 2 and 4 um equal within 5 % at fixed
+  VGS) failed by 8 %; cause: the kit's narrow-width effect; fix: the test allows 15 %, still
+  far from the factor of 2 it guards against.
+
+## excite
+
+Each mux is a pull-up TG (PMOS 60 um in 12 fingers of 5 um, NMOS 1 um), a pull-down TG (NMOS 13 um
+in 2 fingers, PMOS 1 um) and a kit rppd resistor of 8 x 9 um (about 300 ohm at tt, 9 % up or down
+over the resistor corners) in series with the output. Every PMOS well is on VEXC. With 2.2 pF on
+each output (sensor 2 x 1 pF and pad on EXC, Cref_p + Cref_n and the 200 fF cmim dummy on EXCB) the
+10-90 % edges are 1.70-1.73 ns at tt, 1.89-2.08 ns at ss and 1.42-1.56 ns at ff. The worst settled
+TG resistance is 47 ohm at tt and 55 ohm at ss, and the resistor carries about 80 % of the
+effective resistance of each edge. The 20 ohm VEXC source droops by 69-79 mV during the rise, and
+EXC is within 0.1 mV of VEXC 6.7-8.1 ns after the edge starts. The mismatch of an edge pair is the
+difference of its two times over their mean, and the worst of the transfer pair (EXC rise, EXCB
+fall) and the return pair is 1.6 % at tt, 9.3 % at ss and 9.6 % at ff. The 50 % crossings of the
+transfer pair lie 10 ps apart at tt and 111 ps at ss. With the summing nodes held, the transient
+common-mode charge on INP peaks at 22 fC at tt.
+
+Failures met:
+- Muxes of transistors alone could not keep the edges matched over the corners (the best set
+  found was 5 % at tt and 26 % at ss). Cause: the rise is driven by a PMOS at |VGS| = VEXC, the
+  fall by an NMOS at VGS = VDD, and at ss, 1.08 V, -20 C the NMOS loses about a third of its drive
+  against the PMOS. Fix: the rppd resistor sets most of each edge, and the transistor share left
+  was sized so that rise and fall on one load are equal within 1 % at ss and at ff.
+- The capacitor corner sets a floor. EXCB drives cmim, which moves 10 % at wcs and bcs, while the
+  off-chip sensor does not, so each edge pair sits 9-10 % apart at ss and ff whatever the sizing
+  (moving the rise-to-fall ratio helps one pair and hurts the other). The bench models the pad as
+  cparasitic, because it is on-chip metal; with an ideal 200 fF pad the worst pair is 10.5 % at ff.
+  Closing this needs an EXCB load that does not follow cmim, or edges that do not depend on load.
+- A set with a 40 um single-finger pull-up PMOS first looked matched. Cause: the kit's PMOS
+  conductance collapses above about 12 um a finger (at 0.6 V, ss, 16 um conducts less than 12 um),
+  so the match was a model artefact. Fix: every switch device uses fingers of 10 um or less.
+
+## caps
+
+The unit is a cap_cmim of 11.495 x 11.495 um. The kit model gives 1.5 fF/um2 x 132.135 um2 plus
+40 aF/um x 45.98 um of perimeter, 198.20 + 1.84 = 200.04 fF at typical (the simulated value is the
+same), 219.8 fF at wcs and 180.3 fF at bcs. Cref is 5 units (1000.2 fF) and Cf is 3 units
+(600.1 fF), both 0.02 % above nominal, with the ratio exact by construction. The 16 units cover
+2114 um2, and excite holds a seventeenth as the EXCB dummy.
+
+## resetsw
+
+Each output has an NMOS of 30 um (3 fingers of 10 um) and a PMOS of 30 um (6 fingers of 5 um).
+At ss, 1.08 V, -20 C both devices are near threshold around 0.57 V, where the TG is weakest. The
+worst resistance over 0.35-0.85 V is 1.80 kohm at ss, 207 ohm at tt and 89 ohm at ff. A 1.7 pF
+load settles from 0.25 V off VCM to 0.1 mV in 17.8 ns (from above) and 20.1 ns (from below) at ss,
+half of the 40 ns allowed, and in 2.3 ns at tt.
+
+Failure met: a first width sweep at ss settled slower at 20 um than at 15 um. Cause: the kit's
+width effects, with single fingers above about 12 um (PMOS) leaving the model's range, while the
+NMOS gets stronger with finger width. Fix: NMOS fingers of 10 um, which conduct twice as well near
+0.57 V at ss as fingers of 5 um, and PMOS fingers of 5 um. The 0.1 mV criterion lies below the
+default ngspice tolerance, so that check runs at reltol = 1e-6.
+
+## sampler
+
+Each side has an NMOS of 130 um (13 fingers of 10 um) and a PMOS of 140 um (28 fingers of 5 um).
+At ss a TG's total width times its worst resistance is 107 kohm um (11.5 at tt), so 400 ohm needs
+about 270 um, and a near 1:1 split is within 1 % of the best one. The worst resistance over
+0.3-0.9 V is 398 ohm at ss (near 0.57 V), 45 ohm at tt and 19 ohm at ff, a time constant of 0.4 ns
+into the ADC's 1 pF at ss. PHS and PHSB each load the driver with about 370 fF (small-signal, tt).
+
+Open problem: the charge injection depends on the signal. With an ideal source on OUTP and a
+0.2 ns gate edge, the held value on the ADC side is shifted by -8 mV at 0.4 V and by +10 mV at
+0.8 V at tt, an S-shaped curve because one device holds most of the channel charge near either
+end. Differentially that is a 4.5 % gain error with a bow of about 2.6 mV (0.3 % of 800 mV), far
+above the 0.01 % INL share of the sampler. Half-size dummies clocked in opposite phase reduced the
+bow to about 0.9 mV. This cut has no fix; the options are bottom-plate sampling in the ADC or
+dummies with a relaxed resistance target, and the inl bench will show how the ring amplifier's
+output impedance changes the split.
+
+## cmfb
+
+Cs and Cr are one cap_cmim unit each, 5.72 x 5.72 um (49.99 fF at typical), so each output
+carries 100 fF. In transfer CMC follows 2(Cs + Cr) / (2(Cs + Cr) + 80 fF + Cp) of the output
+common mode, with Cp about 20 fF of switch junctions: 0.67 at tt, 0.69 at ss and 0.64 at ff in the
+bench. The Cr branch joins within 2 ns at ss (96 % of the step at 0.5 ns). A Cs charge error
+shrinks to 0.61 of itself each frame (a 35 mV CMC error falls below 1 mV in 7 frames), and in
+steady state CMC sits 1-3 mV above CMCREF from switch charge injection, about 1.5-4.5 mV of
+output common mode. The switches on the bottom-plate side (VCM and the outputs) are TGs of
+NMOS 2 um and PMOS 4 um (33 kohm worst at ss); those on the top-plate side (CMCREF and CMC) and
+the hold switch are NMOS 1 um and PMOS 2 um. REFRESH = NAND(PHRB, HOLDB) and TRANSFER =
+NOR(PHR, HOLD) are one gate each, with the series stacks sized to match, so both edges leave
+together.
+
+Failure met: with 2/4 um switches on the top-plate side the coupling was 0.60 at ff. Cause:
+38 fF of junctions and overlaps on CMC and the Cr top plates. Fix: those switches were halved
+(refresh has 55 ns, and transfer takes its speed from Cs), which left 20 fF and a coupling of
+0.64-0.69.
