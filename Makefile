@@ -33,9 +33,16 @@ logic-sim:
 	vvp -n build/logic/seq_tb.vvp
 
 # ---- tests and sign-off ----------------------------------------------------
+# signoff's own status is the target's; the pending list and the wall time
+# are printed after its verdict.
 test: tables logic
 	$(PYTHON) -m pytest -q tests
-	tools/run_signoff.sh $(CONFIG)
+	$(MAKE) logic-sim
+	@start=$$(date +%s); status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
 
 * The design's typical output-stage current of one half, from the typical corner
 .control
-let iq_typ_ua = 3.0
+let iq_typ_ua = 2.30
 save i(vddop) i(vddon) v(adcp) v(adcn)
 tran 0.1n 600n
 meas tran ip avg i(vddop) from=500n to=600n

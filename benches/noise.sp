@@ -12,7 +12,7 @@ VDD VDD 0 {vdd}
 VDDOP VDDOP 0 {vdd}
 VDDON VDDON 0 {vdd}
 VSSO VSSO 0 0
-VEXCS VEXCI 0 {vexc}
+VEXCS VEXCI 0 DC {vexc} AC 1
 REXC VEXCI VEXC 20
 VCMS VCMI 0 {vcm}
 RVCM VCMI VCM 50
@@ -33,19 +33,24 @@ XADC ADCP ADCN adcload
 XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 
-* ---- bench-only DC paths (noiseless, 10 Gohm) ----------------------------------
+* ---- bench-only DC paths (noiseless, above 60 Gohm from 1 kHz up) -------------
 * The transfer phase has no DC path: Cf holds VCM less the summing-node
 * voltage, and CMC sits on capacitors. Each path below stands for that stored
-* charge: across Cf, 10 Gohm in series with VCM less the replica's trip point;
-* CMC to its bias.
+* charge: across Cf, an ideal 1e7 H choke in series with VCM less the
+* replica's trip point; CMC to its bias. A choke rather than a 10 Gohm
+* resistor, because the summing node's gate leakage (about 30 pA) would drop
+* 0.3 V across the resistor and move the outputs off VCM.
 ECFP DCP INP VCM XFE.XCORE.XREG.XREF 1
-RCFP XFE.OUTP DCP 10g noisy=0
+LCFP XFE.OUTP DCP 1e7
 ECFN DCN INN VCM XFE.XCORE.XREG.XREF 1
-RCFN XFE.OUTN DCN 10g noisy=0
-RCMC XFE.CMC XFE.CMCREF 10g noisy=0
+LCFN XFE.OUTN DCN 1e7
+LCMC XFE.CMC XFE.CMCREF 1e7
+
+* ---- starting guesses for the operating point --------------------------------
+.nodeset v(inp)=0.42 v(inn)=0.42 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.42 v(xfe.xcore.xamp.x1n)=0.42
 
 .control
-let iq_typ_ua = 3.0
+let iq_typ_ua = 2.30
 op
 let outp_mv = 1000*(v(xfe.outp)-v(vcmi))
 let outn_mv = 1000*(v(xfe.outn)-v(vcmi))
@@ -75,7 +80,8 @@ echo "op_outp_mv = $&outp_mv"
 echo "op_outn_mv = $&outn_mv"
 noise v(adcp,adcn) VEXCS dec 20 1k 1g
 setplot noise2
-let vout_uv = 1e6*sqrt(onoise_total)
+* onoise_total is the integrated rms voltage
+let vout_uv = 1e6*onoise_total
 echo "vout_uv = $&vout_uv"
 .endc
 .end

@@ -7,6 +7,8 @@ stab: loop gains of the differential, common-mode and regulation loops
 * from its blocks, with the core split into ringamp and dzreg, because every
 * break point lies at a boundary between them.
 .include $ROOT/benches/sensor.inc
+* ringamp and dzreg, the two halves of the core
+.include $ROOT/ip/ra_core.spice
 
 * ---- supplies and references -----------------------------------------------
 VDD VDD 0 {vdd}
@@ -55,20 +57,23 @@ VPP AP OUTP DC 0 AC 0
 VPN AN OUTN DC 0 AC 0
 IPP 0 OUTP DC 0 AC 0
 IPN 0 OUTN DC 0 AC 0
-VRP EAP VCTRLN DC 0 AC 0
-IRP 0 VCTRLN DC 0 AC 0
-VRN EAN VCTRLP DC 0 AC 0
-IRN 0 VCTRLP DC 0 AC 0
+VRP EAP VCTRLP DC 0 AC 0
+IRP 0 VCTRLP DC 0 AC 0
+VRN EAN VCTRLN DC 0 AC 0
+IRN 0 VCTRLN DC 0 AC 0
 
-* ---- bench-only DC paths (noiseless, 10 Gohm), as in the noise bench ---------
+* ---- bench-only DC paths (ideal chokes), as in the noise bench ------------------
 ECFP DCP INP VCM XREG.XREF 1
-RCFP OUTP DCP 10g noisy=0
+LCFP OUTP DCP 1e7
 ECFN DCN INN VCM XREG.XREF 1
-RCFN OUTN DCN 10g noisy=0
-RCMC CMC CMCREF 10g noisy=0
+LCFN OUTN DCN 1e7
+LCMC CMC CMCREF 1e7
+
+* ---- starting guesses for the operating point --------------------------------
+.nodeset v(inp)=0.42 v(inn)=0.42 v(outp)=0.6 v(outn)=0.6 v(xamp.x1p)=0.42 v(xamp.x1n)=0.42
 
 .control
-let iq_typ_ua = 3.0
+let iq_typ_ua = 2.30
 op
 let outp_mv = 1000*(v(outp)-v(vcmi))
 let outn_mv = 1000*(v(outn)-v(vcmi))
@@ -114,6 +119,8 @@ meas ac fu_hz when tdb=0 fall=1
 meas ac phu find tph when tdb=0 fall=1
 let pm_deg = 180+phu
 let fu_mhz = fu_hz/1e6
+echo "pm_deg = $&pm_deg"
+echo "fu_mhz = $&fu_mhz"
 alter IPP ac = 0
 alter IPN ac = 0
 
@@ -135,13 +142,16 @@ let tph = 180/pi*cph(t)
 meas ac cmfu when tdb=0 fall=1
 meas ac cmphu find tph when tdb=0 fall=1
 let cm_pm_deg = 180+cmphu
+let cm_fu_mhz = cmfu/1e6
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_fu_mhz = $&cm_fu_mhz"
 alter IPP ac = 0
 alter IPN ac = 0
 
 * regulation loop through EA_P
 alter VRP ac = 1
 ac dec 40 1k 10g
-let tv = -v(eap)/v(vctrln)
+let tv = -v(eap)/v(vctrlp)
 alter VRP ac = 0
 alter IRP ac = 1
 ac dec 40 1k 10g
@@ -152,12 +162,16 @@ let tph = 180/pi*cph(t)
 meas ac rpfu when tdb=0 fall=1
 meas ac rpphu find tph when tdb=0 fall=1
 let reg_p_deg = 180+rpphu
+let reg_p_fu_mhz = rpfu/1e6
+echo "reg_p_pm_deg = $&reg_p_deg"
+echo "reg_p_fu_mhz = $&reg_p_fu_mhz"
+set regp = "$&reg_p_deg"
 alter IRP ac = 0
 
 * regulation loop through EA_N
 alter VRN ac = 1
 ac dec 40 1k 10g
-let tv = -v(ean)/v(vctrlp)
+let tv = -v(ean)/v(vctrln)
 alter VRN ac = 0
 alter IRN ac = 1
 ac dec 40 1k 10g
@@ -168,20 +182,13 @@ let tph = 180/pi*cph(t)
 meas ac rnfu when tdb=0 fall=1
 meas ac rnphu find tph when tdb=0 fall=1
 let reg_n_deg = 180+rnphu
-
-let reg_pm_deg = reg_p_deg
-if reg_n_deg < reg_pm_deg
-  let reg_pm_deg = reg_n_deg
-end
-let reg_p_fu_mhz = rpfu/1e6
 let reg_n_fu_mhz = rnfu/1e6
-let cm_fu_mhz = cmfu/1e6
-echo "pm_deg = $&pm_deg"
-echo "fu_mhz = $&fu_mhz"
-echo "cm_pm_deg = $&cm_pm_deg"
-echo "cm_fu_mhz = $&cm_fu_mhz"
-echo "reg_pm_deg = $&reg_pm_deg"
-echo "reg_p_fu_mhz = $&reg_p_fu_mhz"
+echo "reg_n_pm_deg = $&reg_n_deg"
 echo "reg_n_fu_mhz = $&reg_n_fu_mhz"
+let reg_pm_deg = reg_n_deg
+if $regp < reg_n_deg
+  let reg_pm_deg = $regp
+end
+echo "reg_pm_deg = $&reg_pm_deg"
 .endc
 .end

@@ -40,7 +40,7 @@ XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 
 .control
-let iq_typ_ua = 3.0
+let iq_typ_ua = 2.30
 save i(vddop) i(vddon)
 tran 1n 10010n
 let iqp = -1e6*i(vddop)

@@ -27,13 +27,13 @@ XAZNP INP AZ X1P VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XAZPP INP AZB X1P VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; auto-zero, p side
 
 XMNAP GPP X1P SNAP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, stage 1's current density: 0.65 V across the load
-XRSNAP SNAP VSS VSS rhigh w=0.5u l=2u  ; 6.5 kohm degeneration: A2 near 3, less DIBL spread
+XRSNAP SNAP VSS VSS rhigh w=0.5u l=1.2u  ; 4 kohm degeneration: A2 near 4, less DIBL spread
 XRLAP VDD GPP VSS rhigh w=0.5u l=14u  ; 46 kohm: covers the stage-3 PMOS gate drive at every corner
 XMKAP GPP VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; trim, off at the top of EA_P's range
-XMNBP GNP X1P SNBP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input, stage 1's current density
-XRSNBP SNBP VSS VSS rhigh w=0.5u l=2u  ; degeneration, as above
+XMNBP GNP X1P SNBP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, as XMNAP: its 12 uA lifts the NMOS gate to 0.75 V when released
+XRSNBP SNBP VSS VSS rhigh w=0.5u l=1.2u  ; degeneration, as above
 XRLBP GNP VSS VSS rhigh w=0.5u l=10.7u  ; 35 kohm: the NMOS gate rises to 0.75 V when the input lets go
-XMKBP GNP VCTRLN VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; source, about 22 uA
+XMKBP GNP VCTRLN VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; source, about 21 uA
 
 XMP3P OUTP GPP VDDOP VDDOP sg13_lv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; Iq at gm/ID 15, 150 uA at full drive
 XMN3P OUTP GNP VSSO VSS sg13_lv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; Iq at gm/ID 15, 150 uA at 0.75 V
@@ -50,11 +50,11 @@ XAZNN INN AZ X1N VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XAZPN INN AZB X1N VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as half P
 
 XMNAN GPN X1N SNAN VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; as half P
-XRSNAN SNAN VSS VSS rhigh w=0.5u l=2u  ; as half P
+XRSNAN SNAN VSS VSS rhigh w=0.5u l=1.2u  ; as half P
 XRLAN VDD GPN VSS rhigh w=0.5u l=14u  ; as half P
 XMKAN GPN VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as half P
-XMNBN GNN X1N SNBN VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as half P
-XRSNBN SNBN VSS VSS rhigh w=0.5u l=2u  ; as half P
+XMNBN GNN X1N SNBN VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; as half P
+XRSNBN SNBN VSS VSS rhigh w=0.5u l=1.2u  ; as half P
 XRLBN GNN VSS VSS rhigh w=0.5u l=10.7u  ; as half P
 XMKBN GNN VCTRLN VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as half P
 
@@ -89,8 +89,8 @@ XENN ENB EN_BIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA reference diode
 XMB1 VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 10 uA into the PMOS diode
 XMB2 VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 tail units, sets VBP and CMCREF
-XMB3 NREF IBIAS VSS VSS sg13_lv_nmos w=0.8u l=1u as=0.27p ad=0.27p ps=2.28u pd=2.28u  ; 2 uA, the PMOS Iq reference
-XMB4 VGNREF VBP VDD VDD sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u  ; 2 uA, the NMOS Iq reference
+XMB3 NREF IBIAS VSS VSS sg13_lv_nmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; 1.5 uA, the PMOS Iq reference
+XMB4 VGNREF VBP VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; 1.5 uA, the NMOS Iq reference
 XMB5 EAPT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_P
 XMB6 EANT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_N
 
@@ -102,18 +102,18 @@ XMQP NREF NREF VDD VDD sg13_lv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8
 XMQN VGNREF VGNREF VSS VSS sg13_lv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; stage-3 NMOS copy, VGN reference
 
 * ---- stage-1 replica, never switched --------------------------------------
-XRT1 RTAIL VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 as=2.28p ad=2.28p ps=12.8u pd=12.8u  ; 6 units, a quarter of one half
-XRT2 RTAIL VBP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1 unit for the CMC device at its bias
+XRT1 RTAIL VBP VDD VDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; 3 units: an eighth of the shared tail, a quarter of one half
+XRT2 RTAIL VBP VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half a unit: the CMC device's share at its bias
 XRP1 XREF XREF RTAIL RTAIL sg13_lv_pmos w=24u l=0.13u ng=4 as=4.56p ad=4.56p ps=25.5u pd=25.5u  ; a quarter of one stage-1 half
 XRN1 XREF XREF VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=2.28p ps=12.8u pd=12.8u  ; a quarter of one stage-1 half
 
 * ---- stage-2 replica, K = 1 ------------------------------------------------
 XRNA GPR XREF SNA VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; copy of the core
-XRSNA SNA VSS VSS rhigh w=0.5u l=2u  ; copy of the core
+XRSNA SNA VSS VSS rhigh w=0.5u l=1.2u  ; copy of the core
 XRRA VDD GPR VSS rhigh w=0.5u l=14u  ; copy of the core
 XRKA GPR VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; copy of the core
-XRNB GNR XREF SNB VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; copy of the core
-XRSNB SNB VSS VSS rhigh w=0.5u l=2u  ; copy of the core
+XRNB GNR XREF SNB VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; copy of the core
+XRSNB SNB VSS VSS rhigh w=0.5u l=1.2u  ; copy of the core
 XRRB GNR VSS VSS rhigh w=0.5u l=10.7u  ; copy of the core
 XRKB GNR VCTRLN VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; copy of the core
 
