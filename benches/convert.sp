@@ -61,7 +61,7 @@ RIBIAS2 VDD IBIAS2 10meg
 .control
 save v(adcp) v(adcn) v(adcpr) v(adcnr) v(ready) v(xdut.xfe.outp) v(xdut.xfe.outn)
 + v(xdut.phs_raw) i(vddop) i(vddon) v(vhalf) v(vcmi)
-tran 0.05n 2935n
+tran 0.2n 2935n
 let vd = v(adcp)-v(adcn)
 let vr = v(adcpr)-v(adcnr)
 let cm = 500*(v(adcp)+v(adcn))-1000*v(vcmi)

@@ -42,7 +42,7 @@ shell rm -f inl.dat
 foreach dcff -100 -87.5 -75 -62.5 -50 -37.5 -25 -12.5 0 12.5 25 37.5 50 62.5 75 87.5 100
   let kval = 1 + $dcff/100
   alter VKP dc = $&kval
-  tran 0.05n 104n
+  tran 0.1n 104n
   let vd = v(adcp)-v(adcn)
   meas tran vheld find vd at=103n
   echo "$dcff $&vheld" >> inl.dat

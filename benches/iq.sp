@@ -4,6 +4,7 @@ iq: output-stage quiescent current of each half, held static
 * ============================================================================
 .include $ROOT/ip/frontend.spice
 .include $ROOT/benches/sensor.inc
+.include $ROOT/benches/typical.inc
 
 * ---- supplies and references -----------------------------------------------
 VDD VDD 0 {vdd}
@@ -34,11 +35,13 @@ XADC ADCP ADCN adcload
 XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 
-* The design's typical output-stage current of one half, from the typical corner
+* ---- starting guesses for the operating point --------------------------------
+.nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.45 v(xfe.xcore.xamp.x1n)=0.45
+
 .control
-let iq_typ_ua = 2.30
-save i(vddop) i(vddon) v(adcp) v(adcn)
+save i(vddop) i(vddon) v(adcp) v(adcn) v(iqtyp)
 tran 0.1n 600n
+let iq_typ_ua = v(iqtyp)[0]
 meas tran ip avg i(vddop) from=500n to=600n
 meas tran in avg i(vddon) from=500n to=600n
 let iqp = -1e6*ip

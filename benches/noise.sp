@@ -6,6 +6,7 @@ noise: amplifier output noise in the transfer configuration (.noise estimate)
 * the sampled kT/C of the switches.
 .include $ROOT/ip/frontend.spice
 .include $ROOT/benches/sensor.inc
+.include $ROOT/benches/typical.inc
 
 * ---- supplies and references -----------------------------------------------
 VDD VDD 0 {vdd}
@@ -50,8 +51,8 @@ LCMC XFE.CMC XFE.CMCREF 1e7
 .nodeset v(inp)=0.42 v(inn)=0.42 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.42 v(xfe.xcore.xamp.x1n)=0.42
 
 .control
-let iq_typ_ua = 2.30
 op
+let iq_typ_ua = v(iqtyp)
 let outp_mv = 1000*(v(xfe.outp)-v(vcmi))
 let outn_mv = 1000*(v(xfe.outn)-v(vcmi))
 let iqp = -1e6*i(vddop)

@@ -35,7 +35,7 @@ XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY VDD 0 readout
 
 .control
 save i(vdd) v(ready) v(vhalf) v(vdd)
-tran 0.05n 2925n
+tran 0.2n 2925n
 meas tran tready when v(ready)=v(vhalf) rise=1
 let ready_ns = tready*1e9
 if abs(ready_ns-2620) > 3

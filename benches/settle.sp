@@ -42,7 +42,7 @@ XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
 
 .control
 save v(adcp) v(adcn) v(xfe.phx) v(xfe.phs) v(inp) v(inn) v(vhalf)
-tran 0.02n 1125n
+tran 0.1n 1125n
 let vd = v(adcp)-v(adcn)
 let vcmin = (v(inp)+v(inn))/2
 * sampling instant of a normal frame, from frame 0

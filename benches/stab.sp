@@ -7,6 +7,7 @@ stab: loop gains of the differential, common-mode and regulation loops
 * from its blocks, with the core split into ringamp and dzreg, because every
 * break point lies at a boundary between them.
 .include $ROOT/benches/sensor.inc
+.include $ROOT/benches/typical.inc
 * ringamp and dzreg, the two halves of the core
 .include $ROOT/ip/ra_core.spice
 
@@ -73,8 +74,8 @@ LCMC CMC CMCREF 1e7
 .nodeset v(inp)=0.42 v(inn)=0.42 v(outp)=0.6 v(outn)=0.6 v(xamp.x1p)=0.42 v(xamp.x1n)=0.42
 
 .control
-let iq_typ_ua = 2.30
 op
+let iq_typ_ua = v(iqtyp)
 let outp_mv = 1000*(v(outp)-v(vcmi))
 let outn_mv = 1000*(v(outn)-v(vcmi))
 let iqp = -1e6*i(vddop)

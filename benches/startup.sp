@@ -4,6 +4,7 @@ startup: regulation loop from enable, static hold, 10 us
 * ============================================================================
 .include $ROOT/ip/frontend.spice
 .include $ROOT/benches/sensor.inc
+.include $ROOT/benches/typical.inc
 
 * ---- supplies and references -----------------------------------------------
 VDD VDD 0 {vdd}
@@ -40,9 +41,9 @@ XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 
 .control
-let iq_typ_ua = 2.30
-save i(vddop) i(vddon)
+save i(vddop) i(vddon) v(iqtyp)
 tran 1n 10010n
+let iq_typ_ua = v(iqtyp)[0]
 let iqp = -1e6*i(vddop)
 let iqn = -1e6*i(vddon)
 meas tran p2u avg iqp from=1990n to=2010n

@@ -27,7 +27,7 @@ XAZNP INP AZ X1P VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XAZPP INP AZB X1P VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; auto-zero, p side
 
 XMNAP GPP X1P SNAP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, stage 1's current density: 0.65 V across the load
-XRSNAP SNAP VSS VSS rhigh w=0.5u l=1.2u  ; 4 kohm degeneration: A2 near 4, less DIBL spread
+XRSNAP SNAP VSS VSS rhigh w=0.5u l=0.9u  ; 3 kohm degeneration: A2 near 5, less DIBL spread
 XRLAP VDD GPP VSS rhigh w=0.5u l=14u  ; 46 kohm: covers the stage-3 PMOS gate drive at every corner
 XMKAP GPP VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; trim, off at the top of EA_P's range
 XMNBP GNP X1P SNBP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, as XMNAP: its 12 uA lifts the NMOS gate to 0.75 V when released
@@ -50,7 +50,7 @@ XAZNN INN AZ X1N VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XAZPN INN AZB X1N VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as half P
 
 XMNAN GPN X1N SNAN VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; as half P
-XRSNAN SNAN VSS VSS rhigh w=0.5u l=1.2u  ; as half P
+XRSNAN SNAN VSS VSS rhigh w=0.5u l=0.9u  ; as half P
 XRLAN VDD GPN VSS rhigh w=0.5u l=14u  ; as half P
 XMKAN GPN VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as half P
 XMNBN GNN X1N SNBN VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; as half P
@@ -89,8 +89,8 @@ XENN ENB EN_BIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA reference diode
 XMB1 VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 10 uA into the PMOS diode
 XMB2 VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 tail units, sets VBP and CMCREF
-XMB3 NREF IBIAS VSS VSS sg13_lv_nmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; 1.5 uA, the PMOS Iq reference
-XMB4 VGNREF VBP VDD VDD sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u  ; 1.5 uA, the NMOS Iq reference
+XMB3 NREF IBIAS VSS VSS sg13_lv_nmos w=0.4u l=1u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA, the PMOS Iq reference
+XMB4 VGNREF VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA, the NMOS Iq reference
 XMB5 EAPT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_P
 XMB6 EANT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_N
 
@@ -109,7 +109,7 @@ XRN1 XREF XREF VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=2.28p ps=12.8
 
 * ---- stage-2 replica, K = 1 ------------------------------------------------
 XRNA GPR XREF SNA VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; copy of the core
-XRSNA SNA VSS VSS rhigh w=0.5u l=1.2u  ; copy of the core
+XRSNA SNA VSS VSS rhigh w=0.5u l=0.9u  ; copy of the core
 XRRA VDD GPR VSS rhigh w=0.5u l=14u  ; copy of the core
 XRKA GPR VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; copy of the core
 XRNB GNR XREF SNB VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; copy of the core

@@ -142,3 +142,61 @@ Failure met: with 2/4 um switches on the top-plate side the coupling was 0.60 at
 38 fF of junctions and overlaps on CMC and the Cr top plates. Fix: those switches were halved
 (refresh has 55 ns, and transfer takes its speed from Cs), which left 20 fF and a coupling of
 0.64-0.69.
+
+## ra_core
+
+The core is one file, ip/ra_core.spice, holding `ringamp` (both halves), `dzreg` (bias, replica and
+error amplifiers) and `ra_core`, which joins them. Figures below are from the schematic at
+tt_1p20V_27C unless another corner is named; the run that gave each is named beside it.
+
+### Sizing
+
+Stage 1 is a current-biased inverter per half on one shared PMOS tail of 28 units of 5 uA
+(140 uA, 4 of the units on CMC). At 70 uA a half, the tables give gm/ID 20 at 2.0 uA/um for the
+NMOS and 1.2 uA/um for the PMOS at L = 0.13 um, so the NMOS is 48 um (1.5 uA/um) and the PMOS
+96 um (0.73 uA/um). The operating point (open-loop test in build/lead, not committed) shows
+gm_n = gm_p = 1.8 mS, gm1 = 3.6 mS a half (the budget asks 3.3 mS) and A1 = gm1/(gds_n+gds_p) = 17.
+The PMOS bulks sit on the tail, which gains about 40 mV of headroom. The tail is still the
+tightest stack: VGS_n + VSG_p + VDS_tail is about 1.15 V at ss_1p08V_m20C, so the tail leaves
+saturation there.
+
+Stage 2 drives each stage-3 gate with a resistively loaded NMOS input of stage 1's length, so both
+drivers run at stage 1's current density, which IBIAS fixes. The driver of the PMOS gate (A) has
+14 um with 4 kohm of degeneration and a 46 kohm load to VDD; the driver of the NMOS gate (B) has
+the same input, a 35 kohm load to VSS and a regulated PMOS source. The degeneration sets
+A2 = gm_eff * R at about 4 (12.9 dB measured) on every corner, and the load keeps the stage-2
+pole near 150 MHz (C about 25 fF). Released, the PMOS gate rises through its load to VDD, and the
+NMOS gate rises to I_source * R = 0.6-0.75 V, so stage 3 reaches 90-150 uA either way.
+
+Stage 3 is 4/0.45 um PMOS and 2/0.45 um NMOS on VDDOP/VDDON and VSSO, at Iq = 2.0 uA a half
+(0.5 and 1.0 uA/um, gm/ID about 20, Gm3 about 80 uS). With A1 * A2 * Gm3 of about 5.4 mS and
+beta of about 0.16, the differential loop crosses at 49.6 MHz with 63.4 deg (stab, tt).
+
+The replica (dzreg) carries a quarter of one stage-1 half, never switched, whose trip point XREF
+feeds one copy of each stage-2 driver (K = 1). The references are stage-3 copies (K = 1) carrying
+1.25 uA from IBIAS. EA_P (NMOS pair, 5 uA tail) compares the replica's PMOS-gate voltage with its
+reference and trims driver A's pull-up current (VCTRLP); EA_N compares the NMOS-gate voltage and
+sets driver B's source (VCTRLN), through PMOS followers in weak inversion that keep its pair in
+range at 1.08 V. 2 pF MOS capacitors on VCTRLP and VCTRLN make the dominant poles: the loops cross
+at 5.4 and 10.2 MHz with 86 and 79 deg (stab, tt). The core's Iq runs above the references'
+1.25 uA because its stage-3 drains sit at VCM, not at their gates.
+
+### Design failures met
+
+- The first cut oscillated in a 6 ns limit cycle in every transfer. Cause: the current-starved
+  stage-2 outputs were high-impedance nodes (A2 of 22, pole at 11 MHz), below the loop's
+  crossover. Fix: resistive stage-2 loads (kit rhigh), which set A2 and move that pole above
+  150 MHz; the starving devices became trims of a resistively loaded stage.
+- Iq regulation railed at ss and ff. Cause: the stage-2 drivers took stage 1's output on a PMOS
+  (VSG = VDD - X), which tracks neither stage 1 nor the supply, so the trims ran out of range.
+  Fix: both drivers take it on NMOS devices of stage 1's length, which run at stage 1's current
+  density at every corner.
+- Transfers settled in 60 ns, slewing. Cause: the NMOS gate could rise only to I_starve * R,
+  about 0.4 V, so stage 3 pulled down with 26 uA. Fix: the driver's regulated PMOS source carries
+  the input's current plus the quiescent load current, so the released gate rises to 0.6-0.75 V.
+- The summing nodes sat 36 mV below the replica's trip point in the transfer phase. Cause: the
+  replica's tail was a quarter of the shared tail, twice the current density of a quarter of one
+  half. Fix: an eighth of the tail.
+- The EA for the NMOS gate had no output range at ss (inputs near 0.42 V, followers clipped at
+  VDD). Fix: wider followers in weak inversion; the ss corner still leaves this loop short and is
+  listed in signoff/pending.
