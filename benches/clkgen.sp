@@ -4,14 +4,15 @@
 *
 * Raw phases through 100 ohm with 0.1 ns edges: off, start-up reset at 2 ns,
 * hold at 20 ns, frames from 40 ns (R c0-c2 60 ns, T c3-c4 40 ns).
-* Gaps (ns), later edge minus earlier edge, 50 % crossings:
-*   R -> T (100, 200 ns)   PHR off - AZ off; PHX on - PHR off; PHS on - AZ off (order only)
+* Gaps (ns), later edge minus earlier edge, 50 % crossings at the loads:
+*   R -> T (100, 200 ns)   PHR off - AZ off; PHX on - PHR off; PHS on - AZ off *
 *   T -> R (140, 240 ns)   AZ on - PHS off; PHR on - PHS off; PHX off - AZ on; PHX off - PHR on
 *   hold -> R (40 ns)      AZ on - PHS off; PHR on - PHS off
-*   start-up -> hold (20)  PHS on - PHR off; PHS on - AZ off (order only)
-* PHX and PHS wait for PHR, which opens after AZ: a gap to the later edge is
-* the one that is timed; gap_max leaves out the order-only gaps. edge_max_ns: 10-90 % of all eight
-* outputs at the frame edges; skew_max_ns: true and complement crossings.
+*   start-up -> hold (20)  PHS on - PHR off; PHS on - AZ off *
+* (* order only: PHS waits for PHR, which waits for AZ, so only its gap to PHR
+* is timed.) gap_min_ns is the least of all, gap_max_ns the largest timed gap.
+* edge_max_ns: 10-90 % of all eight outputs; skew_max_ns: true to complement
+* crossing; phs_off_ns: PHS_RAW to PHS off, the sampling instant's delay.
 
 .param tr = 0.1n
 
@@ -39,7 +40,7 @@ CPHS phs 0 120f
 CPHSB phsb 0 120f
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(az) v(azb) v(phr) v(phrb) v(phx) v(phxb) v(phs) v(phsb)
+.save v(vdd) v(s) v(az) v(azb) v(phr) v(phrb) v(phx) v(phxb) v(phs) v(phsb)
 
 .control
 tran 5p 260n
@@ -98,6 +99,8 @@ if order_min_ns < gap_min_ns
   let gap_min_ns = order_min_ns
 end
 let gap_max_ns = 1e9*vecmax(windowed)
+meas tran phs_delay trig v(s) val=$&mid fall=1 td=140e-9 targ v(phs) val=$&mid fall=1 td=140e-9
+let phs_off_ns = 1e9*phs_delay
 
 * ---- edges and complement skew, at 100 ns (R -> T) and 140 ns (T -> R) ----
 let edge_max = 0
@@ -135,5 +138,6 @@ echo "gap_min_ns = $&gap_min_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "skew_max_ns = $&skew_max_ns"
+echo "phs_off_ns = $&phs_off_ns"
 .endc
 .end

@@ -21,7 +21,7 @@ VHALF VHALF 0 {vdd/2}
 * EN is sampled at 20 and 40 ns, EN_BIAS rises at 60 ns (cycle 0), READY at
 * cycle 128 (2620 ns). Frames: -FS, +FS, +FS; the sensor changes during the
 * second frame's reset.
-VCLK CLKI 0 PULSE(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
+VCLK CLKI 0 PULSE(0 {vdd} 0 0.3n 0.3n 9.7n 20n)
 RCLK CLKI CLK 100
 VRSTN RSTNI 0 PWL(0 0 5n 0 5.1n {vdd})
 RRSTN RSTNI RSTN 100
@@ -34,34 +34,36 @@ XADC ADCP ADCN adcload
 XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY VDD 0 readout
 
 * ---- reference: front end with 400 ns transfers, same sensor sequence -----
+* The run starts from power-up (uic), as the readout does: the reference is
+* held in its start-up reset until 1 us, then runs its frames.
 VDDOP VDDOP 0 {vdd}
 VDDON VDDON 0 {vdd}
 VSSO VSSO 0 0
 VEXCR VEXCRI 0 {vexc}
 REXCR VEXCRI VEXCR 20
-VHOLDR HOLDRI 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
+VHOLDR HOLDRI 0 PWL(0 {vdd} 1000n {vdd} 1000.1n 0)
 RHOLDR HOLDRI HOLDR 100
-VPRR PRRI 0 PWL(0 {vdd} 60n {vdd} 60.1n 0 460n 0 460.1n {vdd} 520n {vdd} 520.1n 0
-+ 920n 0 920.1n {vdd} 980n {vdd} 980.1n 0 1380n 0 1380.1n {vdd})
+VPRR PRRI 0 PWL(0 {vdd} 1060n {vdd} 1060.1n 0 1460n 0 1460.1n {vdd} 1520n {vdd} 1520.1n 0
++ 1920n 0 1920.1n {vdd} 1980n {vdd} 1980.1n 0 2380n 0 2380.1n {vdd})
 RPRR PRRI PHRR 100
-VPTR PTRI 0 PWL(0 0 60n 0 60.1n {vdd} 460n {vdd} 460.1n 0 520n 0 520.1n {vdd}
-+ 920n {vdd} 920.1n 0 980n 0 980.1n {vdd} 1380n {vdd} 1380.1n 0)
+VPTR PTRI 0 PWL(0 0 1060n 0 1060.1n {vdd} 1460n {vdd} 1460.1n 0 1520n 0 1520.1n {vdd}
++ 1920n {vdd} 1920.1n 0 1980n 0 1980.1n {vdd} 2380n {vdd} 2380.1n 0)
 RPTR PTRI PHTR 100
 RPSR PTRI PHSR 100
 VENR ENR 0 {vdd}
-VKPR KPR 0 PWL(0 0 490n 0 491n 2)
+VKPR KPR 0 PWL(0 0 1490n 0 1491n 2)
 XSENSR EXCR INPR INNR KPR sensor
 XADCR ADCPR ADCNR adcload
-.ic v(adcpr)={vcm} v(adcnr)={vcm}
 XREF PHRR PHTR PHSR HOLDR ENR ENR IBIAS2 VEXCR VCM EXCR INPR INNR ADCPR ADCNR
 + VDD 0 VDDOP VDDON VSSO frontend
 IBIAS2 VDD IBIAS2 5u
 RIBIAS2 VDD IBIAS2 10meg
 
+
 .control
 save v(adcp) v(adcn) v(adcpr) v(adcnr) v(ready) v(xdut.xfe.outp) v(xdut.xfe.outn)
 + v(xdut.phs_raw) i(vddop) i(vddon) v(vhalf) v(vcmi)
-tran 0.2n 2935n
+tran 0.2n 2935n uic
 let vd = v(adcp)-v(adcn)
 let vr = v(adcpr)-v(adcnr)
 let cm = 500*(v(adcp)+v(adcn))-1000*v(vcmi)
@@ -69,14 +71,14 @@ meas tran tready when v(ready)=v(vhalf) rise=1
 meas tran h1 find vd at=2723n
 meas tran h2 find vd at=2823n
 meas tran h3 find vd at=2923n
-meas tran r1 find vr at=463n
-meas tran r2 find vr at=923n
-meas tran r3 find vr at=1383n
+meas tran r1 find vr at=1463n
+meas tran r2 find vr at=1923n
+meas tran r3 find vr at=2383n
 meas tran cm1 find cm at=2723n
 meas tran cm2 find cm at=2823n
 meas tran cm3 find cm at=2923n
-meas tran ipf avg i(vddop) from=1370n to=1380n
-meas tran inf avg i(vddon) from=1370n to=1380n
+meas tran ipf avg i(vddop) from=2370n to=2380n
+meas tran inf avg i(vddon) from=2370n to=2380n
 * frames must start where the sensor sequence expects them
 let ready_ns = tready*1e9
 if abs(ready_ns-2620) > 3

@@ -21,7 +21,7 @@ VHALF VHALF 0 {vdd/2}
 * EN is sampled at 20 and 40 ns, EN_BIAS rises at 60 ns (cycle 0), READY at
 * cycle 128 (2620 ns). Three frames are measured: -FS, +FS, +FS. IBIAS is fed
 * from VDD, so its power is counted; the VEXC driver and VCM are not.
-VCLK CLKI 0 PULSE(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
+VCLK CLKI 0 PULSE(0 {vdd} 0 0.3n 0.3n 9.7n 20n)
 RCLK CLKI CLK 100
 VRSTN RSTNI 0 PWL(0 0 5n 0 5.1n {vdd})
 RRSTN RSTNI RSTN 100
@@ -33,9 +33,10 @@ XADC ADCP ADCN adcload
 .ic v(adcp)=0 v(adcn)=0 v(inp)=0 v(inn)=0 v(xdut.xfe.cmc)=0
 XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY VDD 0 readout
 
+
 .control
 save i(vdd) v(ready) v(vhalf) v(vdd)
-tran 0.2n 2925n
+tran 0.2n 2925n uic
 meas tran tready when v(ready)=v(vhalf) rise=1
 let ready_ns = tready*1e9
 if abs(ready_ns-2620) > 3

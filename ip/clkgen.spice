@@ -8,7 +8,7 @@
 *   PHR   = (PHR_RAW | AZ') & !PHS'          opens after AZ, closes after PHS opened
 *   PHS   = PHS_RAW & !AZ' & !PHR'           opens first, closes after AZ and PHR opened
 *   PHX   set by PHT_RAW & !AZ' & !PHR', reset by AZ' & PHR' (latch), or by
-*         !PHT_RAW & !PHR_RAW (hold, off) so that it starts defined
+*         idle = !PHT_RAW' & !PHR_RAW (hold, off), so that it starts defined
 * (X' = X through its delay line.) Each output pair leaves one split node:
 * an inverter to the true driver, an always-on TG to the complement driver.
 
@@ -72,55 +72,55 @@ XWR PHR_RAW VSS cparasitic c=5f
 XWT PHT_RAW VSS cparasitic c=5f
 XWS PHS_RAW VSS cparasitic c=5f
 
-* ---- break-before-make delays (long L: flat over corners) ----
-XDA1 AZ az_delay1 VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65        ; 0.3 ns, light load on AZ
-XDA2 az_delay1 az_delayed VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65; 0.3 ns
-XDR1 PHR phr_delay1 VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65        ; 0.3 ns
-XDR2 phr_delay1 phr_delayed VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65; 0.3 ns
-XDS1 PHSB phsb_delay1 VDD VSS clkgen_inv wn=0.4 wp=1 l=0.75          ; 0.3 ns
-XDS2 phsb_delay1 phsb_delayed VDD VSS clkgen_inv wn=0.4 wp=1 l=0.75  ; 0.3 ns
-XDT1 PHT_RAW pht_delay1 VDD VSS clkgen_inv wn=0.3 wp=0.6 l=0.3         ; 0.1 ns, covers PHT/PHR skew
-XDT2 pht_delay1 pht_delayed VDD VSS clkgen_inv wn=0.3 wp=0.6 l=0.3     ; 0.1 ns
+* ---- break-before-make delays: 0.48 ns a pair at tt, 0.46-0.57 ns over corners ----
+XDA1 AZ az_delay1 VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65                   ; long L: flat over corners; 2 fF on AZ
+XDA2 az_delay1 az_delayed VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65           ; sets the AZ to PHR gap
+XDR1 PHR phr_delay1 VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65                 ; as AZ
+XDR2 phr_delay1 phr_delayed VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65         ; sets the PHR to PHX and PHS gaps
+XDS1 PHSB phsb_delay1 VDD VSS clkgen_inv wn=0.4 wp=1 l=0.75               ; longer: AZ, PHR logic is one stage faster
+XDS2 phsb_delay1 phsb_delayed VDD VSS clkgen_inv wn=0.4 wp=1 l=0.75       ; sets the PHS to AZ and PHR gaps
+XDT1 PHT_RAW pht_delay1 VDD VSS clkgen_inv wn=0.3 wp=0.6 l=0.3            ; 0.13 ns: PHT_RAW may fall before PHR_RAW rises
+XDT2 pht_delay1 pht_delayed VDD VSS clkgen_inv wn=0.3 wp=0.6 l=0.3        ; second stage, same polarity
 
 * ---- phase logic ----
-XGA PHR_RAW phsb_delayed az_n VDD VSS clkgen_nand2 wn=1 wp=1                    ; AZ = PHR_RAW & !PHS'
-XGR PHR_RAW az_delayed phsb_delayed phr_n VDD VSS clkgen_oai21 wn=1 wp=1.5      ; PHR = (PHR_RAW | AZ') & !PHS'
-XGO az_delayed phr_delayed open_delayed VDD VSS clkgen_nor2 wn=0.5 wp=1.5       ; both reset switches open
-XGS PHS_RAW open_delayed phs_n VDD VSS clkgen_nand2 wn=1.2 wp=1.2               ; PHS = PHS_RAW & open
-XGI pht_delayed PHR_RAW idle VDD VSS clkgen_nor2 wn=0.3 wp=0.8                   ; hold or off
-XGX PHT_RAW open_delayed set_n VDD VSS clkgen_nand2 wn=0.8 wp=0.6                ; transfer request
-XGC az_delayed phr_delayed idle reset_n VDD VSS clkgen_aoi21 wn=0.8 wp=1.2       ; reset switches closed
+XGA PHR_RAW phsb_delayed az_n VDD VSS clkgen_nand2 wn=1 wp=1                    ; AZ = PHR_RAW & !PHS'; fan-out 3
+XGR PHR_RAW az_delayed phsb_delayed phr_n VDD VSS clkgen_oai21 wn=1 wp=1.5      ; PHR = (PHR_RAW | AZ') & !PHS'; fan-out 3
+XGO az_delayed phr_delayed open_delayed VDD VSS clkgen_nor2 wn=0.5 wp=1.5       ; both reset switches open; small, delay-line load
+XGS PHS_RAW open_delayed phs_n VDD VSS clkgen_nand2 wn=1.2 wp=1.2               ; PHS = PHS_RAW & open; fastest path, 0.26 ns raw to PHS off
+XGI pht_delayed PHR_RAW idle VDD VSS clkgen_nor2 wn=0.3 wp=0.8                   ; hold or off; static, minimum
+XGX PHT_RAW open_delayed set_n VDD VSS clkgen_nand2 wn=0.8 wp=0.6                ; transfer request; pulls the latch low
+XGC az_delayed phr_delayed idle reset_n VDD VSS clkgen_aoi21 wn=0.8 wp=1.2       ; reset switches closed, or idle
 
 * ---- PHX latch ----
-XLQ set_n phx_n phx_q VDD VSS clkgen_nand2 wn=0.8 wp=0.8   ; set side
-XLN reset_n phx_q phx_n VDD VSS clkgen_nand2 wn=1 wp=1     ; reset side, drives the PHX chain
+XLQ set_n phx_n phx_q VDD VSS clkgen_nand2 wn=0.8 wp=0.8   ; set side, loaded by XLN only
+XLN reset_n phx_q phx_n VDD VSS clkgen_nand2 wn=1 wp=1     ; reset side, drives the split inverter
 
 * ---- AZ, AZB drivers: 50 fF each ----
-XAS az_n az_split VDD VSS clkgen_inv wn=0.6 wp=1.4          ; split node
-XAD az_split az_drive VDD VSS clkgen_inv wn=0.5 wp=1.4      ; true side
-XAP az_split az_pass VDD VSS clkgen_pass wn=0.5 wp=1        ; complement side, one inverter delay
-XAT az_drive AZ VDD VSS clkgen_inv wn=1.5 wp=3.5            ; 50 fF in 0.2 ns
-XAC az_pass AZB VDD VSS clkgen_inv wn=1.5 wp=3.5            ; 50 fF in 0.2 ns
+XAS az_n az_split VDD VSS clkgen_inv wn=0.6 wp=1.4          ; split: drives 2 + 5 fF plus the TG
+XAD az_split az_drive VDD VSS clkgen_inv wn=0.5 wp=1.4      ; fan-out 3; PMOS up to match the TG's fall
+XAP az_split az_pass VDD VSS clkgen_pass wn=0.5 wp=1        ; one inverter delay; PMOS 2x passes the rise
+XAT az_drive AZ VDD VSS clkgen_inv wn=1.5 wp=3.5            ; 50 fF: 0.14 ns 10-90 % at tt
+XAC az_pass AZB VDD VSS clkgen_inv wn=1.5 wp=3.5            ; equal to the true driver
 
 * ---- PHR, PHRB drivers: 150 fF each ----
-XRS phr_n phr_split VDD VSS clkgen_inv wn=1 wp=2.4          ; split node
-XRD phr_split phr_drive VDD VSS clkgen_inv wn=1 wp=2.4      ; true side
-XRP phr_split phr_pass VDD VSS clkgen_pass wn=1 wp=2        ; complement side
-XRT phr_drive PHR VDD VSS clkgen_inv wn=3 wp=7              ; 150 fF in 0.2 ns
-XRC phr_pass PHRB VDD VSS clkgen_inv wn=3 wp=7              ; 150 fF in 0.2 ns
+XRS phr_n phr_split VDD VSS clkgen_inv wn=1 wp=2.4          ; split: fan-out 4 over both sides
+XRD phr_split phr_drive VDD VSS clkgen_inv wn=1 wp=2.4      ; fan-out 4 into the final gate
+XRP phr_split phr_pass VDD VSS clkgen_pass wn=1 wp=2        ; as the inverter beside it; PMOS 2x
+XRT phr_drive PHR VDD VSS clkgen_inv wn=3 wp=7              ; 150 fF: 0.18 ns 10-90 % at tt
+XRC phr_pass PHRB VDD VSS clkgen_inv wn=3 wp=7              ; equal to the true driver
 
 * ---- PHS, PHSB drivers: 120 fF each ----
-XSS phs_n phs_split VDD VSS clkgen_inv wn=1 wp=2.4          ; split node
-XSD phs_split phs_drive VDD VSS clkgen_inv wn=0.8 wp=2      ; true side
-XSP phs_split phs_pass VDD VSS clkgen_pass wn=0.8 wp=1.6    ; complement side
-XST phs_drive PHS VDD VSS clkgen_inv wn=2.5 wp=6            ; 120 fF in 0.2 ns
-XSC phs_pass PHSB VDD VSS clkgen_inv wn=2.5 wp=6            ; 120 fF in 0.2 ns
+XSS phs_n phs_split VDD VSS clkgen_inv wn=1 wp=2.4          ; split: fan-out 4 over both sides
+XSD phs_split phs_drive VDD VSS clkgen_inv wn=0.8 wp=2      ; fan-out 4 into the final gate
+XSP phs_split phs_pass VDD VSS clkgen_pass wn=0.8 wp=1.6    ; as the inverter beside it; PMOS 2x
+XST phs_drive PHS VDD VSS clkgen_inv wn=2.5 wp=6            ; 120 fF: 0.16 ns 10-90 % at tt
+XSC phs_pass PHSB VDD VSS clkgen_inv wn=2.5 wp=6            ; equal to the true driver
 
 * ---- PHX, PHXB drivers: 300 fF each ----
-XXS phx_n phx_split VDD VSS clkgen_inv wn=1.2 wp=2.8        ; split node
-XXD phx_split phx_drive VDD VSS clkgen_inv wn=1.6 wp=3.8    ; true side
-XXP phx_split phx_pass VDD VSS clkgen_pass wn=1.6 wp=3.6    ; complement side
-XXT phx_drive PHX VDD VSS clkgen_inv wn=5 wp=12             ; 300 fF in 0.25 ns
-XXC phx_pass PHXB VDD VSS clkgen_inv wn=5 wp=12             ; 300 fF in 0.25 ns
+XXS phx_n phx_split VDD VSS clkgen_inv wn=1.2 wp=2.8        ; split: fan-out 4 over both sides
+XXD phx_split phx_drive VDD VSS clkgen_inv wn=1.6 wp=3.8    ; fan-out 4 into the final gate
+XXP phx_split phx_pass VDD VSS clkgen_pass wn=1.6 wp=3.6    ; as the inverter beside it; PMOS 2.25x
+XXT phx_drive PHX VDD VSS clkgen_inv wn=5 wp=12             ; 300 fF: 0.2 ns 10-90 % at tt
+XXC phx_pass PHXB VDD VSS clkgen_inv wn=5 wp=12             ; equal to the true driver
 
 .ends clkgen

@@ -27,9 +27,9 @@ yosys abc -liberty $liberty
 yosys opt_clean -purge
 
 # ---- constants from tie cells, one net per bit ----
-yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys setundef -zero
 yosys splitnets -ports
+yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
 
 # ---- report and write ----

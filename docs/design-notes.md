@@ -200,3 +200,86 @@ at 5.4 and 10.2 MHz with 86 and 79 deg (stab, tt). The core's Iq runs above the 
 - The EA for the NMOS gate had no output range at ss (inputs near 0.42 V, followers clipped at
   VDD). Fix: wider followers in weak inversion; the ss corner still leaves this loop short and is
   listed in signoff/pending.
+
+## Sequencer
+
+rtl/seq.sv: a two-flop synchroniser on EN, then EN_BIAS and EN_AMP as two flops loaded from it
+(they rise on the third CLK edge after EN). A 7-bit counter runs the start-up (cycles 0-127 from
+the rise of EN_BIAS: reset to 31, hold to 127) and a 3-bit counter the frame (c0-c4). Every output
+is a flop loaded with its value for the next cycle, so nothing is decoded after a flop. VALID is
+loaded with READY at each c0 (0 in the first frame after READY) and cleared at c3. With the
+synchronised EN low all flops but the synchroniser clear on the next edge, the same edge at which
+EN_BIAS falls; RSTN clears every flop at once.
+
+tools/synth_seq.tcl (Yosys, read_slang, typical 1.2 V Liberty) maps it onto 75 kit cells: 20
+sg13g2_dfrbpq_1 and 55 gates, 1 530 um2. tools/netlist_spice.py writes build/logic/seq.spice with
+each instance's pins in the order of the kit's .subckt line. Checks: tests/seq_tb.sv, 320 checks of
+all eight outputs before and after each edge through start-up, six frames, disable and a reset in a
+frame; the gate netlist on the kit's Verilog models passes the same bench; the SPICE netlist with
+the kit's cell SPICE at 50 MHz (private deck, clkgen and its loads attached) agrees with the RTL
+at 35 mid-cycle samples from cycle 115 to 150 at tt, ss and ff (about 17 min a corner). The first frame starts 2 650 ns after the bench's first edge (90 ns + 128 x 20 ns).
+
+Failures met:
+- Yosys merged EN_BIAS and EN_AMP into one flop (same D, clock and reset) and wrote
+  `assign EN_BIAS = EN_AMP`, which a SPICE subcircuit cannot express without a buffer. Cause:
+  opt_merge merges equal cells; a keep attribute on the RTL wires does not reach the flops.
+  Fix: the script sets keep on the two driver cells; the converter refuses two shorted ports.
+- The netlist's ports came out as CLK EN RSTN, not in the declared order. Fix: the script hands
+  the required order to the converter, which checks that it is the same set.
+- Yosys names such as `_000_` became bare numbers, and a net named 0 is ground in SPICE. Fix:
+  names not starting with a letter get an `n` prefix.
+- Icarus rejects the specify blocks of the kit's cell Verilog ("ifnone with an edge-sensitive
+  path"). The private gate-level run strips them and ties each delayed_ net to its pin.
+
+## Clock generator
+
+ip/clkgen.spice turns the three raw phases into AZ, PHR, PHX, PHS and their complements.
+Break-before-make comes from the driven outputs, each through a two-inverter delay line:
+AZ = PHR_RAW & !PHS'; PHR = (PHR_RAW | AZ') & !PHS'; PHS = PHS_RAW & !AZ' & !PHR'; PHX is a NAND
+latch set by PHT_RAW & !AZ' & !PHR' and reset by AZ' & PHR' or by idle = !PHT_RAW' & !PHR_RAW
+(X' is X delayed). Each pair leaves one split node: an inverter to the true driver and an
+always-on TG to the complement driver, both final inverters equal.
+
+Sizing:
+- Final drivers: measured 10-90 % resistance about 1.2 kohm um for the NMOS and 3 kohm um for the
+  PMOS (Wn = 4 um into 300 fF: 0.22 ns fall, Wp = 8 um: 0.27 ns rise), so Wp = 2.4 Wn and
+  Wn = 2.2 x 1.2 kohm um x 1.15 C / 0.2 ns (15 % self-load): 300 fF 4.6 -> 5 um, 150 fF
+  2.3 -> 3 um, 120 fF 1.8 -> 2.5 um, 50 fF 0.8 -> 1.5 um. Edges at tt 0.14 (AZ) to 0.22 ns (PHXB).
+- Pre-driver and TG at fan-out 4 into the final gate, the split inverter at fan-out 4 over both
+  sides. The TG's PMOS is 2-2.25 times its NMOS, since it passes the rising edge.
+- Delay lines: the inverter table gives a delay spread ss/ff of 66/32 ps = 2.0 at L = 0.13 um and
+  151/113 ps = 1.33 at L = 0.45 um; two inverters at L = 0.8 um measured 0.61/0.68/0.59 ns at
+  tt/ss/ff (cold ss gains mobility where long devices do not saturate). A gap is one line, one gate
+  and three driver stages; with lines of 0.48 ns at tt (0.46 ff, 0.57 ss: Wn 0.4 um, Wp 1 um,
+  L 0.65 um for AZ and PHR, 0.75 um for PHSB, whose gates are one stage faster) the gaps are
+  0.80-0.98 ns at tt. The PHT_RAW delay in idle is two L = 0.3 um inverters, 0.13 ns.
+
+Figures (`signoff sim signoff/readout.toml clkgen --corner X`), ns:
+
+| corner | gap_min | gap_max | edge_max | skew_max | phs_off |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.801 | 0.979 | 0.218 | 0.010 | 0.270 |
+| ss_1p08V_m20C | 1.075 | 1.361 | 0.310 | 0.014 | 0.408 |
+| ff_1p32V_85C | 0.676 | 0.821 | 0.172 | 0.010 | 0.202 |
+
+Supply power over two frames with the bench loads: 23 uW at tt (18 ss, 29 ff), of which the
+1.24 pF of switch gates take 18 uW at tt. Driven from the synthesised seq, PHS opens 0.44 ns
+(ss 0.72, ff 0.33) after the CLK edge into c0 and AZ closes 1.26 ns (1.82, 1.03) after it; PHX
+reaches the transfer state 2.3 ns (3.3, 1.9) after the edge into c3. If EN falls in a transfer,
+idle returns PHX at once, with AZ and PHR still open: the off state, not a frame.
+
+Failures met:
+- The first logic, drawn on paper, made PHX combinational; it fails: just after the T -> R edge
+  (PHS open, AZ and PHR not yet closed) the inputs equal those just after EN rises, where PHX must
+  stay in reset. Cause: the order asks PHX to remember the transfer; a combinational PHX would
+  pulse EXC for about one gap at off -> start-up and at hold -> first frame. Fix: the latch, with
+  idle to reset it in the hold and off, so that every static state (the .op of the front-end
+  benches included) has one solution; checked by .op in all four static input states.
+- With PHT_RAW itself in idle, a PHT_RAW falling a few tens of ps before PHR_RAW rises (two flops,
+  unequal loads) fires idle at the T -> R edge. Fix: PHT_RAW delayed 0.13 ns there. With +/-150 ps
+  of skew between the raw inputs no output gains a crossing or a glitch above 2 mV at any corner.
+- Complements lagged by 30 ps (tt) to 85 ps (ss) whenever the true output rose. Cause: the TG
+  passed the rising split node through a PMOS as wide as its NMOS. Fix: PMOS 2-2.25 times the
+  NMOS (and the AZ pre-driver's PMOS up to match the falling edge): at most 14 ps over corners.
+- The first delay lines (L = 0.8 um) put the gaps at 0.84-1.12 ns at tt and up to 1.51 ns at ss.
+  Fix: L = 0.65 um (0.75 um for PHSB), which centres them in the 0.5-1.5 ns window.
