@@ -23,7 +23,7 @@ tables:
 # ---- sequencer -------------------------------------------------------------
 logic: build/logic/seq.spice
 
-build/logic/seq.spice: rtl/seq.sv tools/synth_seq.tcl
+build/logic/seq.spice: rtl/seq.sv tools/synth_seq.tcl tools/netlist_spice.py
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -c tools/synth_seq.tcl
 

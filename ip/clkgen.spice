@@ -109,12 +109,12 @@ XRP phr_split phr_pass VDD VSS clkgen_pass wn=1 wp=2        ; as the inverter be
 XRT phr_drive PHR VDD VSS clkgen_inv wn=3 wp=7              ; 150 fF: 0.18 ns 10-90 % at tt
 XRC phr_pass PHRB VDD VSS clkgen_inv wn=3 wp=7              ; equal to the true driver
 
-* ---- PHS, PHSB drivers: 120 fF each ----
-XSS phs_n phs_split VDD VSS clkgen_inv wn=1 wp=2.4          ; split: fan-out 4 over both sides
-XSD phs_split phs_drive VDD VSS clkgen_inv wn=0.8 wp=2      ; fan-out 4 into the final gate
-XSP phs_split phs_pass VDD VSS clkgen_pass wn=0.8 wp=1.6    ; as the inverter beside it; PMOS 2x
-XST phs_drive PHS VDD VSS clkgen_inv wn=2.5 wp=6            ; 120 fF: 0.16 ns 10-90 % at tt
-XSC phs_pass PHSB VDD VSS clkgen_inv wn=2.5 wp=6            ; equal to the true driver
+* ---- PHS, PHSB drivers: 120 fF stand-in, 250 fF of sampler gates ----
+XSS phs_n phs_split VDD VSS clkgen_inv wn=1.2 wp=2.8        ; split: fan-out 4 over both sides
+XSD phs_split phs_drive VDD VSS clkgen_inv wn=1.6 wp=3.8    ; fan-out 4 into the final gate
+XSP phs_split phs_pass VDD VSS clkgen_pass wn=1.6 wp=3.6    ; as the inverter beside it; PMOS 2.25x
+XST phs_drive PHS VDD VSS clkgen_inv wn=5 wp=12             ; sampler's 250 fF + wire: 0.22 ns 10-90 % at tt
+XSC phs_pass PHSB VDD VSS clkgen_inv wn=5 wp=12             ; equal to the true driver
 
 * ---- PHX, PHXB drivers: 300 fF each ----
 XXS phx_n phx_split VDD VSS clkgen_inv wn=1.2 wp=2.8        ; split: fan-out 4 over both sides

@@ -244,7 +244,8 @@ Sizing:
 - Final drivers: measured 10-90 % resistance about 1.2 kohm um for the NMOS and 3 kohm um for the
   PMOS (Wn = 4 um into 300 fF: 0.22 ns fall, Wp = 8 um: 0.27 ns rise), so Wp = 2.4 Wn and
   Wn = 2.2 x 1.2 kohm um x 1.15 C / 0.2 ns (15 % self-load): 300 fF 4.6 -> 5 um, 150 fF
-  2.3 -> 3 um, 120 fF 1.8 -> 2.5 um, 50 fF 0.8 -> 1.5 um. Edges at tt 0.14 (AZ) to 0.22 ns (PHXB).
+  2.3 -> 3 um, 50 fF 0.8 -> 1.5 um. PHS, PHSB: 5 um, for the sampler's 250 fF of gates (below).
+  Edges at tt 0.14 (AZ) to 0.22 ns (PHXB).
 - Pre-driver and TG at fan-out 4 into the final gate, the split inverter at fan-out 4 over both
   sides. The TG's PMOS is 2-2.25 times its NMOS, since it passes the rising edge.
 - Delay lines: the inverter table gives a delay spread ss/ff of 66/32 ps = 2.0 at L = 0.13 um and
@@ -252,18 +253,18 @@ Sizing:
   tt/ss/ff (cold ss gains mobility where long devices do not saturate). A gap is one line, one gate
   and three driver stages; with lines of 0.48 ns at tt (0.46 ff, 0.57 ss: Wn 0.4 um, Wp 1 um,
   L 0.65 um for AZ and PHR, 0.75 um for PHSB, whose gates are one stage faster) the gaps are
-  0.80-0.98 ns at tt. The PHT_RAW delay in idle is two L = 0.3 um inverters, 0.13 ns.
+  0.78-0.98 ns at tt. The PHT_RAW delay in idle is two L = 0.3 um inverters, 0.13 ns.
 
 Figures (`signoff sim signoff/readout.toml clkgen --corner X`), ns:
 
 | corner | gap_min | gap_max | edge_max | skew_max | phs_off |
 |---|---|---|---|---|---|
-| tt_1p20V_27C | 0.801 | 0.979 | 0.218 | 0.010 | 0.270 |
-| ss_1p08V_m20C | 1.075 | 1.361 | 0.310 | 0.014 | 0.408 |
-| ff_1p32V_85C | 0.676 | 0.821 | 0.172 | 0.010 | 0.202 |
+| tt_1p20V_27C | 0.781 | 0.979 | 0.218 | 0.009 | 0.273 |
+| ss_1p08V_m20C | 1.044 | 1.360 | 0.310 | 0.012 | 0.412 |
+| ff_1p32V_85C | 0.672 | 0.821 | 0.172 | 0.010 | 0.203 |
 
-Supply power over two frames with the bench loads: 23 uW at tt (18 ss, 29 ff), of which the
-1.24 pF of switch gates take 18 uW at tt. Driven from the synthesised seq, PHS opens 0.44 ns
+Supply power over two frames with the bench loads: 24 uW at tt (19 ss, 30 ff), of which the
+1.24 pF of switch gates take 18 uW at tt. Driven from the synthesised seq (first PHS drivers), PHS opens 0.44 ns
 (ss 0.72, ff 0.33) after the CLK edge into c0 and AZ closes 1.26 ns (1.82, 1.03) after it; PHX
 reaches the transfer state 2.3 ns (3.3, 1.9) after the edge into c3. If EN falls in a transfer,
 idle returns PHX at once, with AZ and PHR still open: the off state, not a frame.
@@ -283,3 +284,9 @@ Failures met:
   NMOS (and the AZ pre-driver's PMOS up to match the falling edge): at most 14 ps over corners.
 - The first delay lines (L = 0.8 um) put the gaps at 0.84-1.12 ns at tt and up to 1.51 ns at ss.
   Fix: L = 0.65 um (0.75 um for PHSB), which centres them in the 0.5-1.5 ns window.
+- The bench's stand-in loads are not the cells' loads. The gate charge of the switch cells over a
+  full swing at tt is 246/253 fF on PHS/PHSB (sampler, 2 x 130 um NMOS and 2 x 140 um PMOS),
+  73/64 fF on PHR/PHRB, 122 fF on PHX and PHXB. With those loads plus 30 fF of wire the first PHS
+  drivers (2.5/6 um) gave 0.37 ns edges at tt and 0.53 ns at ss. Fix: PHS drivers as PHX's
+  (final 5/12 um): 0.22 ns at tt and 0.31 ns at ss on the cells' loads, gaps 0.79-0.92 ns at tt,
+  1.07-1.28 ns at ss, 0.68-0.78 ns at ff; the bench keeps the stand-ins.
