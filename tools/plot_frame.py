@@ -24,6 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 FRAME_S = 100e-9
 AFTER_S = 5e-9
+HELD_AFTER_S = 3e-9
 MAX_BYTES = 100_000
 
 
@@ -113,14 +114,17 @@ def plot(path_in, path_out):
     top.grid(alpha=0.3)
     top.legend(loc="best", fontsize=8)
     bottom.plot(t_ns, [phs[k] for k in keep], lw=1.0, color="k")
-    bottom.set_ylabel("PHS, V")
-    bottom.set_xlabel(f"t - {start * 1e9:.1f} ns (ns)")
+    bottom.set_ylabel("PHS_RAW, V")
+    bottom.set_xlabel(f"time from {start * 1e9:.1f} ns (ns)")
     bottom.grid(alpha=0.3)
     if marker is not None:
-        held = adc[max(k for k in keep if time[k] <= marker)] * 1e3
+        # the held value is read 3 ns after the raw phase falls, as the convert bench reads it,
+        # so that the sampler's own opening and charge injection are in it
+        held_at = min(marker + HELD_AFTER_S, time[keep[-1]])
+        held = adc[max(k for k in keep if time[k] <= held_at)] * 1e3
         for axis in (top, bottom):
             axis.axvline((marker - start) * 1e9, color="grey", lw=0.8, ls="--")
-        top.set_title(f"Conversion frame, held {held:.1f} mV", fontsize=9)
+        top.set_title(f"Conversion frame, held {held:.1f} mV after the sampler opens", fontsize=9)
     else:
         top.set_title("Conversion frame (no sampler opening found)", fontsize=9)
     fig.tight_layout()

@@ -290,3 +290,34 @@ Failures met:
   drivers (2.5/6 um) gave 0.37 ns edges at tt and 0.53 ns at ss. Fix: PHS drivers as PHX's
   (final 5/12 um): 0.22 ns at tt and 0.31 ns at ss on the cells' loads, gaps 0.79-0.92 ns at tt,
   1.07-1.28 ns at ss, 0.68-0.78 ns at ff; the bench keeps the stand-ins.
+- The output common mode at sampling is 175 mV above VCM at ss_1p08V_m20C and 189 mV below it at
+  ff_1p32V_85C (convert, cm_mv). Cause: at the capacitor corners Cref moves by 10 % against the
+  bench sensor, so each summing node takes about 120 fC of common-mode charge, and stage 1's
+  single tail, with its NMOS sources on VSS, keeps the input common mode in place, so the charge
+  lands on Cf. Not fixed yet: shared tails at both rails, with CMC holding stage 1's common mode
+  during the auto-zero, is the planned change; the row output_cm is pending.
+
+## Benches
+
+- The noise bench first read 13.9 mV. Cause: ngspice's onoise_total is already the integrated rms
+  voltage and the deck took its square root. Fix: the figure is onoise_total itself (183 uV).
+- The first transfer-configuration operating point put the outputs 311 mV below VCM. Cause: the
+  bench-only 10 Gohm path across Cf carried the summing node's 27 pA of gate and junction leakage.
+  Fix: ideal chokes (1e7 H, above 60 Gohm from 1 kHz) stand in for the stored charge.
+- The start-up bench showed a 17 % peak-to-peak "oscillation" of Iq in a static hold. Cause:
+  trapezoidal ringing of the supply current in a circuit at rest (node voltages moved by uV).
+  Fix: gear integration for every run, in the configuration's [spice] options.
+- The stab deck lost its figures. Cause: vectors made with let belong to the plot current at the
+  time, and each .ac run makes a new plot. Fix: each loop's figures are printed right after its
+  two runs.
+- convert and iq found no operating point at ss_1p08V_m20C (NaN after source stepping). Fix: iq
+  gets node guesses for the summing nodes and outputs; convert and power start from power-up
+  (uic), as the readout does, with the reference front end held in its start-up reset for 1 us.
+
+## Open items
+
+- The sampler's charge injection moves the held differential value by about 30 mV at full scale
+  (convert at tt: -399 mV on the outputs, -428.7 mV held), a gain error of about 7 % with some
+  curvature. The 400 ns reference carries the same injection, so the function rows do not see it;
+  the inl row does (0.10 % at tt). Smaller sampler devices with half-size dummies are the next
+  step.

@@ -1,0 +1,15 @@
+# loop_pm: attempts at the slow corner
+
+The row asks for 60 deg of differential phase margin at every corner. Each attempt below changed
+ip/ra_core.spice and was measured with
+`signoff sim signoff/readout.toml stab --corner ss_1p08V_m20C --samples 0` (schematic).
+
+| Attempt | Change | ss_1p08V_m20C | tt_1p20V_27C |
+|---|---|---|---|
+| 1 | stage-2 degeneration 4 kohm on both drivers, Iq references 1.25 uA | 52.8 deg at 60 MHz | 63.4 deg at 49.6 MHz |
+| 2 | driver A's degeneration 3 kohm (so that the PMOS-gate regulation reaches the slow corner), Iq references 1.0 uA | 50.4 deg | 64.0 deg |
+
+Two attempts are recorded; the row stays pending. The slow corner's A1 and A3 rise in the cold
+(gm/ID is higher at -20 C), so the crossover moves up by 20 % against tt while the stage-1 pole
+falls with the triode tail. A third attempt should reduce the cold gain rather than Iq, for example
+by regulating gm3 instead of Iq.
