@@ -40,8 +40,7 @@ XEXC VEXC PHX PHXB EXC EXCB VDD 0 excite
 XCAP INP INN EXCB OUTP OUTN caps
 XAMP INP INN AP AN CMC CMCREF VCTRLP VCTRLN AZ AZB EN ENB VDD 0 VDDOP VDDON VSSO ringamp
 XREG IBIAS EN CMCREF EAP EAN VCTRLP VCTRLN VDD 0 dzreg
-XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD HOLDB VDD 0 cmfb
-VHOLDB HOLDB 0 {vdd}
+XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD VDD 0 cmfb
 XRST OUTP OUTN VCM PHR PHRB VDD 0 resetsw
 XSMP OUTP OUTN ADCP ADCN PHS PHSB VDD 0 sampler
 XWINP INP 0 cparasitic c=10f

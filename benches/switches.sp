@@ -63,11 +63,9 @@ VOUTN outn_held 0 {vcm}
 * CMFB coupling
 * ============================================================================
 VHOLD hold_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
-VHOLDB holdb_source 0 pwl(0 0 20n 0 20.2n {vdd})
 VPHR phr_source 0 pwl(0 {vdd} 40n {vdd} 40.2n 0)
 VPHRB phrb_source 0 pwl(0 0 40n 0 40.2n {vdd})
 RHOLD hold_source hold 100
-RHOLDB holdb_source holdb 100
 RPHR phr_source phr 100
 RPHRB phrb_source phrb 100
 VOUTCMP outp 0 pwl(0 {vcm} 50n {vcm} 51n {vcm+0.05})
@@ -77,7 +75,7 @@ VCMCREF cmcref_source 0 0.7
 RCMCREF cmcref_source cmcref 10k
 * amplifier PMOS gates on CMC
 CCMC cmc 0 80f
-XCMFB outp outn vcm cmc cmcref phr phrb hold holdb vdd 0 cmfb
+XCMFB outp outn vcm cmc cmcref phr phrb hold vdd 0 cmfb
 
 .options method=gear reltol=1e-4
 .save i(vresetp) i(vresetn) i(vsamplep) i(vsamplen) i(vexct) i(vexcbt) i(vexcr) i(vexcbr)

@@ -10,11 +10,14 @@
 * 20 fF of junctions, CMC follows 0.64-0.69 of the output common mode, and a
 * Cs error shrinks to 0.6 of itself each frame.  Top plates face CMC/CMCREF.
 
-.subckt cmfb OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD HOLDB VDD VSS
+.subckt cmfb OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD VDD VSS
 
 * ============================================================================
 * Phase logic
 * ============================================================================
+XHOLDP HOLDB HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; HOLD changes once at start-up, a small inverter
+XHOLDN HOLDB HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; HOLD changes once at start-up, a small inverter
+
 * REFRESH = PHR | HOLD from the complements, TRANSFER = its inverse; one gate
 * each, so both edges leave together
 XNREFRESHA REFRESH PHRB REFRESH_STACK VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, falls with the NOR rise
