@@ -9,8 +9,12 @@ value of the same design at tt_1p20V_27C.
 |---|---|---|---|---|
 | 1 | stage-2 degeneration 4 kohm on both drivers, Iq references 1.25 uA | 1.96 | op not found (before the bench's nodesets) | 2.37 (+21 %) |
 | 2 | driver A's degeneration 3 kohm, Iq references 1.0 uA | 1.68 | 1.65 (-2.0 %) | 2.25 (+34 %) |
+| 3 | reference currents from unit copies of the bias diodes (5 uA, no 0.4 um mirrors), stage-3 references at K = 5, NMOS mirrors at L = 2 um | 1.235 | 1.164 (-5.8 %) | 1.590 (+28.7 %) |
+| 4 | attempt 3 plus a follower from each reference's drain to its gate, so that the reference drains sit near 0.6 V | 0.941 | 0.699 (-26 %) | 1.371 (+46 %) |
 
-Two attempts are recorded; the row stays pending. Attempt 2 closed the regulation loop of the
-PMOS gate at ss and cost the fast corner. The references are diode-connected stage-3 copies whose
-drains sit at their gates, while the core's drains sit at VCM, so drain-induced shifts at 85 C
-are not replicated; a reference held at VCM is the next attempt.
+Four attempts are recorded; the row stays pending, and attempt 3 is the design kept. Attempt 2
+closed the regulation loop of the PMOS gate at ss and cost the fast corner. The operating points
+of the stab bench showed that the reference currents themselves moved by -28 % and +50 % over the
+corners (0.4 um mirrors against 2 and 4 um diodes), which attempt 3 removed. Attempt 4 tested the
+idea that the remaining excess is the core's higher drain voltage: it widened the spread and was
+reverted, so the cause of the last +29 % at ff is not found yet.
