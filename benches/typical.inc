@@ -3,4 +3,4 @@
 * ============================================================================
 * Typical output-stage quiescent current of one half, in uA, as the iq bench
 * measures it at tt_1p20V_27C; read by the decks as v(iqtyp).
-VIQTYP IQTYP 0 1.235
+VIQTYP IQTYP 0 1.68

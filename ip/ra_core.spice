@@ -86,20 +86,20 @@ XENP ENB EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XENN ENB EN_BIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; local inverter
 
 * ---- IBIAS mirrors ---------------------------------------------------------
-XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA reference diode, long: little CLM in its copies
-XMB1 VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 10 uA into the PMOS diode
+XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA reference diode
+XMB1 VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 10 uA into the PMOS diode
 XMB2 VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 tail units, sets VBP and CMCREF
-XMB3 NREF IBIAS VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; a copy of the diode, 5 uA: no narrow-width error
-XMB4 VGNREF VBP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one tail unit, 5 uA: no narrow-width error
-XMB5 EAPT IBIAS VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_P
-XMB6 EANT IBIAS VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_N
+XMB3 NREF IBIAS VSS VSS sg13_lv_nmos w=0.4u l=1u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA, the PMOS Iq reference
+XMB4 VGNREF VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA, the NMOS Iq reference
+XMB5 EAPT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_P
+XMB6 EANT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_N
 
 XOFB0 IBIAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirrors off
 XOFB1 VBP EN_BIAS VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; tails off
 
-* ---- Iq references: stage-3 copies (K = 5) ----------------------------------
-XMQP NREF NREF VDD VDD sg13_lv_pmos w=20u l=0.45u ng=4 as=3.8p ad=3.8p ps=21.5u pd=21.5u  ; five stage-3 PMOS at 5 uA: the density of 1 uA in one
-XMQN VGNREF VGNREF VSS VSS sg13_lv_nmos w=10u l=0.45u ng=2 as=1.9p ad=1.9p ps=10.8u pd=10.8u  ; five stage-3 NMOS at 5 uA: the density of 1 uA in one
+* ---- Iq references: stage-3 copies at Iq ------------------------------------
+XMQP NREF NREF VDD VDD sg13_lv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; stage-3 PMOS copy, VGP reference
+XMQN VGNREF VGNREF VSS VSS sg13_lv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; stage-3 NMOS copy, VGN reference
 
 * ---- stage-1 replica, never switched --------------------------------------
 XRT1 RTAIL VBP VDD VDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; 3 units: an eighth of the shared tail, a quarter of one half

@@ -168,18 +168,19 @@ A2 = gm_eff * R at about 4 (12.9 dB measured) on every corner, and the load keep
 pole near 150 MHz (C about 25 fF). Released, the PMOS gate rises through its load to VDD, and the
 NMOS gate rises to I_source * R = 0.6-0.75 V, so stage 3 reaches 90-150 uA either way.
 
-Stage 3 is 4/0.45 um PMOS and 2/0.45 um NMOS on VDDOP/VDDON and VSSO, at Iq = 2.0 uA a half
-(0.5 and 1.0 uA/um, gm/ID about 20, Gm3 about 80 uS). With A1 * A2 * Gm3 of about 5.4 mS and
-beta of about 0.16, the differential loop crosses at 49.6 MHz with 63.4 deg (stab, tt).
+Stage 3 is 4/0.45 um PMOS and 2/0.45 um NMOS on VDDOP/VDDON and VSSO, at Iq = 1.68 uA a half
+(0.4 and 0.8 uA/um, gm/ID about 21, Gm3 about 70 uS). The differential loop crosses at 48.6 MHz
+with 64.0 deg (`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C --samples 0`), and a
+full-scale transfer settles to 0.0006 % at the sampling instant (settle, same form).
 
 The replica (dzreg) carries a quarter of one stage-1 half, never switched, whose trip point XREF
 feeds one copy of each stage-2 driver (K = 1). The references are stage-3 copies (K = 1) carrying
-1.25 uA from IBIAS. EA_P (NMOS pair, 5 uA tail) compares the replica's PMOS-gate voltage with its
-reference and trims driver A's pull-up current (VCTRLP); EA_N compares the NMOS-gate voltage and
-sets driver B's source (VCTRLN), through PMOS followers in weak inversion that keep its pair in
-range at 1.08 V. 2 pF MOS capacitors on VCTRLP and VCTRLN make the dominant poles: the loops cross
-at 5.4 and 10.2 MHz with 86 and 79 deg (stab, tt). The core's Iq runs above the references'
-1.25 uA because its stage-3 drains sit at VCM, not at their gates.
+1 uA each from IBIAS mirrors. EA_P (NMOS pair, 5 uA tail) compares the replica's PMOS-gate voltage
+with its reference and trims driver A's pull-up current (VCTRLP); EA_N compares the NMOS-gate
+voltage and sets driver B's source (VCTRLN), through PMOS followers in weak inversion that keep its
+pair in range at 1.08 V. 2 pF MOS capacitors on VCTRLP and VCTRLN make the dominant poles: the
+loops cross at 6.4 and 10.1 MHz with 84.5 and 79.1 deg (stab, tt). The core's Iq runs above the
+references' 1 uA because its stage-3 drains sit at VCM, not at their gates.
 
 ### Design failures met
 
@@ -197,6 +198,11 @@ at 5.4 and 10.2 MHz with 86 and 79 deg (stab, tt). The core's Iq runs above the 
 - The summing nodes sat 36 mV below the replica's trip point in the transfer phase. Cause: the
   replica's tail was a quarter of the shared tail, twice the current density of a quarter of one
   half. Fix: an eighth of the tail.
+- Iq spans -2 % (ss) to +34 % (ff) of its typical value. The reference currents alone move by -28 %
+  and +50 % over the corners: the 1 uA reference mirrors are 0.4 um wide against 2 and 4 um
+  diodes. Unit copies into K = 5 references narrowed the spread to +29 %, but the lower Iq that
+  came with them failed the fast corner's transfers, so that change was reverted
+  (docs/attempts/iq.md); the row is listed.
 - The EA for the NMOS gate had no output range at ss (inputs near 0.42 V, followers clipped at
   VDD). Fix: wider followers in weak inversion; the ss corner still leaves this loop short and is
   listed in signoff/pending.

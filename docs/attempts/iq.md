@@ -12,9 +12,13 @@ value of the same design at tt_1p20V_27C.
 | 3 | reference currents from unit copies of the bias diodes (5 uA, no 0.4 um mirrors), stage-3 references at K = 5, NMOS mirrors at L = 2 um | 1.235 | 1.164 (-5.8 %) | 1.590 (+28.7 %) |
 | 4 | attempt 3 plus a follower from each reference's drain to its gate, so that the reference drains sit near 0.6 V | 0.941 | 0.699 (-26 %) | 1.371 (+46 %) |
 
-Four attempts are recorded; the row stays pending, and attempt 3 is the design kept. Attempt 2
+Four attempts are recorded; the row stays pending, and attempt 2 is the design kept. Attempt 2
 closed the regulation loop of the PMOS gate at ss and cost the fast corner. The operating points
 of the stab bench showed that the reference currents themselves moved by -28 % and +50 % over the
-corners (0.4 um mirrors against 2 and 4 um diodes), which attempt 3 removed. Attempt 4 tested the
-idea that the remaining excess is the core's higher drain voltage: it widened the spread and was
-reverted, so the cause of the last +29 % at ff is not found yet.
+corners (0.4 um mirrors against 2 and 4 um diodes), which attempt 3 removed; but its lower Iq
+(1.24 uA) cost the fast corner's transfers in the CI run of `bash .ci/run` on it: settling 4.8 %,
+function 4.7 % and inl 0.62 % at ff_1p32V_85C, and settling_mismatch rose to 0.083 % at tt. It was
+reverted. Attempt 4 tested the idea that the remaining excess is the core's higher drain voltage:
+it widened the spread and was reverted too, so the cause of the excess at ff is not found yet.
+The next attempt should take the reference currents from unit copies, as attempt 3 did, while
+keeping Iq near 1.7 uA.
