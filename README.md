@@ -30,12 +30,14 @@ design failures met.
 
 ## 2. Results
 
-The table is signoff's specification table (build/signoff/readout/spec/table.md) from the run named
-below it. Every figure comes from the schematic (no block is drawn yet); the sequencer runs as its
-synthesised netlist of kit standard cells. Rows not met are listed, with their reasons, in
-signoff/pending.
-
-The run is `bash .ci/run` on a clean clone at the commit that added this table (2026-12-20, `signoff run signoff/readout.toml`, 1791 s of its 1812 s on 8 cores). The phase_gaps row was added after it and was measured with `signoff sim signoff/readout.toml clkgen`: 0.67 ns (ff) to 1.04 ns (ss) against at least 0.5 ns. The three stab rows show no figure because the fast corner's operating-point check stops the bench there (Iq is +34 % from typical); at tt the bench gives 64.0 deg (loop), 61.5 deg (common mode) and 79.1 deg (regulation), and at ss 50.4, 50.8 and 87.7 deg.
+The table below is signoff's specification table (build/signoff/readout/spec/table.md) from
+`bash .ci/run` on a clean clone of the commit that precedes this table's (2026-12-20; `signoff run
+signoff/readout.toml` took 1860 s of the run's 1889 s on 8 cores; verdict SIGNOFF OPEN). Every
+figure comes from the schematic, since no block is drawn yet; the sequencer runs as its synthesised
+netlist of kit standard cells. Rows not met are listed, with their reasons, in signoff/pending.
+The three stab rows show no figure because the fast corner's operating-point check stops that
+bench (Iq is +34 % from typical there); at tt the bench gives 64.0 deg (loop), 61.5 deg (common
+mode) and 79.1 deg (regulation), and at ss 50.4, 50.8 and 87.7 deg.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,13 +45,13 @@ The run is `bash .ci/run` on a clean clone at the commit that added this table (
 | Full-scale frame at 10 MS/s: held value against a 400 ns transfer, every corner | at most 0.1 | 0.35453 | % | ff_1p32V_85C | 0.0075832 | 0.35453 | missed on the schematic |
 | Settling error at 40 ns, 400 mV differential step, against a 400 ns transfer | at most 0.1 | 0.35816 | % | ff_1p32V_85C | 0.00062659 | 0.35816 | missed on the schematic |
 | Settling error at 40 ns under mismatch, 10 fixed seeds | at most 0.1 | 0.00157 | % | tt_1p20V_27C sample 4 | 0.00020062 | 0.00157 | met on the schematic |
-| Integral nonlinearity of a 17-point capacitance sweep, share of the 800 mV span | at most 0.2 | 0.076097 | % | tt_1p20V_27C | 0.067174 | 0.076097 | met on the schematic |
+| Integral nonlinearity of a 17-point capacitance sweep, share of the 800 mV span | at most 0.2 | 0.076097 | % | tt_1p20V_27C | 0.044492 | 0.076097 | met on the schematic |
 | Output-stage quiescent current against its typical value | at least -25, at most 25 | 33.945 | % | ff_1p32V_85C | -2.0265 | 33.945 | missed on the schematic |
 | The typical value that iq is held to is the typical corner's | at least -2, at most 2 | 0.13202 | % | tt_1p20V_27C | 0.13202 | 0.13202 | met on the schematic |
 | Output-stage quiescent current under replica-to-core mismatch, 10 fixed seeds | at least -25, at most 25 | 146.49 | % | tt_1p20V_27C sample 4 | -48.026 | 146.49 | missed on the schematic |
 | Amplifier output noise, transfer phase, 1 kHz to 1 GHz, differential rms (.noise, no switch kT/C) | at most 300 | 186.94 | uV | tt_1p20V_27C temp=85 | 183.22 | 186.94 | met on the schematic |
-| Quiescent current 2 us after enable, against its final value | at most 5 | 0.058565 | % | ff_1p32V_85C | 0.0040708 | 0.058565 | met on the schematic |
-| No oscillation: peak-to-peak quiescent current over the last quarter of the start-up run, share of final | at most 1 | 0.019522 | % | ff_1p32V_85C | 0.0013974 | 0.019522 | met on the schematic |
+| Quiescent current 2 us after enable, against its final value | at most 5 | 0.058565 | % | ff_1p32V_85C | 0.0013974 | 0.058565 | met on the schematic |
+| No oscillation: peak-to-peak quiescent current over the last quarter of the start-up run, share of final | at most 1 | 0.019522 | % | ff_1p32V_85C | 0.00048604 | 0.019522 | met on the schematic |
 | Supply power at 10 MS/s with replica and CMFB, without the excitation drivers | at most 500 | 446.61 | uW | tt_1p20V_27C | 446.61 | 446.61 | met on the schematic |
 | Model against transistors at each of the 17 sweep points, share of the 800 mV span | at most 0.2 |  | % |  |  |  | not measured |
 | Differential ringamp loop phase margin, transfer-phase configuration | at least 60 |  | deg |  |  |  | not measured |
@@ -61,9 +63,16 @@ The run is `bash .ci/run` on a clean clone at the commit that added this table (
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
 | SNDR from the model over 4096 samples | at least 54 |  | dB |  |  |  | not measured (stretch) |
-| Overshoot of the full-scale step, share of the step | at most 1 | 10.638 | % | ss_1p08V_m20C | 0.00031675 | 10.638 | missed on the schematic (stretch) |
+| Overshoot of the full-scale step, share of the step | at most 1 | 10.641 | % | ss_1p08V_m20C | 0.00031675 | 10.641 | missed on the schematic (stretch) |
 | Output common mode at the sampling instant, from VCM, worst frame | at least -30, at most 30 | -189.21 | mV | ff_1p32V_85C | -189.21 | 174.86 | missed on the schematic |
-| Quiescent current at the end of the start-up run against its typical value | at least -25, at most 25 | 33.857 | % | ff_1p32V_85C | -2.031 | 33.857 | missed on the schematic |
+| Quiescent current at the end of the start-up run against its typical value | at least -25, at most 25 | 33.857 | % | ff_1p32V_85C | -2.0271 | 33.857 | missed on the schematic |
+| Shortest break-before-make gap between the switch phases | at least 0.5 | 0.67191 | ns | ff_1p32V_85C | 0.67191 | 1.0437 | met on the schematic |
+
+docs/frame.png, written by `make` with tools/plot_frame.py from the convert bench at tt, shows
+the last frame: the outputs settle in the transfer, and the held value includes the sampler's
+charge injection.
+
+![Conversion frame at tt](docs/frame.png)
 
 ## 3. Use
 

@@ -4,7 +4,7 @@ Each finding of the design review (doc/design_review.rst) is answered by a test 
 first cut. All figures are from the schematic. A run named `signoff sim ... --samples 0` was made
 with that command from the repository root, one bench at one corner (the mismatch runs without
 `--samples 0`, ten fixed seeds); the rows marked CI come from the run of `bash .ci/run` (`signoff run
-signoff/readout.toml`, 2026-12-20, 1812 s on 8 cores), which repeats every corner row. The table gives each finding's test or run, its command and the figure it gave.
+signoff/readout.toml`, 2026-12-20, 1889 s on 8 cores), which repeats every corner row. The table gives each finding's test or run, its command and the figure it gave.
 
 | Finding | Test or run | Command | Figure |
 |---|---|---|---|
@@ -18,4 +18,4 @@ signoff/readout.toml`, 2026-12-20, 1812 s on 8 cores), which repeats every corne
 | DR8 | cm_mv of convert; cm_pm of stab | convert and stab commands above | cm_pm 61.6 deg (tt), 71.6 deg (ff), 51.0 deg (ss); cm_mv (CI) -0.3 mV (tt), +174.9 mV (ss), -189.2 mV (ff): the common-mode case S3, listed |
 | DR9 | iq_frame_ua of convert against iq | convert command above | CI: iq_frame_ua 1.83 uA (tt), 1.82 uA (ss), 2.30 uA (ff), the larger half at the end of the reference's 400 ns transfer; the static iq bench gives 1.68, 1.65 and 2.25 uA |
 | DR10 | settle at ss: summing-node common-mode swing; switches edge mismatch | `signoff sim signoff/readout.toml settle --corner ss_1p08V_m20C --samples 0` | CI: summing-node common-mode swing 28.3 mV (tt), 105.9 mV (ss), 113.5 mV (ff); settling 0.030 % at ss; excitation edges within 1.6 % (tt) and 9.3 % (ss) by the switches bench |
-| DR11 | CI wall time | `.ci/run` | 1812 s on 8 cores for the whole of .ci/run, of which 1791 s is `signoff run` |
+| DR11 | CI wall time | `.ci/run` | 1889 s on 8 cores for the whole of .ci/run, of which 1860 s is `signoff run`; the aim is 1800 s |
