@@ -4,7 +4,8 @@
 # Cases: 17 points at -100..+100 fF in 12.5 fF steps. The bow case is
 # y = -4 mV/fF * x + a * x^2 with a = 1.28e-7 V/fF^2: the fitted line keeps the
 # slope and takes the mean of a*x^2 (3750 a), so the largest residual is at the
-# ends, a*(10000 - 3750) = 0.8 mV, 0.1 % of 800 mV.
+# ends, a*(10000 - 3750) = 0.8 mV, 0.1 % of 800 mV. The flat case (+/-0.1 mV, as from a
+# dead amplifier) is nearly straight and must fail, not pass with a small INL.
 
 import os
 import subprocess
@@ -57,7 +58,7 @@ def test_reads_the_signoff_folder():
 
 
 @pytest.mark.parametrize("case", ["no_such_file.dat", "inl_garbled.dat", "inl_nan.dat",
-                                  "inl_short.dat"])
+                                  "inl_short.dat", "inl_flat.dat"])
 def test_bad_input_fails(case):
     code, figures = run(CASES / case)
     assert code != 0

@@ -21,6 +21,7 @@ from pathlib import Path
 
 POINTS = 17
 SPAN_V = 0.8          # full differential output span, -400..+400 mV
+MIN_SPAN_V = 0.4      # a sweep whose line spans less has not moved the output
 
 
 class FitError(Exception):
@@ -77,6 +78,10 @@ def fit(points):
     sxy = sum((x - mean_x) * (y - mean_y) for x, y in points)
     slope = sxy / sxx
     worst = max(abs(y - mean_y - slope * (x - mean_x)) for x, y in points)
+    reach = abs(slope) * (max(x for x, _ in points) - min(x for x, _ in points))
+    if reach < MIN_SPAN_V:
+        # a dead or clipped amplifier gives a flat, perfectly straight line
+        raise FitError(f"the fitted line spans {reach * 1e3:.1f} mV, less than {MIN_SPAN_V * 1e3:.0f} mV")
     return 100.0 * worst / SPAN_V, 1000.0 * slope
 
 
