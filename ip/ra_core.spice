@@ -6,7 +6,7 @@
 * multi-finger devices (even ng) share drains, as = ad = w*0.19u, ps = pd = w+2*ng*0.19u.
 *
 * Both stage-2 drivers take stage 1's output on an NMOS of stage 1's length,
-* so they run at stage 1's current density, which IBIAS fixes at every corner.
+* degenerated, so their currents follow stage 1's, which IBIAS fixes.
 * The replica trims each driver with one PMOS current (VCTRLP, VCTRLN) so that
 * the stage-3 gates sit at the voltages of stage-3 copies carrying Iq.
 
@@ -21,22 +21,22 @@ XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=48u l=0.5u ng=8 as=9.12p ad=9.12p ps=51.0u 
 XMT2 TAIL CMC VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; 4 units at CMC, the CM control
 
 * ---- half P ----------------------------------------------------------------
-XMP1P X1P INP TAIL TAIL sg13_lv_pmos w=96u l=0.13u ng=16 as=18.2p ad=18.2p ps=102u pd=102u  ; gm/ID 20 at 70 uA, bulk on the tail for headroom
-XMN1P X1P INP VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=9.12p ad=9.12p ps=51.0u pd=51.0u  ; gm/ID 18 at 70 uA, A1 about 17
+XMP1P X1P INP TAIL TAIL sg13_lv_pmos w=96u l=0.13u ng=16 as=18.2p ad=18.2p ps=102u pd=102u  ; gm/ID 20 by the tables at 70 uA (1.8 mS at the 86 uA simulated), bulk on the tail for headroom
+XMN1P X1P INP VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=9.12p ad=9.12p ps=51.0u pd=51.0u  ; gm/ID 20 by the tables at 70 uA (1.8 mS simulated), A1 about 17
 XAZNP INP AZ X1P VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; auto-zero, tau 1.4 ns set by gm1
 XAZPP INP AZB X1P VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; auto-zero, p side
 
-XMNAP GPP X1P SNAP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, stage 1's current density: 0.65 V across the load
+XMNAP GPP X1P SNAP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, about 12 uA at tt: 0.55 V across the load before the trim
 XRSNAP SNAP VSS VSS rhigh w=0.5u l=0.9u  ; 3 kohm degeneration: A2 near 5, less DIBL spread
 XRLAP VDD GPP VSS rhigh w=0.5u l=14u  ; 46 kohm: covers the stage-3 PMOS gate drive at every corner
 XMKAP GPP VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; trim, off at the top of EA_P's range
-XMNBP GNP X1P SNBP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, as XMNAP: its 12 uA lifts the NMOS gate to 0.75 V when released
-XRSNBP SNBP VSS VSS rhigh w=0.5u l=1.2u  ; degeneration, as above
-XRLBP GNP VSS VSS rhigh w=0.5u l=10.7u  ; 35 kohm: the NMOS gate rises to 0.75 V when the input lets go
-XMKBP GNP VCTRLN VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; source, about 21 uA
+XMNBP GNP X1P SNBP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, about 9 uA at tt, which the source carries on top of the load current
+XRSNBP SNBP VSS VSS rhigh w=0.5u l=1.2u  ; 4 kohm degeneration
+XRLBP GNP VSS VSS rhigh w=0.5u l=10.7u  ; 35 kohm: the NMOS gate rises to about 0.6 V at tt when the input lets go
+XMKBP GNP VCTRLN VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; source, about 17 uA at tt
 
-XMP3P OUTP GPP VDDOP VDDOP sg13_lv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; Iq at gm/ID 15, 150 uA at full drive
-XMN3P OUTP GNP VSSO VSS sg13_lv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; Iq at gm/ID 15, 150 uA at 0.75 V
+XMP3P OUTP GPP VDDOP VDDOP sg13_lv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gm/ID about 20 at Iq, 210 uA at full drive
+XMN3P OUTP GNP VSSO VSS sg13_lv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gm/ID about 20 at Iq, 70 uA with its gate at 0.6 V
 
 XOFPP GPP AZB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stage 3 off in reset
 XOEPP GPP EN_AMP VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stage 3 off when disabled
@@ -89,8 +89,8 @@ XENN ENB EN_BIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA reference diode
 XMB1 VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 10 uA into the PMOS diode
 XMB2 VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 tail units, sets VBP and CMCREF
-XMB3 NREF IBIAS VSS VSS sg13_lv_nmos w=0.4u l=1u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA, the PMOS Iq reference
-XMB4 VGNREF VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA, the NMOS Iq reference
+XMB3 NREF IBIAS VSS VSS sg13_lv_nmos w=0.4u l=1u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA by ratio, the PMOS Iq reference; 1.15 uA simulated at tt, narrow-width and VDS errors move it over the corners
+XMB4 VGNREF VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA by ratio, the NMOS Iq reference; 1.55 uA simulated at tt, as XMB3
 XMB5 EAPT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_P
 XMB6 EANT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_N
 
@@ -127,16 +127,16 @@ XEP4 EAPOUT EPD VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * Both inputs sit near 0.3 V; PMOS followers move them up for an NMOS pair.
 XENF1 VSS GNR ENS1 VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=3.04p ad=3.04p ps=16.8u pd=16.8u  ; level shift in weak inversion, room at 1.08 V
 XENF2 VSS VGNREF ENS2 VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=3.04p ad=3.04p ps=16.8u pd=16.8u  ; level shift in weak inversion, room at 1.08 V
-XENB1 ENS1 VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA follower bias
-XENB2 ENS2 VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA follower bias
+XENB1 ENS1 VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; follower bias, 1 uA by ratio
+XENB2 ENS2 VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; follower bias, 1 uA by ratio
 XEN1 END ENS1 EANT VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input pair, low offset
 XEN2 EANOUT ENS2 EANT VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input pair, low offset
 XEN3 END END VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror load
 XEN4 EANOUT END VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror load
 
 * ---- VCTRL decoupling and park-off ----------------------------------------
-XCDP VDD VCTRLP VDD VDD sg13_lv_pmos w=20u l=10u as=6.8p ad=6.8p ps=40.7u pd=40.7u  ; 2 pF MOS cap, dominant pole
-XCDN VDD VCTRLN VDD VDD sg13_lv_pmos w=20u l=10u as=6.8p ad=6.8p ps=40.7u pd=40.7u  ; 2 pF MOS cap, dominant pole
+XCDP VDD VCTRLP VDD VDD sg13_lv_pmos w=20u l=10u as=6.8p ad=6.8p ps=40.7u pd=40.7u  ; MOS cap, 2.2 pF simulated at 0.6-0.7 V, dominant pole
+XCDN VDD VCTRLN VDD VDD sg13_lv_pmos w=20u l=10u as=6.8p ad=6.8p ps=40.7u pd=40.7u  ; MOS cap, as XCDP
 XPKP VCTRLP EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; park: trims off
 XPKN VCTRLN EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; park: NMOS-gate source off
 .ends dzreg

@@ -160,13 +160,15 @@ The PMOS bulks sit on the tail, which gains about 40 mV of headroom. The tail is
 tightest stack: VGS_n + VSG_p + VDS_tail is about 1.15 V at ss_1p08V_m20C, so the tail leaves
 saturation there.
 
-Stage 2 drives each stage-3 gate with a resistively loaded NMOS input of stage 1's length, so both
-drivers run at stage 1's current density, which IBIAS fixes. The driver of the PMOS gate (A) has
-14 um with 4 kohm of degeneration and a 46 kohm load to VDD; the driver of the NMOS gate (B) has
-the same input, a 35 kohm load to VSS and a regulated PMOS source. The degeneration sets
-A2 = gm_eff * R at about 4 (12.9 dB measured) on every corner, and the load keeps the stage-2
-pole near 150 MHz (C about 25 fF). Released, the PMOS gate rises through its load to VDD, and the
-NMOS gate rises to I_source * R = 0.6-0.75 V, so stage 3 reaches 90-150 uA either way.
+Stage 2 drives each stage-3 gate with a resistively loaded, degenerated NMOS input of stage 1's
+length, so both drivers' currents follow stage 1's, which IBIAS fixes. The driver of the PMOS
+gate (A) has 14 um with 3 kohm of degeneration and a 46 kohm load to VDD; the driver of the NMOS
+gate (B) has the same input with 4 kohm, a 35 kohm load to VSS and a regulated PMOS source. The
+degeneration holds A2 = gm_eff * R of driver A near 5 on every corner (13.4-14.5 dB in an
+open-loop test deck under build/, not committed), and the loads keep the stage-2 pole at 113 MHz
+(ss), 165 MHz (tt) and 257 MHz (ff) in the same test. Released, the PMOS gate rises through its load to VDD, and the
+NMOS gate rises to I_source * R, about 0.6 V at tt; stage 3 then drives about 210 uA (PMOS,
+full gate drive) and 70 uA (NMOS) by a DC check of the devices.
 
 Stage 3 is 4/0.45 um PMOS and 2/0.45 um NMOS on VDDOP/VDDON and VSSO, at Iq = 1.68 uA a half
 (0.4 and 0.8 uA/um, gm/ID about 21, Gm3 about 70 uS). The differential loop crosses at 48.6 MHz
@@ -194,7 +196,8 @@ references' 1 uA because its stage-3 drains sit at VCM, not at their gates.
   density at every corner.
 - Transfers settled in 60 ns, slewing. Cause: the NMOS gate could rise only to I_starve * R,
   about 0.4 V, so stage 3 pulled down with 26 uA. Fix: the driver's regulated PMOS source carries
-  the input's current plus the quiescent load current, so the released gate rises to 0.6-0.75 V.
+  the input's current plus the quiescent load current, so the released gate rises to about 0.6 V
+  at tt. The NMOS side still drives about a third of the PMOS side's current.
 - The summing nodes sat 36 mV below the replica's trip point in the transfer phase. Cause: the
   replica's tail was a quarter of the shared tail, twice the current density of a quarter of one
   half. Fix: an eighth of the tail.
