@@ -79,6 +79,7 @@ if opfail > 0
 end
 echo "op_outp_mv = $&outp_mv"
 echo "op_outn_mv = $&outn_mv"
+* the output is read at the ADC pins, through the closed samplers, as the ADC sees it
 noise v(adcp,adcn) VEXCS dec 20 1k 1g
 setplot noise2
 * onoise_total is the integrated rms voltage

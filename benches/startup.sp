@@ -46,8 +46,9 @@ tran 1n 10010n
 let iq_typ_ua = v(iqtyp)[0]
 let iqp = -1e6*i(vddop)
 let iqn = -1e6*i(vddon)
-meas tran p2u avg iqp from=1990n to=2010n
-meas tran n2u avg iqn from=1990n to=2010n
+* 2 us after EN rises at 10 ns
+meas tran p2u avg iqp from=2000n to=2020n
+meas tran n2u avg iqn from=2000n to=2020n
 meas tran pfin avg iqp from=9000n to=10000n
 meas tran nfin avg iqn from=9000n to=10000n
 meas tran pmax max iqp from=7500n to=10000n
