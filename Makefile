@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/readout.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT      := tt_1p20V_27C
 
 .PHONY: all tables logic logic-sim convert test clean
@@ -14,7 +15,7 @@ all: logic convert
 
 convert: logic
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(TT)
-	$(PYTHON) tools/plot_frame.py build/signoff/readout.sim.convert/spec/convert/$(TT)/frame.dat docs/frame.png
+	$(PYTHON) tools/plot_frame.py build/signoff/readout.sim.convert/spec/convert/$(TT)/frame.dat doc/frame.png
 
 # ---- sizing tables ---------------------------------------------------------
 tables:
@@ -33,15 +34,18 @@ logic-sim:
 	vvp -n build/logic/seq_tb.vvp
 
 # ---- tests and sign-off ----------------------------------------------------
-# signoff's own status is the target's; the pending list and the wall time
-# are printed after its verdict.
+# signoff runs whole on every configuration; the target fails if any run
+# fails. The pending list and the wall times are printed after the verdicts.
 test: tables logic
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-sim
-	@start=$$(date +%s); status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run $$config || status=$$?; \
+	  echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s"; \
+	done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
-	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 clean:

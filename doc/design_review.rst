@@ -5,7 +5,7 @@ Design review
 The plan was reviewed by reading, against the specification and its locked limits, before any
 design work, and reviewed again later from the plan and the specification alone. Each finding is a
 failing case worked through the plan. The table gives the case, its severity, the fix or the
-reason for none, and the test or run that covers it. Figures for each run are in docs/review.md.
+reason for none, and the test or run that covers it. Figures for each run are in doc/review.md.
 
 .. list-table::
    :header-rows: 1

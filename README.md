@@ -25,7 +25,7 @@ and feedback capacitors and a small sequencer complete the IP.
 ```
 
 The blocks are hand-written SPICE subcircuits in ip/, one a file; `frontend` holds every analog
-block and `readout` adds the sequencer. docs/design-notes.md gives each block's sizing and the
+block and `readout` adds the sequencer. doc/design-notes.md gives each block's sizing and the
 design failures met.
 
 ## 2. Results
@@ -68,11 +68,11 @@ mode) and 79.1 deg (regulation), and at ss 50.4, 50.8 and 87.7 deg.
 | Quiescent current at the end of the start-up run against its typical value | at least -25, at most 25 | 33.857 | % | ff_1p32V_85C | -2.0271 | 33.857 | missed on the schematic |
 | Shortest break-before-make gap between the switch phases | at least 0.5 | 0.67191 | ns | ff_1p32V_85C | 0.67191 | 1.0437 | met on the schematic |
 
-docs/frame.png, written by `make` with tools/plot_frame.py from the convert bench at tt, shows
+doc/frame.png, written by `make` with tools/plot_frame.py from the convert bench at tt, shows
 the last frame: the outputs settle in the transfer, and the held value includes the sampler's
 charge injection.
 
-![Conversion frame at tt](docs/frame.png)
+![Conversion frame at tt](doc/frame.png)
 
 ## 3. Use
 
@@ -80,8 +80,8 @@ Two commands do everything on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (three full-scale frames at 10 MS/s, logic in the loop) and writes docs/frame.png |
-| `make test` | builds the sizing tables and the logic from source, runs the Python tests and the sequencer's Icarus bench, then `signoff run signoff/readout.toml` whole, prints signoff/pending and the wall time, and exits with signoff's status |
+| `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (three full-scale frames at 10 MS/s, logic in the loop) and writes doc/frame.png |
+| `make test` | builds the sizing tables and the logic from source, runs the Python tests and the sequencer's Icarus bench, then `signoff run` whole on each configuration in signoff/ (readout.toml, the whole front end; ra_core.toml, the ring-amplifier core alone), prints signoff/pending and the wall times, and exits non-zero if any run fails |
 
 `make tables` alone writes the gm/ID and inverter tables to build/tables. A single bench at one
 corner runs with `signoff sim signoff/readout.toml BENCH --corner tt_1p20V_27C --samples 0`.

@@ -8,7 +8,7 @@ ip/ra_core.spice and was measured with
 |---|---|---|---|
 | 1 | stage-2 degeneration 4 kohm on both drivers, Iq references 1.25 uA | 52.8 deg at 60 MHz | 63.4 deg at 49.6 MHz |
 | 2 | driver A's degeneration 3 kohm (so that the PMOS-gate regulation reaches the slow corner), Iq references 1.0 uA | 50.4 deg | 64.0 deg |
-| 3 | reference currents from unit copies of the bias diodes, stage-3 references at K = 5 (Iq 1.24 uA at tt); reverted, because the fast corner's transfers failed with it (docs/attempts/iq.md) | 56.6 deg at 52 MHz | 68.4 deg at 38.7 MHz |
+| 3 | reference currents from unit copies of the bias diodes, stage-3 references at K = 5 (Iq 1.24 uA at tt); reverted, because the fast corner's transfers failed with it (doc/attempts/iq.md) | 56.6 deg at 52 MHz | 68.4 deg at 38.7 MHz |
 
 Three attempts are recorded; the row stays pending, with attempt 2 the design kept. The slow corner's A1 and A3 rise in the cold
 (gm/ID is higher at -20 C), so the crossover moves up by 20 % against tt while the stage-1 pole

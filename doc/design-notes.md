@@ -205,7 +205,7 @@ references' 1 uA because its stage-3 drains sit at VCM, not at their gates.
   and +50 % over the corners: the 1 uA reference mirrors are 0.4 um wide against 2 and 4 um
   diodes. Unit copies into K = 5 references narrowed the spread to +29 %, but the lower Iq that
   came with them failed the fast corner's transfers, so that change was reverted
-  (docs/attempts/iq.md); the row is listed.
+  (doc/attempts/iq.md); the row is listed.
 - The EA for the NMOS gate had no output range at ss (inputs near 0.42 V, followers clipped at
   VDD). Fix: wider followers in weak inversion; the ss corner still leaves this loop short and is
   listed in signoff/pending.
