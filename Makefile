@@ -8,7 +8,7 @@ CONFIG  := signoff/readout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT      := tt_1p20V_27C
 
-.PHONY: all tables logic logic-sim convert test clean
+.PHONY: all tables logic logic-sim convert crossings test clean
 
 # ---- main job: one conversion run at typical, with its plot ----------------
 all: logic convert
@@ -32,6 +32,13 @@ logic-sim:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/seq_tb.vvp rtl/seq.sv tests/seq_tb.sv
 	vvp -n build/logic/seq_tb.vvp
+
+# ---- one bench at the crossings of the ranges, outside CI -------------------
+CROSSINGS := ss_1p32V_m20C,ff_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs
+
+crossings: logic
+	$(SIGNOFF) sim benches/crossings.toml $(BENCH) --corner $(CROSSINGS) --samples 0 \
+	  -j 2 --out build/signoff/crossings.$(BENCH)
 
 # ---- tests and sign-off ----------------------------------------------------
 # signoff runs whole on every configuration; the target fails if any run
