@@ -2,8 +2,12 @@
 * clkgen.sp   Phase order, gaps and edges of the clock generator
 * ============================================================================
 *
-* Raw phases through 100 ohm with 0.1 ns edges: off, start-up reset at 2 ns,
-* hold at 20 ns, frames from 40 ns (R c0-c2 60 ns, T c3-c4 40 ns).
+* The phases drive the cells they drive in the front end, wired as there:
+* excite into the bench sensor and Cref, the ring-amplifier core (AZ, AZB)
+* biased and closed through Cf, CMFB and output reset (PHR, PHRB), and the
+* sampler into the ADC's 1 pF (PHS, PHSB).  clkgen adds its own wire loads.
+* Raw phases through 100 ohm with 0.1 ns edges: start-up reset from 0, hold
+* at 20 ns, frames from 40 ns (R c0-c2 60 ns, T c3-c4 40 ns).
 * Gaps (ns), later edge minus earlier edge, 50 % crossings at the loads:
 *   R -> T (100, 200 ns)   PHR off - AZ off; PHX on - PHR off; PHS on - AZ off *
 *   T -> R (140, 240 ns)   AZ on - PHS off; PHR on - PHS off; PHX off - AZ on; PHX off - PHR on
@@ -13,13 +17,18 @@
 * is timed.) gap_min_ns is the least of all, gap_max_ns the largest timed gap.
 * edge_max_ns: 10-90 % of all eight outputs; skew_max_ns: true to complement
 * crossing; phs_off_ns: PHS_RAW to PHS off, the sampling instant's delay.
+* *_load_ff: charge each phase delivers to its cells over one edge (40-60 ns;
+* PHX, PHXB 100-120 ns), divided by VDD, wire excluded; clkgen_uw: clkgen's
+* own supply over the two frames from 40 ns.
+.include $ROOT/benches/sensor.inc
 
 .param tr = 0.1n
 
-XDUT r t s az azb phr phrb phx phxb phs phsb vdd 0 clkgen
+XDUT r t s az azb phr phrb phx phxb phs phsb vddclk 0 clkgen
 
 VDD vdd 0 {vdd}
-VR r_src 0 pwl(0 0  2n 0  {2n+tr} {vdd}  20n {vdd}  {20n+tr} 0  40n 0  {40n+tr} {vdd}
+VDDCLK vddclk 0 {vdd}
+VR r_src 0 pwl(0 {vdd}  20n {vdd}  {20n+tr} 0  40n 0  {40n+tr} {vdd}
 + 100n {vdd}  {100n+tr} 0  140n 0  {140n+tr} {vdd}  200n {vdd}  {200n+tr} 0  240n 0  {240n+tr} {vdd})
 VT t_src 0 pwl(0 0  100n 0  {100n+tr} {vdd}  140n {vdd}  {140n+tr} 0
 + 200n 0  {200n+tr} {vdd}  240n {vdd}  {240n+tr} 0)
@@ -29,21 +38,50 @@ RR r_src r 100
 RT t_src t 100
 RS s_src s 100
 
-* ---- switch gate loads ----
-CAZ az 0 50f
-CAZB azb 0 50f
-CPHR phr 0 150f
-CPHRB phrb 0 150f
-CPHX phx 0 300f
-CPHXB phxb 0 300f
-CPHS phs 0 120f
-CPHSB phsb 0 120f
+* ============================================================================
+* Loads: the cells each phase drives, through zero-volt current probes
+* ============================================================================
+VIAZ az az_gate 0
+VIAZB azb azb_gate 0
+VIPHR phr phr_gate 0
+VIPHRB phrb phrb_gate 0
+VIPHX phx phx_gate 0
+VIPHXB phxb phxb_gate 0
+VIPHS phs phs_gate 0
+VIPHSB phsb phsb_gate 0
+
+* ---- references, bias, start-up hold ---------------------------------------
+VEXCS vexc_src 0 {vexc}
+REXC vexc_src vexc 20
+VCMS vcm_src 0 {vcm}
+RVCM vcm_src vcm 50
+IBIAS vdd ibias 5u
+RIBIAS vdd ibias 10meg
+VEN en 0 {vdd}
+VHOLD hold_src 0 pwl(0 {vdd}  40n {vdd}  {40n+tr} 0)
+RHOLD hold_src hold 100
+VKP kp 0 1
+
+* ---- excitation, sensor, capacitors ----------------------------------------
+XEXC vexc phx_gate phxb_gate exc excb vdd 0 excite
+XSENS exc inp inn kp sensor
+XCAP inp inn excb outp outn caps
+
+* ---- amplifier, common mode, output reset, sampler -------------------------
+XCORE inp inn outp outn cmc cmcref ibias en en az_gate azb_gate vdd 0 vdd vdd 0 ra_core
+XCMFB outp outn vcm cmc cmcref phr_gate phrb_gate hold vdd 0 cmfb
+XRST outp outn vcm phr_gate phrb_gate vdd 0 resetsw
+XSMP outp outn adcp adcn phs_gate phsb_gate vdd 0 sampler
+XADC adcp adcn adcload
+
+.nodeset v(inp)=0.45 v(inn)=0.45 v(outp)=0.6 v(outn)=0.6 v(xcore.xamp.x1p)=0.45 v(xcore.xamp.x1n)=0.45
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(s) v(az) v(azb) v(phr) v(phrb) v(phx) v(phxb) v(phs) v(phsb)
+.save v(vdd) v(s) v(az) v(azb) v(phr) v(phrb) v(phx) v(phxb) v(phs) v(phsb) i(vddclk)
++ i(viaz) i(viazb) i(viphr) i(viphrb) i(viphx) i(viphxb) i(viphs) i(viphsb)
 
 .control
-tran 5p 260n
+tran 20p 260n
 let mid = 0.5*v(vdd)[0]
 let lo = 0.1*v(vdd)[0]
 let hi = 0.9*v(vdd)[0]
@@ -139,5 +177,26 @@ echo "gap_max_ns = $&gap_max_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "skew_max_ns = $&skew_max_ns"
 echo "phs_off_ns = $&phs_off_ns"
+
+* ---- loads and power ----
+set nets = ( az azb phr phrb phs phsb phx phxb )
+set names = ( az_load_ff azb_load_ff phr_load_ff phrb_load_ff phs_load_ff phsb_load_ff phx_load_ff phxb_load_ff )
+let k = 1
+repeat 8
+  set net = $nets[$&k]
+  set name = $names[$&k]
+  let t1 = 40e-9
+  if k > 6
+    let t1 = 100e-9
+  end
+  let t2 = t1 + 20e-9
+  meas tran q_edge integ i(vi$net) from=$&t1 to=$&t2
+  let load = 1e15*abs(q_edge)/v(vdd)[0]
+  echo "$name = $&load"
+  let k = k + 1
+end
+meas tran i_clk avg i(vddclk) from=40n to=240n
+let clkgen_uw = -1e6*i_clk*v(vdd)[0]
+echo "clkgen_uw = $&clkgen_uw"
 .endc
 .end

@@ -20,6 +20,12 @@ XN Y A VSS VSS sg13_lv_nmos w={wn*1u} l={l*1u} ng=1 as={wn*0.34p} ad={wn*0.34p} 
 XP Y A VDD VDD sg13_lv_pmos w={wp*1u} l={l*1u} ng=1 as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u} ; width from instance
 .ends clkgen_inv
 
+* output driver in ng fingers (even), so that no finger exceeds 10 um
+.subckt clkgen_drv A Y VDD VSS wn=2 wp=4 ng=2
+XN Y A VSS VSS sg13_lv_nmos w={wn*1u} l=0.13u ng={ng} as={wn/ng*(0.68+(ng-2)*0.19)*1p} ad={wn*0.19p} ps={2*(wn/ng*(ng+2)/2+0.68+(ng-2)*0.19)*1u} pd={(wn+ng*0.38)*1u} ; width from instance
+XP Y A VDD VDD sg13_lv_pmos w={wp*1u} l=0.13u ng={ng} as={wp/ng*(0.68+(ng-2)*0.19)*1p} ad={wp*0.19p} ps={2*(wp/ng*(ng+2)/2+0.68+(ng-2)*0.19)*1u} pd={(wp+ng*0.38)*1u} ; width from instance
+.ends clkgen_drv
+
 * always-on transmission gate, matches an inverter's delay
 .subckt clkgen_pass A Y VDD VSS wn=0.5 wp=1
 XN Y VDD A VSS sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u} ; width from instance
@@ -109,18 +115,31 @@ XRP phr_split phr_pass VDD VSS clkgen_pass wn=1 wp=2        ; as the inverter be
 XRT phr_drive PHR VDD VSS clkgen_inv wn=3 wp=7              ; 150 fF: 0.18 ns 10-90 % at tt
 XRC phr_pass PHRB VDD VSS clkgen_inv wn=3 wp=7              ; equal to the true driver
 
-* ---- PHS, PHSB drivers: 120 fF stand-in, 250 fF of sampler gates ----
+* ---- PHS, PHSB drivers: 410 fF of sampler gates and dummies + 20 fF wire ----
 XSS phs_n phs_split VDD VSS clkgen_inv wn=1.2 wp=2.8        ; split: fan-out 4 over both sides
-XSD phs_split phs_drive VDD VSS clkgen_inv wn=1.6 wp=3.8    ; fan-out 4 into the final gate
-XSP phs_split phs_pass VDD VSS clkgen_pass wn=1.6 wp=3.6    ; as the inverter beside it; PMOS 2.25x
-XST phs_drive PHS VDD VSS clkgen_inv wn=5 wp=12             ; sampler's 250 fF + wire: 0.22 ns 10-90 % at tt
-XSC phs_pass PHSB VDD VSS clkgen_inv wn=5 wp=12             ; equal to the true driver
+XSD phs_split phs_drive VDD VSS clkgen_inv wn=1.9 wp=6      ; fan-out 3.5; NMOS trimmed so PHSB falls with the rise of PHS
+XSP phs_split phs_pass VDD VSS clkgen_pass wn=2.6 wp=5.8    ; as the inverter beside it; PMOS 2.25x
+XST phs_drive PHS VDD VSS clkgen_drv wn=8 wp=20 ng=2        ; 430 fF: 0.24 ns 10-90 % at tt
+XSC phs_pass PHSB VDD VSS clkgen_drv wn=8 wp=20 ng=2        ; equal to the true driver
 
-* ---- PHX, PHXB drivers: 300 fF each ----
+* ---- PHX, PHXB drivers: 122 fF of excitation mux gates + 20 fF wire ----
 XXS phx_n phx_split VDD VSS clkgen_inv wn=1.2 wp=2.8        ; split: fan-out 4 over both sides
-XXD phx_split phx_drive VDD VSS clkgen_inv wn=1.6 wp=3.8    ; fan-out 4 into the final gate
+XXD phx_split phx_drive VDD VSS clkgen_inv wn=1.6 wp=3.8    ; fan-out 2.5 into the final gate
 XXP phx_split phx_pass VDD VSS clkgen_pass wn=1.6 wp=3.6    ; as the inverter beside it; PMOS 2.25x
-XXT phx_drive PHX VDD VSS clkgen_inv wn=5 wp=12             ; 300 fF: 0.2 ns 10-90 % at tt
-XXC phx_pass PHXB VDD VSS clkgen_inv wn=5 wp=12             ; equal to the true driver
+XXT phx_drive PHX VDD VSS clkgen_drv wn=4 wp=10 ng=2        ; 200 fF, room for larger muxes: 0.2 ns 10-90 % at tt
+XXC phx_pass PHXB VDD VSS clkgen_drv wn=4 wp=10 ng=2        ; equal to the true driver
+
+* ---- phase-net wire loads ----
+* Each phase runs about 200 um from here across the block (about 120 um on a
+* side) to both halves of the cells it drives: Metal2 over substrate at about
+* 0.1 fF/um gives 20 fF a net.
+XWAZ AZ VSS cparasitic c=20f
+XWAZB AZB VSS cparasitic c=20f
+XWPHR PHR VSS cparasitic c=20f
+XWPHRB PHRB VSS cparasitic c=20f
+XWPHX PHX VSS cparasitic c=20f
+XWPHXB PHXB VSS cparasitic c=20f
+XWPHS PHS VSS cparasitic c=20f
+XWPHSB PHSB VSS cparasitic c=20f
 
 .ends clkgen
