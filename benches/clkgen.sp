@@ -20,6 +20,7 @@
 * *_load_ff: charge each phase delivers to its cells over one edge (40-60 ns;
 * PHX, PHXB 100-120 ns), divided by VDD, wire excluded; clkgen_uw: clkgen's
 * own supply over the two frames from 40 ns.
+
 .include $ROOT/benches/sensor.inc
 
 .param tr = 0.1n

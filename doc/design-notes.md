@@ -109,20 +109,64 @@ default ngspice tolerance, so that check runs at reltol = 1e-6.
 
 ## sampler
 
-Each side has an NMOS of 130 um (13 fingers of 10 um) and a PMOS of 140 um (28 fingers of 5 um).
-At ss a TG's total width times its worst resistance is 107 kohm um (11.5 at tt), so 400 ohm needs
-about 270 um, and a near 1:1 split is within 1 % of the best one. The worst resistance over
-0.3-0.9 V is 398 ohm at ss (near 0.57 V), 45 ohm at tt and 19 ohm at ff, a time constant of 0.4 ns
-into the ADC's 1 pF at ss. PHS and PHSB each load the driver with about 370 fF (small-signal, tt).
+Each side has a transmission gate of NMOS 140 um (14 fingers of 10 um) and PMOS 140 um (28
+fingers of 5 um), and on its ADC side a dummy of each: NMOS 80 um (8 x 10 um) clocked by PHSB and
+PMOS 80 um (16 x 5 um) clocked by PHS, source and drain both on ADCx. At ss a TG's total width
+times its worst resistance is about 107 kohm um, so 400 ohm needs about 270 um, and a near 1:1
+split is within 1 % of the best one; the NMOS took 140 um so that 10 um fingers give the dummy
+ratio. The worst resistance over 0.3-0.9 V is 385 ohm at ss (near 0.57 V), 44 ohm at tt and
+19 ohm at ff (`signoff sim signoff/readout.toml switches --corner C --samples 0`), a time
+constant of 0.4 ns into the ADC's 1 pF at ss.
 
-Open problem: the charge injection depends on the signal. With an ideal source on OUTP and a
-0.2 ns gate edge, the held value on the ADC side is shifted by -8 mV at 0.4 V and by +10 mV at
-0.8 V at tt, an S-shaped curve because one device holds most of the channel charge near either
-end. Differentially that is a 4.5 % gain error with a bow of about 2.6 mV (0.3 % of 800 mV), far
-above the 0.01 % INL share of the sampler. Half-size dummies clocked in opposite phase reduced the
-bow to about 0.9 mV. This cut has no fix; the options are bottom-plate sampling in the ADC or
-dummies with a relaxed resistance target, and the inl bench will show how the ring amplifier's
-output impedance changes the split.
+When PHS falls, each device's channel charge leaves through both of its ends. The NMOS holds most
+of it at the bottom of the range and the PMOS at the top, so the charge left on the ADC side
+follows the signal, and differentially it is a gain error. The dummies turn on as the switch turns
+off and take up the charge of their own channels, which follows the signal in the same way. At
+the sampling instant the ring amplifier rests in its deadzone, and at the time scale of the edge
+its output is a capacitor of about 0.7 pF of its own against the ADC's 1 pF, so the ADC side takes
+about 0.57 of the charge (the capacitive share is 0.59), not half. The dummies are 0.57 of the
+switch.
+
+The sampler bench (benches/sampler.sp) drives the sampler through the clock generator from a
+source behind 50 ohm (the amplifier while it still conducts) and behind 2 kohm (about
+1 / (beta A1 A2 Gm3) in the deadzone), each output with 0.7 pF of its own, over nine differential
+levels from -400 to +400 mV. It prints the held value against the outputs at full scale (the row
+sampler_injection, at most 1 %), the gain error of a line fit and the bow (largest residual, share
+of the 800 mV span). Figures from the schematic, `signoff sim signoff/readout.toml sampler
+--corner C --samples 0`:
+
+| Corner | Full scale (%) | Gain error, 50 ohm / 2 kohm (%) | Bow (% of span) | Without dummies: full scale (%) / bow |
+|---|---|---|---|---|
+| tt_1p20V_27C | 0.27 | -0.10 / -0.10 | 0.090 | 7.18 / 0.165 |
+| ss_1p08V_m20C | 0.35 | -0.34 / -0.26 | 0.036 | 4.53 / 0.084 |
+| ff_1p32V_85C | 0.27 | -0.12 / +0.21 | 0.075 | 9.52 / 0.125 |
+
+In the front end the same figure comes from a private copy of the settle deck (not committed)
+that reads OUTP - OUTN 0.3 ns before PHS falls and ADCP - ADCN 5 ns after, at +/-400 mV: +0.14 %
+at tt (7.41 % without dummies), -0.008 % at ss (5.10 %) and +2.2 % at ff (9.5 %). At ff the output
+common mode is 189 mV below VCM (the row output_cm), so one side swings down to 0.2 V, where the
+NMOS alone conducts; with the capacitor corner at typical, which removes that offset, ff gives
++0.65 % and ss -0.13 %.
+
+Costs. The sampler's gate charge over a full swing is 400-410 fF on PHS and 405-415 fF on PHSB at
+tt (about 250 fF before the dummies), and the clock generator's drivers grew to match. The closed
+sampler with the ADC's 1 pF presents 1.61-1.66 pF to each output (0.4, 0.6 and 0.8 V, tt, a
+private .ac deck), against 1.42-1.47 pF before, so the output load in transfer grows by about
+0.19 pF. With the present common-mode offset at ff, the settle bench's error there rose from
+0.36 % to 0.99 %; with the capacitor corner at typical it is 0.0022 % (0.0008 % before).
+
+Failures met:
+- Half-size dummies left 0.96 % at tt in the front end, and 2.6 % at ff. Cause: the ADC side takes
+  the capacitive share of the charge, 0.57, because the amplifier's output does not absorb
+  charge at the edge's speed. Fix: dummies of 0.57 of the switch.
+- A first bench drove the sampler from 50 ohm only and gave 0.27 % for half-size dummies, three
+  times less than the front end. Cause: a low source impedance takes most of the charge on the
+  output side. Fix: the bench also runs a 2 kohm source, which agrees with the front end within
+  0.3 %.
+- The injection depends on the clock edge. On the clock generator's earlier PHS drivers (final
+  5/12 um, sized for 250 fF) the 50 ohm run gave -0.47 % at ss and -0.45 % at ff; on the drivers
+  sized for the dummies (below) it gives -0.34 % and -0.12 %. The bench therefore takes its clock
+  from clkgen itself.
 
 ## cmfb
 
@@ -252,11 +296,16 @@ always-on TG to the complement driver, both final inverters equal.
 Sizing:
 - Final drivers: measured 10-90 % resistance about 1.2 kohm um for the NMOS and 3 kohm um for the
   PMOS (Wn = 4 um into 300 fF: 0.22 ns fall, Wp = 8 um: 0.27 ns rise), so Wp = 2.4 Wn and
-  Wn = 2.2 x 1.2 kohm um x 1.15 C / 0.2 ns (15 % self-load): 300 fF 4.6 -> 5 um, 150 fF
-  2.3 -> 3 um, 50 fF 0.8 -> 1.5 um. PHS, PHSB: 5 um, for the sampler's 250 fF of gates (below).
-  Edges at tt 0.14 (AZ) to 0.22 ns (PHXB).
-- Pre-driver and TG at fan-out 4 into the final gate, the split inverter at fan-out 4 over both
-  sides. The TG's PMOS is 2-2.25 times its NMOS, since it passes the rising edge.
+  Wn = 2.2 x 1.2 kohm um x 1.15 C / 0.2 ns (15 % self-load). Each load is the gate charge of the
+  cells on that phase over one full swing at tt (the clkgen bench prints it) plus 20 fF of wire:
+  AZ, AZB 3 fF, driver 1.5/3.5 um kept for 50 fF, so that larger auto-zero switches fit; PHR,
+  PHRB 67/60 fF, 3/7 um for 150 fF; PHX, PHXB 122 fF, 4/10 um for 200 fF, room for larger
+  excitation muxes; PHS, PHSB 410 fF with the sampler's dummies, 8/20 um. Drivers wider than
+  10 um (clkgen_drv) are split into two fingers.
+- Pre-driver and TG at fan-out 3-4 into the final gate, the split inverter at fan-out 4 over both
+  sides. The TG's PMOS is 2-2.25 times its NMOS, since it passes the rising edge. The PHS
+  pre-driver's NMOS (1.9 um against the TG's 2.6 um) is trimmed so that PHSB falls with the rise
+  of PHS.
 - Delay lines: the inverter table gives a delay spread ss/ff of 66/32 ps = 2.0 at L = 0.13 um and
   151/113 ps = 1.33 at L = 0.45 um; two inverters at L = 0.8 um measured 0.61/0.68/0.59 ns at
   tt/ss/ff (cold ss gains mobility where long devices do not saturate). A gap is one line, one gate
@@ -264,18 +313,23 @@ Sizing:
   L 0.65 um for AZ and PHR, 0.75 um for PHSB, whose gates are one stage faster) the gaps are
   0.78-0.98 ns at tt. The PHT_RAW delay in idle is two L = 0.3 um inverters, 0.13 ns.
 
-Figures (`signoff sim signoff/readout.toml clkgen --corner X`), ns:
+Figures from the schematic, `signoff sim signoff/readout.toml clkgen --corner C --samples 0`,
+ns (clkgen_uw: clkgen's own supply over two frames):
 
-| corner | gap_min | gap_max | edge_max | skew_max | phs_off |
-|---|---|---|---|---|---|
-| tt_1p20V_27C | 0.781 | 0.979 | 0.218 | 0.009 | 0.273 |
-| ss_1p08V_m20C | 1.044 | 1.360 | 0.310 | 0.012 | 0.412 |
-| ff_1p32V_85C | 0.672 | 0.821 | 0.172 | 0.010 | 0.203 |
+| corner | gap_min | gap_max | edge_max | skew_max | phs_off | clkgen_uw |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.782 | 0.896 | 0.212 | 0.016 | 0.355 | 27.5 |
+| ss_1p08V_m20C | 1.051 | 1.234 | 0.305 | 0.022 | 0.530 | 21.3 |
+| ff_1p32V_85C | 0.659 | 0.761 | 0.180 | 0.016 | 0.279 | 36.5 |
 
-Supply power over two frames with the bench loads: 24 uW at tt (19 ss, 30 ff), of which the
-1.24 pF of switch gates take 18 uW at tt. Driven from the synthesised seq (first PHS drivers), PHS opens 0.44 ns
+The eight phases carry 1.35 pF at tt with their wire, 0.47 pF more than the cells' gates before
+the sampler's dummies; C VDD^2 f gives 19.5 uW of the 27.5 uW at tt. With the stand-in loads
+(1.24 pF) the first cut drew 24 uW, and its sampling instant came 0.27 ns (ss 0.41, ff 0.20)
+after PHS_RAW fell; the heavier PHS now opens 0.36 ns (0.53, 0.28) after it.
+Driven from the synthesised seq (first PHS drivers), PHS opens 0.44 ns
 (ss 0.72, ff 0.33) after the CLK edge into c0 and AZ closes 1.26 ns (1.82, 1.03) after it; PHX
-reaches the transfer state 2.3 ns (3.3, 1.9) after the edge into c3. If EN falls in a transfer,
+reaches the transfer state 2.3 ns (3.3, 1.9) after the edge into c3 (earlier drivers and stand-in
+loads; not rerun since). If EN falls in a transfer,
 idle returns PHX at once, with AZ and PHR still open: the off state, not a frame.
 
 Failures met:
@@ -293,18 +347,46 @@ Failures met:
   NMOS (and the AZ pre-driver's PMOS up to match the falling edge): at most 14 ps over corners.
 - The first delay lines (L = 0.8 um) put the gaps at 0.84-1.12 ns at tt and up to 1.51 ns at ss.
   Fix: L = 0.65 um (0.75 um for PHSB), which centres them in the 0.5-1.5 ns window.
-- The bench's stand-in loads are not the cells' loads. The gate charge of the switch cells over a
-  full swing at tt is 246/253 fF on PHS/PHSB (sampler, 2 x 130 um NMOS and 2 x 140 um PMOS),
-  73/64 fF on PHR/PHRB, 122 fF on PHX and PHXB. With those loads plus 30 fF of wire the first PHS
-  drivers (2.5/6 um) gave 0.37 ns edges at tt and 0.53 ns at ss. Fix: PHS drivers as PHX's
-  (final 5/12 um): 0.22 ns at tt and 0.31 ns at ss on the cells' loads, gaps 0.79-0.92 ns at tt,
-  1.07-1.28 ns at ss, 0.68-0.78 ns at ff; the bench keeps the stand-ins.
+- The bench's stand-in loads were not the cells' loads (PHS 120 fF against 246 fF of sampler
+  gates, before its dummies). Fix: the bench drives the cells themselves, wired as in the front
+  end (excite into the bench sensor and Cref, ra_core biased and closed through Cf, cmfb,
+  resetsw, the sampler into the ADC's 1 pF), through zero-volt probes that give each phase's gate
+  charge, and clkgen carries its own wire loads.
+- The final PMOS of the PHS and PHX drivers was one finger of 12 um, above the 10 um allowed (and
+  near the 12 um where the kit's PMOS conductance collapses). Fix: clkgen_drv, two fingers.
+- With the PHS drivers scaled for the sampler's dummies (final 8/20 um, pre-driver 2.6/6 um),
+  PHSB lagged the rise of PHS by 32 ps at tt. Cause: the pre-driver's NMOS pulled its output down
+  faster than the TG passed the same edge up. Fix: that NMOS 1.9 um, 1 ps at tt. The widest skew
+  is now AZ's at the T -> R edge, 16-22 ps over corners, on a load of 23 fF instead of the 50 fF
+  that its TG was matched on; the larger auto-zero switches will bring it back.
 - The output common mode at sampling is 175 mV above VCM at ss_1p08V_m20C and 189 mV below it at
   ff_1p32V_85C (convert, cm_mv). Cause: at the capacitor corners Cref moves by 10 % against the
   bench sensor, so each summing node takes about 120 fC of common-mode charge, and stage 1's
   single tail, with its NMOS sources on VSS, keeps the input common mode in place, so the charge
   lands on Cf. Not fixed yet: shared tails at both rails, with CMC holding stage 1's common mode
   during the auto-zero, is the planned change; the row output_cm is pending.
+
+## Corner crossings
+
+The switches, clkgen and sampler benches ran once at the crossings that the specification's
+ranges allow, from the schematic: slow and cold at 1.32 V (`signoff sim signoff/readout.toml
+switches clkgen sampler --corner ss_1p08V_m20C --at vdd=1.32 --samples 0`), fast and hot at 1.08 V
+(`--corner ff_1p32V_85C --at vdd=1.08`), and the passives against the transistors, ss with bcs
+capacitors and resistors and ff with wcs, from a private configuration that adds those two
+corners to a copy of signoff/readout.toml (not committed; same benches and cells).
+
+| Crossing | gap_min (ns) | edge_max (ns) | skew_max (ns) | phs_off (ns) | sampler full scale (%) | gain error 50 ohm / 2 kohm (%) | sampler / reset ohm | excitation edges (%) | CMFB coupling |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, -20 C, 1.32 V, wcs | 0.687 | 0.198 | 0.020 | 0.347 | 0.47 | +0.69 / +0.22 | 56 / 262 | 13.4 | 0.686 |
+| ff, 85 C, 1.08 V, bcs | 0.874 | 0.240 | 0.019 | 0.368 | 0.79 | -0.76 / -0.16 | 33 / 155 | 13.9 | 0.642 |
+| ss, -20 C, 1.08 V, bcs | 1.036 | 0.298 | 0.025 | 0.538 | 0.35 | -0.34 / -0.26 | 385 / 1797 | 11.1 | 0.643 |
+| ff, 85 C, 1.32 V, wcs | 0.670 | 0.185 | 0.016 | 0.269 | 0.27 | -0.12 / +0.21 | 19 / 89 | 8.7 | 0.685 |
+
+Every bench ran and both rows held (phase_gaps at least 0.5 ns, sampler_injection at most 1 %).
+The sampler's gain error follows the supply more than the process: the 50 ohm case reaches
++0.69 % at 1.32 V and -0.76 % at 1.08 V, against -0.34 to -0.10 % at the three corners. The excitation edges match worse at the supply crossings (13.4 % and 13.9 %, against
+9.3-9.6 % at the corners), because the rise is driven from VEXC and the fall from VDD; no row
+holds that figure.
 
 ## Benches
 
@@ -325,8 +407,6 @@ Failures met:
 
 ## Open items
 
-- The sampler's charge injection moves the held differential value by about 30 mV at full scale
-  (convert at tt: -399 mV on the outputs, -428.7 mV held), a gain error of about 7 % with some
-  curvature. The 400 ns reference carries the same injection, so the function rows do not see it;
-  the inl row does (0.10 % at tt). Smaller sampler devices with half-size dummies are the next
-  step.
+- The sampler's charge injection is 0.27-0.35 % of the held value on its bench and 0.14 % at tt
+  in the front end, but 2.2 % at ff in the front end while the output common mode sits 189 mV
+  below VCM there; it is to be measured again once the output common mode is held.
