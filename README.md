@@ -108,4 +108,4 @@ The top level (`readout`) has these ports.
 | ADCP, ADCN | output | held differential output into the ADC's 1 pF per side |
 | READY, VALID | output | start-up done; sample held |
 
-A positive ΔC (the P arm larger) gives a negative ADCP − ADCN, about −4.3 mV/fF at tt.
+A positive ΔC (the P arm larger) gives a negative ADCP − ADCN, about −4.0 mV/fF at tt.

@@ -148,6 +148,14 @@ common mode is 189 mV below VCM (the row output_cm), so one side swings down to 
 NMOS alone conducts; with the capacitor corner at typical, which removes that offset, ff gives
 +0.65 % and ss -0.13 %.
 
+In the readout at tt (`signoff sim signoff/readout.toml convert --corner tt_1p20V_27C --samples 0`)
+the held values are +399.56, -399.56 and -399.56 mV (+/-428.5 mV before) for outputs of about
++/-399 mV, and held_err_pct is 0.0032 %. The inl bench (`signoff sim signoff/readout.toml inl
+--corner C --samples 0`) gives 0.037 % at tt (0.076 % before) with a gain of -3.99 mV/fF, 0.016 %
+at ss and 0.130 % at ff (0.072 % before). At ff the outputs swing about a common mode 189 mV below
+VCM, where the front end's injection is 2.2 % (above); with the capacitor corner at typical (a
+private configuration) ff gives 0.049 %.
+
 Costs. The sampler's gate charge over a full swing is 400-410 fF on PHS and 405-415 fF on PHSB at
 tt (about 250 fF before the dummies), and the clock generator's drivers grew to match. The closed
 sampler with the ADC's 1 pF presents 1.61-1.66 pF to each output (0.4, 0.6 and 0.8 V, tt, a
@@ -409,4 +417,5 @@ holds that figure.
 
 - The sampler's charge injection is 0.27-0.35 % of the held value on its bench and 0.14 % at tt
   in the front end, but 2.2 % at ff in the front end while the output common mode sits 189 mV
-  below VCM there; it is to be measured again once the output common mode is held.
+  below VCM there, and inl at ff rose from 0.072 % to 0.130 % with it; both are to be measured
+  again once the output common mode is held. convert ran at tt only with the dummies.
