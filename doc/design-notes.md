@@ -165,12 +165,12 @@ private .ac deck), against 1.42-1.47 pF before, so the output load in transfer g
 
 Failures met:
 - Half-size dummies left 0.96 % at tt in the front end, and 2.6 % at ff. Cause: the ADC side takes
-  the capacitive share of the charge, 0.57, because the amplifier's output does not absorb
-  charge at the edge's speed. Fix: dummies of 0.57 of the switch.
+  about 0.57 of the charge, near its capacitive share, because the amplifier's output does not
+  absorb charge at the edge's speed. Fix: dummies of 0.57 of the switch.
 - A first bench drove the sampler from 50 ohm only and gave 0.27 % for half-size dummies, three
   times less than the front end. Cause: a low source impedance takes most of the charge on the
-  output side. Fix: the bench also runs a 2 kohm source, which agrees with the front end within
-  0.3 %.
+  output side. Fix: the bench also runs a 2 kohm source, whose gain error comes within 0.5 % of
+  the front end's at every corner.
 - The injection depends on the clock edge. On the clock generator's earlier PHS drivers (final
   5/12 um, sized for 250 fF) the 50 ohm run gave -0.47 % at ss and -0.45 % at ff; on the drivers
   sized for the dummies (below) it gives -0.34 % and -0.12 %. The bench therefore takes its clock
