@@ -3,12 +3,14 @@
 # ============================================================================
 
 PYTHON  ?= python3
+# KLayout's Python (the kit's PCells run in it)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/readout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT      := tt_1p20V_27C
 
-.PHONY: all tables logic logic-sim convert crossings test clean
+.PHONY: all tables logic logic-sim layout convert crossings test clean
 
 # ---- main job: one conversion run at typical, with its plot ----------------
 all: logic convert
@@ -32,6 +34,19 @@ logic-sim:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/seq_tb.vvp rtl/seq.sv tests/seq_tb.sv
 	vvp -n build/logic/seq_tb.vvp
+
+# ---- layout of the ring-amplifier core ----------------------------------------
+# gdstk places the kit's PCells (made in KLayout's Python) and routes them
+layout: build/gds/ra_core.gds
+
+build/gds/ra_core.gds: ip/ra_core.spice layout/ra_core.py layout/placement.py layout/devices.py
+	mkdir -p build/gds
+	$(PYTHON) layout/ra_core.py --list build/gds/devices.json
+	$(KLAYOUT_PYTHON) layout/devices.py build/gds/devices.json build/gds/devices.gds
+	$(PYTHON) layout/ra_core.py build/gds/devices.gds $@
+
+doc/ra_core_layout.png: build/gds/ra_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@ 600
 
 # ---- one bench at the crossings of the ranges, outside CI -------------------
 CROSSINGS := ss_1p32V_m20C,ff_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs

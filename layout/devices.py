@@ -1,0 +1,37 @@
+# ============================================================================
+# devices.py   The kit's PCells for ra_core as static cells
+# ============================================================================
+# Run under $PYTHON_EXE (KLayout's Python):
+#   devices.py LIST.json OUT.gds
+# LIST.json holds [cell name, PCell name, {parameter: value}] entries.
+
+import json
+import os
+import sys
+
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path.insert(0, kit)
+sys.path.insert(0, kit + "/pycell4klayout-api/source/python")
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+entries = json.load(open(sys.argv[1]))
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+# One PCell at a time, each flattened into a cell of its own name
+for name, pcell, params in entries:
+    variant = layout.create_cell(pcell, "SG13_dev", params)
+    if variant is None:
+        sys.exit(f"devices: the kit has no PCell {pcell}")
+    cell = layout.create_cell(name)
+    cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+    cell.flatten(True)
+
+# Drop the PCell variants, keep the named cells
+names = {entry[0] for entry in entries}
+for index in [c.cell_index() for c in layout.each_cell() if c.name not in names]:
+    layout.delete_cell(index)
+layout.write(sys.argv[2])
