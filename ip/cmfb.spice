@@ -10,7 +10,7 @@
 * 20 fF of junctions, CMC follows 0.64-0.69 of the output common mode, and a
 * Cs error shrinks to 0.6 of itself each frame.  Top plates face CMC/CMCREF.
 
-.subckt cmfb OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD VDD VSS
+.subckt cmfb OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD EN_BIAS VDD VSS
 
 * ============================================================================
 * Phase logic
@@ -70,5 +70,12 @@ XPRNCMC CRN_TOP REFRESH CMC VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p
 * ============================================================================
 XNHOLD CMC HOLD CMCREF VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; hold lasts microseconds, minimum load on CMC
 XPHOLD CMC HOLDB CMCREF VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; carries at CMCREF near 0.6-0.8 V
+
+* ============================================================================
+* Off state
+* ============================================================================
+* With EN_BIAS low nothing else holds CMC (HOLD and PHR are low, the outputs
+* float), so it is parked at VDD, where the tail device it drives is off.
+XPARK CMC EN_BIAS VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum load on CMC
 
 .ends cmfb
