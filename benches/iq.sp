@@ -32,7 +32,7 @@ VHOLD HOLD 0 {vdd}
 XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
 .ic v(adcp)={vcm} v(adcn)={vcm}
-XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
+XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN 0 0 0 0 0 0 0 0 CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 
 * ---- starting guesses for the operating point --------------------------------

@@ -19,33 +19,39 @@ VHALF VHALF 0 {vdd/2}
 
 * ---- readout: 50 MHz clock, reset, enable ------------------------------------
 * EN is sampled at 20 and 40 ns, EN_BIAS rises at 60 ns (cycle 0), READY at
-* cycle 128 (2620 ns). Three frames are measured: -FS, +FS, +FS. IBIAS is fed
-* from VDD, so its power is counted; the VEXC driver and VCM are not.
+* cycle 70 (1460 ns), after the calibration frames. Three frames are measured:
+* -FS, +FS, +FS. IBIAS is fed from VDD, so its power is counted; the VEXC
+* driver and VCM are not. The power drawn at the VEXC pin is printed apart.
 VCLK CLKI 0 PULSE(0 {vdd} 0 0.3n 0.3n 9.7n 20n)
 RCLK CLKI CLK 100
 VRSTN RSTNI 0 PWL(0 0 5n 0 5.1n {vdd})
 RRSTN RSTNI RSTN 100
 VEN ENI 0 PWL(0 0 15n 0 15.1n {vdd})
 REN ENI EN 100
-VKP KP 0 PWL(0 0 2740n 0 2741n 2)
+VKP KP 0 PWL(0 0 1580n 0 1581n 2)
 XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
-.ic v(adcp)=0 v(adcn)=0 v(inp)=0 v(inn)=0 v(xdut.xfe.cmc)=0
-XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY VDD 0 readout
+.ic v(adcp)=0 v(adcn)=0 v(inp)=0 v(inn)=0
+XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY
++ CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5 CMHALF VDD 0 readout
 
 
 .control
-save i(vdd) v(ready) v(vhalf) v(vdd)
-tran 0.2n 2925n uic
-meas tran tready when v(ready)=v(vhalf) rise=1
+save i(vdd) i(vexcs) v(ready) v(vhalf) v(vdd) v(vexc)
+tran 1n 1765n uic
+meas tran tready when v(ready)=v(vhalf) rise=1 from=100n
 let ready_ns = tready*1e9
-if abs(ready_ns-2620) > 3
-  echo "power: READY at $&ready_ns ns, not at 2620 ns; frame timing is off"
+if abs(ready_ns-1460) > 3
+  echo "power: READY at $&ready_ns ns, not at 1460 ns; frame timing is off"
   quit 1
 end
-meas tran idd avg i(vdd) from=2620n to=2920n
-meas tran vdds find v(vdd) at=2700n
+meas tran idd avg i(vdd) from=1460n to=1760n
+meas tran vdds find v(vdd) at=1500n
 let p_uw = -1e6*idd*vdds
+let pexc = -v(vexc)*i(vexcs)
+meas tran pvexc avg pexc from=1460n to=1760n
+let p_vexc_uw = 1e6*pvexc
 echo "p_uw = $&p_uw"
+echo "p_vexc_uw = $&p_vexc_uw"
 .endc
 .end

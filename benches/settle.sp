@@ -1,6 +1,6 @@
-settle: full-scale step, 40 ns sample against a 400 ns transfer, both polarities
+settle: full-scale steps after opposite and same-sign frames, 40 ns sample against a 400 ns transfer
 * ============================================================================
-* settle.sp   Settling of a full-scale step, both polarities
+* settle.sp   Settling of a full-scale step after either predecessor
 * ============================================================================
 .include $ROOT/ip/frontend.spice
 .include $ROOT/benches/sensor.inc
@@ -19,82 +19,157 @@ RIBIAS VDD IBIAS 10meg
 VEN EN 0 {vdd}
 VHALF VHALF 0 {vdd/2}
 
+* ---- balance code: set by the search in .control ----------------------------
+.param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0 half=0
+VC5 C5I 0 {code5*vdd}
+VC4 C4I 0 {code4*vdd}
+VC3 C3I 0 {code3*vdd}
+VC2 C2I 0 {code2*vdd}
+VC1 C1I 0 {code1*vdd}
+VC0 C0I 0 {code0*vdd}
+VCH CHI 0 {half*vdd}
+RC5 C5I CMCODE5 1k
+RC4 C4I CMCODE4 1k
+RC3 C3I CMCODE3 1k
+RC2 C2I CMCODE2 1k
+RC1 C1I CMCODE1 1k
+RC0 C0I CMCODE0 1k
+RCH CHI CMHALF 1k
+VCMCLK CMCLK 0 0
+
 * ---- phases ----------------------------------------------------------------
-* frame 0: -FS, 40 ns   frame 1: +FS, 400 ns (measured)
-* frame 2: +FS, 40 ns   frame 3: -FS, 400 ns (measured)
+* frame 0: -FS, 40 ns (also the search's frame)
+* frame 1: +FS, 400 ns, after -FS (measured)   frame 2: +FS, 400 ns, after +FS (measured)
+* frame 3: -FS, 400 ns, after +FS (measured)   frame 4: -FS, 400 ns, after -FS (measured)
 VHOLD HOLDI 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 RHOLD HOLDI HOLD 100
 VPR PRI 0 PWL(0 {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd} 160n {vdd} 160.1n 0
-+ 560n 0 560.1n {vdd} 620n {vdd} 620.1n 0 660n 0 660.1n {vdd} 720n {vdd} 720.1n 0 1120n 0 1120.1n {vdd})
++ 560n 0 560.1n {vdd} 620n {vdd} 620.1n 0 1020n 0 1020.1n {vdd} 1080n {vdd} 1080.1n 0
++ 1480n 0 1480.1n {vdd} 1540n {vdd} 1540.1n 0 1940n 0 1940.1n {vdd})
 RPR PRI PHR_RAW 100
 VPT PTI 0 PWL(0 0 60n 0 60.1n {vdd} 100n {vdd} 100.1n 0 160n 0 160.1n {vdd}
-+ 560n {vdd} 560.1n 0 620n 0 620.1n {vdd} 660n {vdd} 660.1n 0 720n 0 720.1n {vdd} 1120n {vdd} 1120.1n 0)
++ 560n {vdd} 560.1n 0 620n 0 620.1n {vdd} 1020n {vdd} 1020.1n 0 1080n 0 1080.1n {vdd}
++ 1480n {vdd} 1480.1n 0 1540n 0 1540.1n {vdd} 1940n {vdd} 1940.1n 0)
 RPT PTI PHT_RAW 100
 RPS PTI PHS_RAW 100
-VKP KP 0 PWL(0 0 130n 0 131n 2 690n 2 691n 0)
+VKP KP 0 PWL(0 0 130n 0 131n 2 1050n 2 1051n 0)
+
+* ---- starting guesses for the operating point, as in iq ----------------------
+* Without them some codes find no operating point at ss_1p08V_m20C.
+.nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.45 v(xfe.xcore.xamp.x1n)=0.45
 
 * ---- circuit ---------------------------------------------------------------
 XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
 .ic v(adcp)={vcm} v(adcn)={vcm}
-XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
-+ VDD 0 VDDOP VDDON VSSO frontend
+XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5
++ CMHALF CMCLK CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN VDD 0 VDDOP VDDON VSSO frontend
 
 .control
-save v(adcp) v(adcn) v(xfe.phx) v(xfe.phs) v(inp) v(inn) v(vhalf)
-tran 0.1n 1125n
+* ---- balance code: successive approximation, one 40 ns frame a bit ----
+* A bit stays set when the held common mode of frame 0 is still above VCM;
+* the half step is added once the six bits are found, as the sequencer does.
+save v(adcp) v(adcn) v(vcmi)
+set code = 0
+foreach weight 32 16 8 4 2 1
+  let trial = $code + $weight
+  let b5 = floor(trial/32)
+  let b4 = floor(trial/16) - 2*floor(trial/32)
+  let b3 = floor(trial/8) - 2*floor(trial/16)
+  let b2 = floor(trial/4) - 2*floor(trial/8)
+  let b1 = floor(trial/2) - 2*floor(trial/4)
+  let b0 = trial - 2*floor(trial/2)
+  alterparam code5 = $&b5
+  alterparam code4 = $&b4
+  alterparam code3 = $&b3
+  alterparam code2 = $&b2
+  alterparam code1 = $&b1
+  alterparam code0 = $&b0
+  reset
+  tran 0.1n 104n
+  let cmv = (v(adcp)+v(adcn))/2 - v(vcmi)
+  meas tran cmheld find cmv at=103n
+  let got = 0
+  let got = cmheld*0 + 1
+  if got < 1
+    echo "search: no held value at code $code + $weight"
+    quit 1
+  end
+  if cmheld > 0
+    set code = "$&trial"
+  end
+  destroy all
+end
+let cm_code = $code
+echo "cm_code = $&cm_code"
+let b5 = floor(cm_code/32)
+let b4 = floor(cm_code/16) - 2*floor(cm_code/32)
+let b3 = floor(cm_code/8) - 2*floor(cm_code/16)
+let b2 = floor(cm_code/4) - 2*floor(cm_code/8)
+let b1 = floor(cm_code/2) - 2*floor(cm_code/4)
+let b0 = cm_code - 2*floor(cm_code/2)
+alterparam code5 = $&b5
+alterparam code4 = $&b4
+alterparam code3 = $&b3
+alterparam code2 = $&b2
+alterparam code1 = $&b1
+alterparam code0 = $&b0
+alterparam half = 1
+reset
+
+* ---- the measured run ----
+save v(adcp) v(adcn) v(xfe.phx) v(xfe.phs) v(inp) v(inn) v(vhalf) v(vcmi)
+tran 0.1n 1945n
 let vd = v(adcp)-v(adcn)
+let cmv = (v(adcp)+v(adcn))/2 - v(vcmi)
 let vcmin = (v(inp)+v(inn))/2
 * sampling instant of a normal frame, from frame 0
 meas tran tx0 when v(xfe.phx)=v(vhalf) rise=1
 meas tran ts0 when v(xfe.phs)=v(vhalf) fall=1
 let dsample = ts0-tx0
-* frame 1, rising
-meas tran tx1 when v(xfe.phx)=v(vhalf) rise=2
-let tm1 = tx1+dsample
-meas tran v40a find vd at=$&tm1
-meas tran v400a find vd at=558n
-meas tran vmaxa max vd from=$&tx1 to=558n
-meas tran vmina min vd from=$&tx1 to=558n
-* frame 3, falling
-meas tran tx3 when v(xfe.phx)=v(vhalf) rise=4
-let tm3 = tx3+dsample
-meas tran v40b find vd at=$&tm3
-meas tran v400b find vd at=1118n
-meas tran vminb min vd from=$&tx3 to=1118n
-meas tran vmaxb max vd from=$&tx3 to=1118n
-* summing-node common mode around the transfer edges
+* each measured frame: value at the sampling instant against the value 2 ns
+* before its 400 ns transfer ends, while the sampler is still closed;
+* overshoot is the furthest excursion past that value
+let error_pct = 0
+let overshoot_pct = 0
+let cm_mv = 0
+foreach rise 2 3 4 5
+  meas tran txf when v(xfe.phx)=v(vhalf) rise=$rise
+  let tm = txf + dsample
+  let tend = 460e-9*($rise - 1) + 98e-9
+  meas tran v40 find vd at=$&tm
+  meas tran v400 find vd at=$&tend
+  meas tran vmax max vd from=$&txf to=$&tend
+  meas tran vmin min vd from=$&txf to=$&tend
+  meas tran cm40 find cmv at=$&tm
+  let err = 100*abs(v40-v400)/abs(v400)
+  let os = 100*(vmax-v400)/abs(v400)
+  if v400 < 0
+    let os = 100*(v400-vmin)/abs(v400)
+  end
+  let v40_mv = 1000*v40
+  let v400_mv = 1000*v400
+  let cm40_mv = 1000*cm40
+  echo "transfer $rise: $&v40_mv mV at the sampling instant, $&v400_mv mV at 400 ns, error $&err %, overshoot $&os %, common mode $&cm40_mv mV"
+  if err > error_pct
+    let error_pct = err
+  end
+  if os > overshoot_pct
+    let overshoot_pct = os
+  end
+  if abs(cm40_mv) > abs(cm_mv)
+    let cm_mv = cm40_mv
+  end
+end
+* summing-node common mode around the first measured transfer edge
 meas tran cmpk1 max vcmin from=155n to=200n
 meas tran cmlo1 min vcmin from=155n to=200n
-let erra = 100*abs(v40a-v400a)/abs(v400a)
-let errb = 100*abs(v40b-v400b)/abs(v400b)
-let error_pct = erra
-if errb > erra
-  let error_pct = errb
-end
-* overshoot: the furthest excursion past the final value, in the step's direction
-let osa = 100*(vmaxa-v400a)/abs(v400a)
-if v400a < 0
-  let osa = 100*(v400a-vmina)/abs(v400a)
-end
-let osb = 100*(vmaxb-v400b)/abs(v400b)
-if v400b < 0
-  let osb = 100*(v400b-vminb)/abs(v400b)
-end
-let overshoot_pct = osa
-if osb > osa
-  let overshoot_pct = osb
-end
-if overshoot_pct < 0
-  let overshoot_pct = 0
-end
 let sample_ns = dsample*1e9
-let step_mv = 1000*v400a
 let cm_swing_mv = 1000*(cmpk1-cmlo1)
 echo "error_pct = $&error_pct"
 echo "overshoot_pct = $&overshoot_pct"
+echo "cm_mv = $&cm_mv"
 echo "sample_ns = $&sample_ns"
-echo "step_mv = $&step_mv"
 echo "sum_cm_swing_mv = $&cm_swing_mv"
 .endc
 .end

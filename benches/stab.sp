@@ -38,9 +38,11 @@ XADC ADCP ADCN adcload
 XCLK PHR_RAW PHT_RAW PHS_RAW AZ AZB PHR PHRB PHX PHXB PHS PHSB VDD 0 clkgen
 XEXC VEXC PHX PHXB EXC EXCB VDD 0 excite
 XCAP INP INN EXCB OUTP OUTN caps
+XBAL INP INN EXC EXCB 0 0 0 0 0 0 0 VEXC VDD 0 cmbal
 XAMP INP INN AP AN CMC CMCREF VCTRLP VCTRLN AZ AZB EN ENB VDD 0 VDDOP VDDON VSSO ringamp
 XREG IBIAS EN CMCREF EAP EAN VCTRLP VCTRLN VDD 0 dzreg
-XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD VDD 0 cmfb
+XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD EN VDD 0 cmfb
+XCMP OUTP OUTN VCM CMCREF PHRB HOLD EN 0 CMDEC VDD 0 cmcmp
 XRST OUTP OUTN VCM PHR PHRB VDD 0 resetsw
 XSMP OUTP OUTN ADCP ADCN PHS PHSB VDD 0 sampler
 XWINP INP 0 cparasitic c=10f
@@ -51,6 +53,8 @@ XWEXCB EXCB 0 cparasitic c=20f
 XWCP VCTRLP 0 cparasitic c=10f
 XWCN VCTRLN 0 cparasitic c=10f
 XWBP CMCREF 0 cparasitic c=10f
+XWCMC CMC 0 cparasitic c=5f
+XWEXC EXC 0 cparasitic c=10f
 
 * ---- probes: differential and common mode at the outputs, one per regulation loop
 VPP AP OUTP DC 0 AC 0

@@ -37,7 +37,7 @@ XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
 * floating nodes of the off state start discharged
 .ic v(inp)=0 v(inn)=0 v(adcp)=0 v(adcn)=0 v(xfe.cmc)=0
-XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
+XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN 0 0 0 0 0 0 0 0 CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 
 .control

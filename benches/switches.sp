@@ -5,7 +5,8 @@
 * DC: reset and sampler TGs swept 1 mV apart over their signal range; the four
 * excitation TGs at their settled points (output 20 mV from its rail), resistor
 * excluded.  One transient: excitation edges into the sensor (2 x 1 pF to the
-* held summing nodes, 200 fF pad) and caps, VEXC through 20 ohm; CMFB hold to
+* held summing nodes, 200 fF pad), caps and the balance units on the code that
+* cancels the common-mode charge, VEXC through 20 ohm; CMFB hold to
 * 20 ns, refresh to 40 ns, transfer after, outputs +50 mV at 50 ns.
 * The pad is on-chip metal, so it is a cparasitic and follows the BEOL corner.
 * Mismatch: |a - b| / mean of each edge pair (EXC rise / EXCB fall, EXC fall /
@@ -54,6 +55,16 @@ CSENSEN exc inn 1p
 XPAD exc 0 cparasitic c=200f
 * Cref, Cf; summing nodes and outputs held
 XCAPS inp inn excb outp_held outn_held caps
+* balance units on the code that cancels the common-mode charge (set below)
+.param bal5=1 bal4=0 bal3=0 bal2=0 bal1=0 bal0=0 balh=1
+VBAL5 bal5 0 {bal5*vdd}
+VBAL4 bal4 0 {bal4*vdd}
+VBAL3 bal3 0 {bal3*vdd}
+VBAL2 bal2 0 {bal2*vdd}
+VBAL1 bal1 0 {bal1*vdd}
+VBAL0 bal0 0 {bal0*vdd}
+VBALH balh 0 {balh*vdd}
+XBAL inp inn exc excb bal0 bal1 bal2 bal3 bal4 bal5 balh vexc vdd 0 cmbal
 VINP inp 0 {vcm}
 VINN inn 0 {vcm}
 VOUTP outp_held 0 {vcm}
@@ -75,7 +86,7 @@ VCMCREF cmcref_source 0 0.7
 RCMCREF cmcref_source cmcref 10k
 * amplifier PMOS gates on CMC
 CCMC cmc 0 80f
-XCMFB outp outn vcm cmc cmcref phr phrb hold vdd 0 cmfb
+XCMFB outp outn vcm cmc cmcref phr phrb hold vdd vdd 0 cmfb
 
 .options method=gear reltol=1e-4
 .save i(vresetp) i(vresetn) i(vsamplep) i(vsamplen) i(vexct) i(vexcbt) i(vexcr) i(vexcbr)
@@ -113,8 +124,52 @@ let ron[3] = (v(vexcdc) - v(xexcreset.excb_mux))/abs(i(vexcbr))
 let ron_exc_ohm = vecmax(ron)
 echo "ron_exc_ohm = $&ron_exc_ohm"
 
+* ---- balance code: charge into INP over the transfer edge at both ends of
+* the code, then the code between them that leaves the least, half step on ----
+foreach ends 0 63
+  let e = $ends/63
+  alterparam bal5 = $&e
+  alterparam bal4 = $&e
+  alterparam bal3 = $&e
+  alterparam bal2 = $&e
+  alterparam bal1 = $&e
+  alterparam bal0 = $&e
+  alterparam balh = 0
+  reset
+  tran 5p 19n
+  meas tran qend integ i(vinp) from=4n to=19n
+  set q$ends = "$&qend"
+  destroy all
+end
+let zero = 63*$q0/($q0-$q63)
+let exc_code = floor(zero)
+if exc_code < 0
+  let exc_code = 0
+end
+if exc_code > 63
+  let exc_code = 63
+end
+let b5 = floor(exc_code/32)
+let b4 = floor(exc_code/16) - 2*floor(exc_code/32)
+let b3 = floor(exc_code/8) - 2*floor(exc_code/16)
+let b2 = floor(exc_code/4) - 2*floor(exc_code/8)
+let b1 = floor(exc_code/2) - 2*floor(exc_code/4)
+let b0 = exc_code - 2*floor(exc_code/2)
+alterparam bal5 = $&b5
+alterparam bal4 = $&b4
+alterparam bal3 = $&b3
+alterparam bal2 = $&b2
+alterparam bal1 = $&b1
+alterparam bal0 = $&b0
+alterparam balh = 1
+reset
+echo "exc_code = $&exc_code"
+
 * ---- transient ----
 tran 5p 65n
+meas tran qbal integ i(vinp) from=4n to=19n
+let exc_cm_fc = -1e15*qbal
+echo "exc_cm_fc = $&exc_cm_fc"
 let lo = 0.1*v(vexcdc)[0]
 let hi = 0.9*v(vexcdc)[0]
 meas tran exc_rise_s trig v(exc) val=$&lo rise=1 targ v(exc) val=$&hi rise=1
