@@ -90,7 +90,7 @@ if abs(ready_ns-1460) > 3
   quit 1
 end
 * VALID must rise after the sampler has opened on the held frame
-meas tran tvalid when v(valid)=v(vhalf) rise=1
+meas tran tvalid when v(valid)=v(vhalf) rise=1 from=1500n
 meas tran tsample when v(xdut.xfe.phs)=v(vhalf) fall=1 from=1550n
 let valid_after_ns = 1e9*(tvalid-tsample)
 echo "valid_after_ns = $&valid_after_ns"

@@ -91,7 +91,7 @@ XCMFB outp outn vcm cmc cmcref phr phrb hold vdd vdd 0 cmfb
 .options method=gear reltol=1e-4
 .save i(vresetp) i(vresetn) i(vsamplep) i(vsamplen) i(vexct) i(vexcbt) i(vexcr) i(vexcbr)
 + v(vexcdc) v(xexctransfer.exc_mux) v(xexctransfer.excb_mux) v(xexcreset.exc_mux) v(xexcreset.excb_mux)
-+ v(exc) v(excb) v(cmc)
++ v(exc) v(excb) v(cmc) i(vinp)
 
 .control
 * ---- reset TG, 0.35-0.85 V ----
@@ -126,8 +126,8 @@ echo "ron_exc_ohm = $&ron_exc_ohm"
 
 * ---- balance code: charge into INP over the transfer edge at both ends of
 * the code, then the code between them that leaves the least, half step on ----
-foreach ends 0 63
-  let e = $ends/63
+foreach edge 0 63
+  let e = $edge/63
   alterparam bal5 = $&e
   alterparam bal4 = $&e
   alterparam bal3 = $&e
@@ -138,10 +138,10 @@ foreach ends 0 63
   reset
   tran 5p 19n
   meas tran qend integ i(vinp) from=4n to=19n
-  set q$ends = "$&qend"
+  set q$edge = "$&qend"
   destroy all
 end
-let zero = 63*$q0/($q0-$q63)
+let zero = 63 * $q0 / ($q0 - $q63)
 let exc_code = floor(zero)
 if exc_code < 0
   let exc_code = 0

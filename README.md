@@ -5,14 +5,16 @@ pressure sensor on IHP SG13G2 (1.2 V sg13_lv devices). Each 100 ns frame turns a
 of up to ±100 fF per 1 pF arm into up to ±400 mV differential, held on the ADC's 1 pF per side.
 The amplifier is a pseudo-differential three-stage ring amplifier whose output-stage quiescent
 current is servoed by a replica of its second and third stages (deadzone regulation). An SC
-common-mode feedback, transmission-gate excitation, reset and output switches, cap_cmim reference
-and feedback capacitors and a small sequencer complete the IP.
+common-mode feedback, a common-mode charge balance calibrated at start-up, transmission-gate
+excitation, reset and output switches, cap_cmim reference and feedback capacitors and a small
+sequencer complete the IP.
 
 ## 1. Block diagram
 
 ```
             VEXC ─► excite ─► EXC ──── sensor (C0 ± ΔC, pads) ─────┐
                        └──► EXCB ─► caps: Cref 1 pF ────────────────┼─► INP, INN
+            EXC, EXCB ─► cmbal: 63 units a node on EXC or EXCB ─────┤
                                                                     │
                 ┌─────────────── caps: Cf 600 fF ─────────────────┐ │
    INP, INN ──► ra_core: stage 1 ─ stage 2 ─ stage 3 ─► OUTP, OUTN ─┴─► sampler ─► ADCP, ADCN
@@ -20,7 +22,9 @@ and feedback capacitors and a small sequencer complete the IP.
                   │       ▲ VCTRLP, VCTRLN                  │
                   │   dzreg: replica, two error amplifiers ◄─ IBIAS
                   └── CMC ◄── cmfb (SC) ◄── OUTP, OUTN, VCM; resetsw: OUTP, OUTN to VCM
+                     cmcmp: sign of the output common mode ◄── OUTP, OUTN, VCM
    CLK, RSTN, EN ─► seq (SystemVerilog, kit cells) ─► raw phases, HOLD, EN_BIAS, EN_AMP
+                     │  calibration: CMCLK ─► cmcmp ─► CMDEC ─► CMCODE, CMHALF ─► cmbal
                      ─► clkgen ─► AZ, PHR, PHX, PHS and complements; READY, VALID
 ```
 
@@ -80,7 +84,7 @@ Two commands do everything on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (three full-scale frames at 10 MS/s, logic in the loop) and writes doc/frame.png |
+| `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (calibration from EN, then three full-scale frames at 10 MS/s, logic in the loop) and writes doc/frame.png |
 | `make test` | builds the sizing tables and the logic from source, runs the Python tests and the sequencer's Icarus bench, then `signoff run` whole on each configuration in signoff/ (readout.toml, the whole front end; ra_core.toml, the ring-amplifier core alone), prints signoff/pending and the wall times, and exits non-zero if any run fails |
 
 `make tables` alone writes the gm/ID and inverter tables to build/tables. A single bench at one
@@ -97,8 +101,8 @@ The top level (`readout`) has these ports.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD, VSS | supply | 1.2 V ± 10 %; all IP power is drawn here |
-| VEXC | reference | regulated 1.2 V excitation reference |
+| VDD, VSS | supply | 1.2 V ± 10 %; the IP's own power |
+| VEXC | reference | regulated 1.2 V excitation reference; it delivers the excitation charge of the sensor, Cref and cmbal (power bench: p_vexc_uw) |
 | VCM | reference | 0.6 V output common mode |
 | IBIAS | input | 5 uA reference current sunk by the IP |
 | CLK | input | 50 MHz clock; a frame is 5 cycles |
@@ -106,6 +110,7 @@ The top level (`readout`) has these ports.
 | EXC | output | sensor common electrode drive, 0 to VEXC |
 | INP, INN | inout | summing nodes, to the sensor arms |
 | ADCP, ADCN | output | held differential output into the ADC's 1 pF per side |
-| READY, VALID | output | start-up done; sample held |
+| READY, VALID | output | start-up and calibration done; sample held |
+| CMCODE0-CMCODE5, CMHALF | output | common-mode balance code found in calibration, and its half step; for test |
 
 A positive ΔC (the P arm larger) gives a negative ADCP − ADCN, about −4.3 mV/fF at tt.
