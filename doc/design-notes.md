@@ -70,6 +70,14 @@ fall) and the return pair is 1.6 % at tt, 9.3 % at ss and 9.6 % at ff. The 50 % 
 transfer pair lie 10 ps apart at tt and 111 ps at ss. With the summing nodes held, the transient
 common-mode charge on INP peaks at 22 fC at tt.
 
+With the balance units of cmbal on the code that cancels C0 - Cref, EXC and EXCB carry equal
+capacitance again, and the excitation needs no resizing (`signoff sim signoff/readout.toml
+switches --corner C --samples 0`, schematic; the bench finds the code from the charge into INP at
+codes 0 and 63: 32 at tt, 43 at ss, 18 at ff). The 10-90 % edges take 1.98-2.02 ns at tt,
+2.31-2.40 ns at ss and 1.70-1.75 ns at ff, about 15 % more than without the units, the worst edge
+pair is 1.6 % apart at tt, 4.1 % at ss and 2.7 % at ff (9.3 % and 9.6 % before, from the cmim
+against the sensor), and at most 4.7 fC of common-mode charge is left on INP, within half a step.
+
 Failures met:
 - Muxes of transistors alone could not keep the edges matched over the corners (the best set
   found was 5 % at tt and 26 % at ss). Cause: the rise is driven by a PMOS at |VGS| = VEXC, the
@@ -138,10 +146,94 @@ the hold switch are NMOS 1 um and PMOS 2 um. REFRESH = NAND(PHRB, HOLDB) and TRA
 NOR(PHR, HOLD) are one gate each, with the series stacks sized to match, so both edges leave
 together.
 
+With EN_BIAS low a 0.5 um PMOS parks CMC at VDD, where the stage-1 tail device it drives is off;
+otherwise CMC would float in the off state, since HOLD and PHR are low and the outputs float.
+
 Failure met: with 2/4 um switches on the top-plate side the coupling was 0.60 at ff. Cause:
 38 fF of junctions and overlaps on CMC and the Cr top plates. Fix: those switches were halved
 (refresh has 55 ns, and transfer takes its speed from Cs), which left 20 fF and a coupling of
 0.64-0.69.
+
+## cmbal
+
+The common-mode charge balance cancels on each summing node the charge (C0 - Cref) VEXC that the
+reference capacitors leave when their cap_cmim moves by 10 % at the capacitor corners, or when a
+sensor's baseline C0 is not 1 pF. Each node carries 63 unit capacitors in binary groups of 1 to 32
+and one half-step unit, top plates on the node. Bit k moves the bottom plates of its 2^k units on
+both nodes at once, onto EXC when the bit is 1 and onto EXCB when it is 0, so a transfer delivers
+(2D - 63) Cu VEXC to each node for a code D, and every unit always sits on a driven plate: the
+summing-node capacitance (63.5 Cu, 260 fF) does not depend on the code. The half-step unit is on
+EXCB while the code is searched and on VSS once it is found, which adds Cu VEXC, half a step.
+
+Sizing:
+- Unit: cap_cmim 1.6 x 1.6 um, 1.5 fF/um2 x 2.56 um2 + 40 aF/um x 6.4 um = 4.10 fF at typical
+  (4.51 fF at wcs, 3.69 fF at bcs). The architecture asks for a step of at most 10 fC and a range
+  of at least +/-300 fC, so Cu VEXC must lie between 300/63 and 10/2 fC, 3.97 to 4.17 fF. The
+  device is above the kit's minimum (width 1.14 um, area 1.3 um2).
+- Step and range, measured on a block deck with the summing nodes held at VCM (excite, caps, the
+  bench sensor and cmbal; charge into INP over the transfer edge): a step of 9.83 fC at tt,
+  10.75 fC at ss (wcs) and 8.91 fC at ff (bcs); the half step 4.92 fC at tt; the range from code 0
+  to 63 is 619 fC at tt (+/-310 fC about the middle), 677 fC at ss and 561 fC at ff, against a
+  worst need of 240 fC each way (C0 from 0.9 to 1.1 pF against Cref from 0.9 to 1.1 pF).
+- In the front end one step moves the held output common mode by 14-15 mV, less than the 16.4 mV
+  of 9.83 fC over 600 fF, since the held value also carries the sampler's injection.
+- Bottom-plate switches: one transmission gate from each bit's plate net to EXC and one to EXCB,
+  PMOS wells on VEXC. Their widths scale with the bit's load (bit 5: 262 fF, NMOS 8 um and PMOS
+  16 um in 4 fingers), so every plate lags its driver equally. The lag of bit 5's 50 % crossing
+  behind EXC's is 0.14 ns at tt, 0.42-0.47 ns at ss and 0.05 ns at ff, against edges of 1.7-2 ns.
+- Code and half-step inputs are static CMOS levels; each drives one small inverter for the
+  complement.
+
+Design failure met: with NMOS 2 um and PMOS 4 um on bit 5 the plate lagged EXC by 0.45 ns at tt
+and 0.97 ns at ss. Cause: a transmission gate near mid-rail at 1.08 V has both devices close to
+threshold (as in the reset switch). Fix: four times the width, 0.14 ns at tt and 0.45 ns at ss.
+
+## cmcmp
+
+The comparator gives the sign of the output common-mode error in each calibration frame. It
+senses the outputs itself: node S carries one 50 fF cap_cmim from each output, node R two to VCM,
+and both are tied to CMCREF outside the transfer (RST = PHR | HOLD | !EN_BIAS), while the outputs
+sit at VCM. In a transfer S - R = k (output common mode - VCM), with k = 0.92 on the block deck
+(+/-10 mV of common mode gave +/-9.23 mV). A PMOS-input StrongARM latch compares S with R while
+CMCLK is high and rests at VSS while it is low; a NOR latch holds the decision (CMDEC = 1: common
+mode above VCM) until the sequencer reads it. The NOR latch is cleared in the start-up hold and
+the off state, so every static state has one solution. Nothing draws current once a decision is
+made or while the latch rests: 8.7 nA of leakage at tt and 33 nA at ff.
+
+The sequencer clocks it through c4 of each calibration frame, so the decision is taken 20 ns into
+the transfer, on a settled common mode, while nothing switches, and the latch has 20 ns to decide
+and 20 ns more before the read at the edge that ends the next c0. On the block deck (outputs
+driven +/-200 mV about VCM through 100 ohm and 1.7 pF, a common-mode error ramped by 0.1 mV a
+frame) the decision takes 5-6 ns at ss and tt, and the decisions change sign at -0.2 mV of output
+common mode, within a band of +/-0.3 mV at tt, ss and ff.
+
+Sizing:
+- Input pair PMOS 2/1.5 um: 3 um2 gives a threshold sigma of 1.3 mV a device, 1.8 mV for the pair,
+  2.0 mV of output common mode through k. PMOS, because S and R sit at CMCREF (0.47 V at ss,
+  0.64 V at tt, 0.83 V at ff), which leaves the pair 0.5-0.6 V of source-gate voltage at every
+  corner, where an NMOS pair would sit below threshold at ss.
+- S and R are built alike (two 50 fF units each, the same reset switches and input device), so
+  the latch's kick at the start of a decision, about 38 mV on each, leaves 23 uV between them.
+- Reset switches 0.5 um NMOS and PMOS: S and R have 60 ns of reset and 135 fF each; they inject
+  alike, and S - R at the end of a reset is below 1 uV.
+- Cross pairs 1 um, tail 4 um, rest switches 0.5 um; the latch carries only the charge of its own
+  nodes. The output inverter drives the route to the sequencer (20 fF).
+- Each output carries 50 fF more, 3 % of its 1.7 pF load.
+
+Design failures met:
+- The first comparator took CMC against CMCREF, as CMC already follows 0.64-0.69 of the output
+  common mode. Its latch kicks both inputs by about 1.4 fC when it starts; CMC floats on about
+  300 fF while CMCREF is a stiff bias, so CMC moved by 4.8 mV and the comparator answered 1 for
+  any error within +/-3.7 mV. A reference input behind 200 kohm and 296 fF, to take the same kick,
+  still left 1-8 mV between the inputs at ss and ff, because CMC's capacitance is partly gates and
+  the cmim moves by 10 %. Fix: the dedicated sense S and R, built alike.
+- A decision at the end of the transfer took 1.2-4.6 ns at ss, while PHR rises 1.8 ns after the
+  sampling edge at ss and resets the outputs, and with them the input. Fix: the decision is taken
+  at the start of c4, 20 ns into the transfer. The common mode settles well before then (the
+  search's held common mode and the comparator's decisions agree at every corner).
+- The front end's operating point at ss_1p08V_m20C came out with the NOR latch at 0.66 V on both
+  sides, and some codes found no operating point at all. Cause: a latch with both inputs low has
+  two solutions. Fix: CLR clears the latch in the hold, in which every bench starts.
 
 ## ra_core
 
@@ -213,20 +305,42 @@ references' 1 uA because its stage-3 drains sit at VCM, not at their gates.
 ## Sequencer
 
 rtl/seq.sv: a two-flop synchroniser on EN, then EN_BIAS and EN_AMP as two flops loaded from it
-(they rise on the third CLK edge after EN). A 7-bit counter runs the start-up (cycles 0-127 from
-the rise of EN_BIAS: reset to 31, hold to 127) and a 3-bit counter the frame (c0-c4). Every output
-is a flop loaded with its value for the next cycle, so nothing is decoded after a flop. VALID is
-loaded with READY at each c0 (0 in the first frame after READY) and cleared at c3. With the
-synchronised EN low all flops but the synchroniser clear on the next edge, the same edge at which
-EN_BIAS falls; RSTN clears every flop at once.
+(they rise on the third CLK edge after EN). A 7-bit counter runs from the rise of EN_BIAS up to
+READY (reset to cycle 31, static hold to 39, six calibration frames to 69, READY at 70) and a
+3-bit counter the frame (c0-c4). Every output is a flop loaded with its value for the next cycle,
+so nothing is decoded after a flop. With the synchronised EN low all flops but the synchroniser
+clear on the next edge, the same edge at which EN_BIAS falls; RSTN clears every flop at once.
 
-tools/synth_seq.tcl (Yosys, read_slang, typical 1.2 V Liberty) maps it onto 75 kit cells: 20
-sg13g2_dfrbpq_1 and 55 gates, 1 530 um2. tools/netlist_spice.py writes build/logic/seq.spice with
-each instance's pins in the order of the kit's .subckt line. Checks: tests/seq_tb.sv, 320 checks of
-all eight outputs before and after each edge through start-up, six frames, disable and a reset in a
-frame; the gate netlist on the kit's Verilog models passes the same bench; the SPICE netlist with
-the kit's cell SPICE at 50 MHz (private deck, clkgen and its loads attached) agrees with the RTL
-at 35 mid-cycle samples from cycle 115 to 150 at tt, ss and ff (about 17 min a corner). The first frame starts 2 650 ns after the bench's first edge (90 ns + 128 x 20 ns).
+Calibration is a successive approximation of CMCODE, MSB first, one bit a frame. The start-up
+loads CMCODE = 100000. In c4 of each calibration frame CMCLK clocks the comparator; the edge that
+ends the next frame's c0 reads CMDEC, keeps the bit under test when it is 1 (common mode still
+above VCM, so more charge is needed) or clears it, and sets the next bit. The bit under test is
+always the lowest set bit of CMCODE, so it needs no register. The code thus changes 20 ns into a
+reset, 40 ns before the transfer. The sixth decision, in the first frame with READY, also sets
+CMHALF, and the code stays until EN falls. The search ends on the largest code whose common mode
+is still above VCM, so the error left is between 0 and one step; the half step centres it at
++/-half a step. READY rises at cycle 70, 1.40 us after EN_BIAS (1.445 us after EN in convert,
+against 2.6 us allowed).
+
+The static hold is 8 cycles. The start-up bench shows why that is enough: the Iq loop settles
+while stage 3 is off in the start-up reset (VCTRLP and VCTRLN reach their final values before
+600 ns), and Iq is within 0.1 % of its final value 150 ns after the hold begins, at tt and at ss
+(private deck of the start-up bench, 3 us). A short hold also keeps convert, which simulates
+everything from EN with the logic on transistors, near 2.5 us of simulated time.
+
+VALID is loaded with CMHALF at the edge that ends c0 and cleared at c3. It therefore rises 20 ns
+after the sampler has opened (the edge into c0 opens it), in every frame that follows a transfer
+made with the final code, and stays low in the first frame with READY.
+
+tools/synth_seq.tcl (Yosys, read_slang, typical 1.2 V Liberty) maps it onto 136 kit cells: 29
+sg13g2_dfrbpq_1 and 107 gates, 2 438 um2, 1 586 transistors. tools/netlist_spice.py writes
+build/logic/seq.spice with each instance's pins in the order of the kit's .subckt line; the code
+bits are ports CMCODE_0_ to CMCODE_5_. Checks: tests/seq_tb.sv (`make logic-sim`) checks all nine
+one-bit outputs and the code with its half-step bit before and after each edge through start-up,
+calibration and six more frames, for eight balances from below the code range to above it (a
+comparator model that answers 1 while the code is below the balance), then disable and a reset in
+a frame: 3 221 checks. The bench fails on each of four planted slips tried by hand: VALID loaded
+at c0, the decision's sign swapped, a hold one cycle short, CMCLK in frames after the search.
 
 Failures met:
 - Yosys merged EN_BIAS and EN_AMP into one flop (same D, clock and reset) and wrote
@@ -303,8 +417,9 @@ Failures met:
   ff_1p32V_85C (convert, cm_mv). Cause: at the capacitor corners Cref moves by 10 % against the
   bench sensor, so each summing node takes about 120 fC of common-mode charge, and stage 1's
   single tail, with its NMOS sources on VSS, keeps the input common mode in place, so the charge
-  lands on Cf. Not fixed yet: shared tails at both rails, with CMC holding stage 1's common mode
-  during the auto-zero, is the planned change; the row output_cm is pending.
+  lands on Cf. Stage 1 is auto-zeroed every frame, so no control of its tail can hold the output
+  common mode. Fix: the charge is cancelled where it arrives, by the balance units of cmbal on a
+  code that the sequencer searches before READY (sections cmbal, cmcmp and Sequencer).
 
 ## Benches
 
@@ -322,6 +437,39 @@ Failures met:
 - convert and iq found no operating point at ss_1p08V_m20C (NaN after source stepping). Fix: iq
   gets node guesses for the summing nodes and outputs; convert and power start from power-up
   (uic), as the readout does, with the reference front end held in its start-up reset for 1 us.
+
+- settle measures four 400 ns transfers: +FS after -FS, +FS after +FS, -FS after +FS and -FS
+  after -FS, and error_pct and overshoot_pct are the worst of the four. Frames 2 and 4 begin with
+  the ADC capacitors holding the previous frame's value, sampler injection included, which the
+  closing sampler shares with the outputs; the transfer then overshoots the final value (3.5 % at
+  tt, 13 % at ss), where a frame after the opposite full scale overshoots 0.16 % and 1.0 %.
+- settle first read a 4 % settling error at ss. Cause: the 400 ns value was read 398 ns after the
+  excitation edge, which at ss comes after the sampler has opened and injected. Fix: it is read
+  2 ns before each transfer ends, at fixed times.
+- settle and inl search the balance code in .control as the sequencer does: one 40 ns frame from
+  the operating point per bit, a bit kept while the held common mode is above VCM, the half step
+  added at the end. The first inl search left the last trial code in place instead of the code
+  found (33 instead of 32 at tt, -21 mV of common mode). Fix: the code found is set again before
+  the measured runs. A frame whose simulation fails stops the search with an error. Some codes
+  found no operating point at ss_1p08V_m20C; with the node guesses of iq every code 0-63 does at
+  ss and at ff (private scan of the settle deck).
+- The single search frame starts from the operating point of the hold, where the CMFB's
+  refresh injection has not yet built up, so the common mode of later frames sits 2-6 mV above
+  the one the search saw (ff: +4.5 mV at the search's code, +10 to +11 mV in the measured frames
+  with the half step). The sequencer's search runs in ordinary frames and does not see this.
+- convert runs the calibration from EN with the synthesised sequencer and prints the code it
+  found (cm_code, cm_half). Its reference front end takes the readout's code pins, stays in reset
+  until the code is final, then runs -FS for 400 ns, a 200 ns reset and +FS for 400 ns; after
+  200 ns of reset no memory of the previous frame is left, so its one +FS frame is the reference
+  of both of the readout's +FS frames, and frame memory enters the function row. It also checks
+  that VALID rises after the sampler has opened (valid_after_ns).
+- convert first ran past its 60 minutes at tt (a 32-cycle hold, READY at 1.94 us, 3.0 us
+  simulated, 0.2 ns step ceiling). Cause: the sequencer grew from 75 to 154 cells, and even at
+  rest the logic costs about 1.2 s of CPU a simulated ns. Fix: an 8-cycle hold, no register for
+  the bit under test (136 cells), the clock stops after the last measured frame while the
+  reference finishes, 2.525 us simulated: 48.8 min at tt; with a 1 ns step ceiling (the held
+  values moved by less than 4 uV) 32.6 min.
+- power prints p_vexc_uw, the power drawn at the VEXC pin, beside p_uw (VDD only).
 
 ## Open items
 
