@@ -19,10 +19,13 @@ VEN ENI 0 {vdd}
 REN ENI EN 100
 
 * ---- auto-zero and output reset, then the static hold ------------------------
+* HOLD stays high: the deadzone trims sample through the reset and the hold.
 VAZ AZI 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
 RAZ AZI AZ 100
 VAZB AZBI 0 PWL(0 0 100n 0 100.2n {vdd})
 RAZB AZBI AZB 100
+VHOLD HOLDI 0 {vdd}
+RHOLD HOLDI HOLD 100
 
 * ---- bench loads -------------------------------------------------------------
 * Summing node: sensor arm, Cref and pad (EXC and EXCB static). Output: the
@@ -38,7 +41,7 @@ RCMC CMC CMCREF 20k
 XRST OUTP OUTN VCM AZ AZB VDD 0 resetsw
 
 * ---- device under test -------------------------------------------------------
-XDUT INP INN OUTP OUTN CMC CMCREF IBIAS EN EN AZ AZB VDD 0 VDDOP VDDON VSSO ra_core
+XDUT INP INN OUTP OUTN CMC CMCREF IBIAS EN EN AZ AZB HOLD VDD 0 VDDOP VDDON VSSO ra_core
 
 .ic v(inp)=0.45 v(inn)=0.45 v(outp)={vcm} v(outn)={vcm}
 

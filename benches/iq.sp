@@ -39,7 +39,7 @@ XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
 .nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.45 v(xfe.xcore.xamp.x1n)=0.45
 
 .control
-save i(vddop) i(vddon) v(adcp) v(adcn) v(iqtyp)
+save i(vddop) i(vddon) v(adcp) v(adcn) v(iqtyp) v(xfe.xcore.vhp) v(xfe.xcore.vhn) v(xfe.xcore.xreg.vhmid) i(vdd)
 tran 0.1n 600n
 let iq_typ_ua = v(iqtyp)[0]
 meas tran ip avg i(vddop) from=500n to=600n
@@ -60,5 +60,17 @@ echo "iq_dev_pct = $&iq_dev_pct"
 echo "iq_ua = $&iq_ua"
 echo "iq_p_ua = $&iqp"
 echo "iq_n_ua = $&iqn"
+* where each side's deadzone trim sits against the replica's mid-range, and the
+* current the bench draws from VDD (the whole front end)
+meas tran vhp avg v(xfe.xcore.vhp) from=500n to=600n
+meas tran vhn avg v(xfe.xcore.vhn) from=500n to=600n
+meas tran vhmid avg v(xfe.xcore.xreg.vhmid) from=500n to=600n
+meas tran idd avg i(vdd) from=500n to=600n
+let trim_p_mv = 1000*(vhp-vhmid)
+let trim_n_mv = 1000*(vhn-vhmid)
+let idd_ua = -1e6*idd
+echo "trim_p_mv = $&trim_p_mv"
+echo "trim_n_mv = $&trim_n_mv"
+echo "idd_ua = $&idd_ua"
 .endc
 .end

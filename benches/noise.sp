@@ -41,14 +41,29 @@ XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
 * replica's trip point; CMC to its bias. A choke rather than a 10 Gohm
 * resistor, because the summing node's gate leakage (about 30 pA) would drop
 * 0.3 V across the resistor and move the outputs off VCM.
-ECFP DCP INP VCM XFE.XCORE.XREG.XREF 1
+ECFP DCP INP VCM XFE.XCORE.XREF 1
 LCFP XFE.OUTP DCP 1e7
-ECFN DCN INN VCM XFE.XCORE.XREG.XREF 1
+ECFN DCN INN VCM XFE.XCORE.XREF 1
 LCFN XFE.OUTN DCN 1e7
 LCMC XFE.CMC XFE.CMCREF 1e7
+* The deadzone trims hold what they sampled in reset: a choke from each held
+* input to the node it samples gives the sampled operating point and opens
+* above 1 kHz, as the off sampling switches do.
+LTPGP XFE.XCORE.XTRIMP.GPS XFE.XCORE.GPP 1e7
+LTPRP XFE.XCORE.XTRIMP.GPRS XFE.XCORE.VGPREF 1e7
+LTPGN XFE.XCORE.XTRIMP.GNS XFE.XCORE.GNP 1e7
+LTPRN XFE.XCORE.XTRIMP.GNRS XFE.XCORE.VGNREF 1e7
+LTNGP XFE.XCORE.XTRIMN.GPS XFE.XCORE.GPN 1e7
+LTNRP XFE.XCORE.XTRIMN.GPRS XFE.XCORE.VGPREF 1e7
+LTNGN XFE.XCORE.XTRIMN.GNS XFE.XCORE.GNN 1e7
+LTNRN XFE.XCORE.XTRIMN.GNRS XFE.XCORE.VGNREF 1e7
 
 * ---- starting guesses for the operating point --------------------------------
 .nodeset v(inp)=0.42 v(inn)=0.42 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.42 v(xfe.xcore.xamp.x1n)=0.42
+.nodeset v(xfe.xcore.vhp)=0.5 v(xfe.xcore.vhn)=0.5 v(xfe.xcore.xreg.vt)={vdd/2} v(xfe.xcore.xreg.qnd)={vdd/2}
+.nodeset v(xfe.xcore.vgpref)={vdd-0.45} v(xfe.xcore.vgnref)=0.25 v(xfe.xcore.gpp)={vdd-0.45} v(xfe.xcore.gpn)={vdd-0.45}
+.nodeset v(xfe.xcore.gnp)=0.25 v(xfe.xcore.gnn)=0.25 v(xfe.xcore.vctrlp)={vdd-0.5} v(xfe.xcore.vctrln)={vdd-0.5}
+.nodeset v(xfe.xcore.xreg.gpr)={vdd-0.45} v(xfe.xcore.xreg.gnr)=0.25 v(xfe.xcore.xref)=0.45
 
 .control
 op

@@ -38,8 +38,11 @@ XADC ADCP ADCN adcload
 XCLK PHR_RAW PHT_RAW PHS_RAW AZ AZB PHR PHRB PHX PHXB PHS PHSB VDD 0 clkgen
 XEXC VEXC PHX PHXB EXC EXCB VDD 0 excite
 XCAP INP INN EXCB OUTP OUTN caps
-XAMP INP INN AP AN CMC CMCREF VCTRLP VCTRLN AZ AZB EN ENB VDD 0 VDDOP VDDON VSSO ringamp
-XREG IBIAS EN CMCREF EAP EAN VCTRLP VCTRLN VDD 0 dzreg
+XAMP INP INN AP AN CMC CMCREF VCTRLP VCTRLN VHP VHN GPP GNP GPN GNN
++ AZ AZB EN ENB VDD 0 VDDOP VDDON VSSO ringamp
+XTRIMP GPP GNP VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS THP ENB VDD 0 dztrim
+XTRIMN GPN GNN VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS THN ENB VDD 0 dztrim
+XREG IBIAS EN CMCREF XREF VGPREF VGNREF EAP EAN VCTRLP VCTRLN VDD 0 dzreg
 XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD VDD 0 cmfb
 XRST OUTP OUTN VCM PHR PHRB VDD 0 resetsw
 XSMP OUTP OUTN ADCP ADCN PHS PHSB VDD 0 sampler
@@ -51,6 +54,13 @@ XWEXCB EXCB 0 cparasitic c=20f
 XWCP VCTRLP 0 cparasitic c=10f
 XWCN VCTRLN 0 cparasitic c=10f
 XWBP CMCREF 0 cparasitic c=10f
+XWGP VGPREF 0 cparasitic c=10f
+XWGN VGNREF 0 cparasitic c=10f
+XWXR XREF 0 cparasitic c=10f
+
+* ---- trim sampling: on for the first operating point, then held -------------
+VSMP SAMPLE 0 {vdd}
+VSMPB SAMPLEB 0 0
 
 * ---- probes: differential and common mode at the outputs, one per regulation loop
 VPP AP OUTP DC 0 AC 0
@@ -61,18 +71,142 @@ VRP EAP VCTRLP DC 0 AC 0
 IRP 0 VCTRLP DC 0 AC 0
 VRN EAN VCTRLN DC 0 AC 0
 IRN 0 VCTRLN DC 0 AC 0
+VTP THP VHP DC 0 AC 0
+ITP 0 VHP DC 0 AC 0
+VTN THN VHN DC 0 AC 0
+ITN 0 VHN DC 0 AC 0
 
 * ---- bench-only DC paths (ideal chokes), as in the noise bench ------------------
-ECFP DCP INP VCM XREG.XREF 1
+ECFP DCP INP VCM XREF 1
 LCFP OUTP DCP 1e7
-ECFN DCN INN VCM XREG.XREF 1
+ECFN DCN INN VCM XREF 1
 LCFN OUTN DCN 1e7
 LCMC CMC CMCREF 1e7
+* The trims' sampled inputs: open for the first operating point, then tied to
+* the values it found, which is what the sampling switches hold in transfer.
+RHGPP XTRIMP.GPS HGPP 1e15
+RHRPP XTRIMP.GPRS HRPP 1e15
+RHGNP XTRIMP.GNS HGNP 1e15
+RHRNP XTRIMP.GNRS HRNP 1e15
+RHGPN XTRIMN.GPS HGPN 1e15
+RHRPN XTRIMN.GPRS HRPN 1e15
+RHGNN XTRIMN.GNS HGNN 1e15
+RHRNN XTRIMN.GNRS HRNN 1e15
+RHTP THP HTP 1e15
+RHTN THN HTN 1e15
+VHGPP HGPP 0 0
+VHRPP HRPP 0 0
+VHGNP HGNP 0 0
+VHRNP HRNP 0 0
+VHGPN HGPN 0 0
+VHRPN HRPN 0 0
+VHGNN HGNN 0 0
+VHRNN HRNN 0 0
+VHTP HTP 0 0
+VHTN HTN 0 0
 
-* ---- starting guesses for the operating point --------------------------------
+* ---- starting guesses for the operating point
+* The nested loops (main, CM, coarse, trims, reference) need a 1e12 ohm shunt
+* on every node for the operating point to converge at the slow corner.
+.options rshunt=1e11
 .nodeset v(inp)=0.42 v(inn)=0.42 v(outp)=0.6 v(outn)=0.6 v(xamp.x1p)=0.42 v(xamp.x1n)=0.42
+.nodeset v(vhp)=0.5 v(vhn)=0.5 v(thp)=0.5 v(thn)=0.5 v(xreg.vt)={vdd/2} v(xreg.qnd)={vdd/2}
+.nodeset v(vgpref)={vdd-0.45} v(vgnref)=0.25 v(gpp)={vdd-0.45} v(gpn)={vdd-0.45} v(gnp)=0.25 v(gnn)=0.25
+.nodeset v(vctrlp)={vdd-0.5} v(vctrln)={vdd-0.5} v(xreg.gpr)={vdd-0.45} v(xreg.gnr)=0.25 v(xref)=0.45
 
 .control
+* ---- hold configuration: trims sampling, loops closed -------------------------
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let trim_p_mv = 1000*(v(vhp)-v(xreg.vhmid))
+let trim_n_mv = 1000*(v(vhn)-v(xreg.vhmid))
+echo "trim_p_mv = $&trim_p_mv"
+echo "trim_n_mv = $&trim_n_mv"
+let hold_tp = v(thp)
+set hold_tp = "$&hold_tp"
+let hold_tn = v(thn)
+set hold_tn = "$&hold_tn"
+let hold_gpp = v(xtrimp.gps)
+set hold_gpp = "$&hold_gpp"
+let hold_rpp = v(xtrimp.gprs)
+set hold_rpp = "$&hold_rpp"
+let hold_gnp = v(xtrimp.gns)
+set hold_gnp = "$&hold_gnp"
+let hold_rnp = v(xtrimp.gnrs)
+set hold_rnp = "$&hold_rnp"
+let hold_gpn = v(xtrimn.gps)
+set hold_gpn = "$&hold_gpn"
+let hold_rpn = v(xtrimn.gprs)
+set hold_rpn = "$&hold_rpn"
+let hold_gnn = v(xtrimn.gns)
+set hold_gnn = "$&hold_gnn"
+let hold_rnn = v(xtrimn.gnrs)
+set hold_rnn = "$&hold_rnn"
+
+* trim loop of side P, broken at its hold node
+alter VTP ac = 1
+ac dec 40 1k 10g
+let tv = -v(thp)/v(vhp)
+alter VTP ac = 0
+alter ITP ac = 1
+ac dec 40 1k 10g
+let ti = -i(vtp)/(i(vtp)+1)
+let t = (ac1.tv*ti-1)/(ac1.tv+ti+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac tpfu when tdb=0 fall=1
+meas ac tpphu find tph when tdb=0 fall=1
+let trim_p_pm_deg = 180+tpphu
+let trim_p_fu_mhz = tpfu/1e6
+echo "trim_p_pm_deg = $&trim_p_pm_deg"
+echo "trim_p_fu_mhz = $&trim_p_fu_mhz"
+set trimp = "$&trim_p_pm_deg"
+alter ITP ac = 0
+
+* trim loop of side N
+alter VTN ac = 1
+ac dec 40 1k 10g
+let tv = -v(thn)/v(vhn)
+alter VTN ac = 0
+alter ITN ac = 1
+ac dec 40 1k 10g
+let ti = -i(vtn)/(i(vtn)+1)
+let t = (ac3.tv*ti-1)/(ac3.tv+ti+2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac tnfu when tdb=0 fall=1
+meas ac tnphu find tph when tdb=0 fall=1
+let trim_n_pm_deg = 180+tnphu
+let trim_n_fu_mhz = tnfu/1e6
+echo "trim_n_pm_deg = $&trim_n_pm_deg"
+echo "trim_n_fu_mhz = $&trim_n_fu_mhz"
+set trimn = "$&trim_n_pm_deg"
+alter ITN ac = 0
+
+* ---- transfer configuration: trims held at what they sampled -----------------
+alter VHGPP dc = $hold_gpp
+alter VHRPP dc = $hold_rpp
+alter VHGNP dc = $hold_gnp
+alter VHRNP dc = $hold_rnp
+alter VHGPN dc = $hold_gpn
+alter VHRPN dc = $hold_rpn
+alter VHGNN dc = $hold_gnn
+alter VHRNN dc = $hold_rnn
+alter VHTP dc = $hold_tp
+alter VHTN dc = $hold_tn
+alter RHGPP = 1
+alter RHRPP = 1
+alter RHGNP = 1
+alter RHRNP = 1
+alter RHGPN = 1
+alter RHRPN = 1
+alter RHGNN = 1
+alter RHRNN = 1
+alter RHTP = 1
+alter RHTN = 1
+alter VSMP dc = 0
+alter VSMPB dc = $supply
 op
 let iq_typ_ua = v(iqtyp)
 let outp_mv = 1000*(v(outp)-v(vcmi))
@@ -105,6 +239,14 @@ alter VPP ac = 1
 alter VPN ac = -1
 ac dec 40 10k 10g
 let tv = -(v(ap)-v(an))/(v(outp)-v(outn))
+let a1db = db(v(xamp.x1p)[0]/v(inp)[0])
+let a2adb = db(v(gpp)[0]/v(xamp.x1p)[0])
+let a2bdb = db(v(gnp)[0]/v(xamp.x1p)[0])
+let g3p = @n.xamp.xmp3p.nsg13_lv_pmos[gm]
+let g3n = @n.xamp.xmn3p.nsg13_lv_nmos[gm]
+echo "a1db = $&a1db"
+echo "a2adb = $&a2adb"
+echo "a2bdb = $&a2bdb"
 alter VPP ac = 0
 alter VPN ac = 0
 alter IPP ac = 1
@@ -112,7 +254,7 @@ alter IPN ac = -1
 ac dec 40 10k 10g
 let iv = i(vpp)-i(vpn)
 let ti = -iv/(iv+2)
-let t = (ac1.tv*ti-1)/(ac1.tv+ti+2)
+let t = (ac5.tv*ti-1)/(ac5.tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fu_hz when tdb=0 fall=1
@@ -136,7 +278,7 @@ alter IPN ac = 1
 ac dec 40 10k 10g
 let iv = i(vpp)+i(vpn)
 let ti = -iv/(iv+2)
-let t = (ac3.tv*ti-1)/(ac3.tv+ti+2)
+let t = (ac7.tv*ti-1)/(ac7.tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac cmfu when tdb=0 fall=1
@@ -156,7 +298,7 @@ alter VRP ac = 0
 alter IRP ac = 1
 ac dec 40 1k 10g
 let ti = -i(vrp)/(i(vrp)+1)
-let t = (ac5.tv*ti-1)/(ac5.tv+ti+2)
+let t = (ac9.tv*ti-1)/(ac9.tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac rpfu when tdb=0 fall=1
@@ -176,7 +318,7 @@ alter VRN ac = 0
 alter IRN ac = 1
 ac dec 40 1k 10g
 let ti = -i(vrn)/(i(vrn)+1)
-let t = (ac7.tv*ti-1)/(ac7.tv+ti+2)
+let t = (ac11.tv*ti-1)/(ac11.tv+ti+2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac rnfu when tdb=0 fall=1
@@ -185,9 +327,16 @@ let reg_n_deg = 180+rnphu
 let reg_n_fu_mhz = rnfu/1e6
 echo "reg_n_pm_deg = $&reg_n_deg"
 echo "reg_n_fu_mhz = $&reg_n_fu_mhz"
+* the worst of the coarse loops and the trims
 let reg_pm_deg = reg_n_deg
-if $regp < reg_n_deg
+if $regp < reg_pm_deg
   let reg_pm_deg = $regp
+end
+if $trimp < reg_pm_deg
+  let reg_pm_deg = $trimp
+end
+if $trimn < reg_pm_deg
+  let reg_pm_deg = $trimn
 end
 echo "reg_pm_deg = $&reg_pm_deg"
 .endc

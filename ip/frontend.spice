@@ -12,7 +12,7 @@ XEXC VEXC PHX PHXB EXC EXCB VDD VSS excite
 XCAP INP INN EXCB OUTP OUTN caps
 
 * ---- amplifier and common mode ---------------------------------------------
-XCORE INP INN OUTP OUTN CMC CMCREF IBIAS EN_BIAS EN_AMP AZ AZB VDD VSS VDDOP VDDON VSSO ra_core
+XCORE INP INN OUTP OUTN CMC CMCREF IBIAS EN_BIAS EN_AMP AZ AZB HOLD VDD VSS VDDOP VDDON VSSO ra_core
 XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD VDD VSS cmfb
 XRST OUTP OUTN VCM PHR PHRB VDD VSS resetsw
 

@@ -1,156 +1,275 @@
 * ============================================================================
-* ra_core.spice   Ring amplifier with replica deadzone regulation
+* ra_core.spice   Ring amplifier with replica and per-side deadzone regulation
 * ============================================================================
 *
 * Junction areas: single-finger devices as = ad = w*0.34u, ps = pd = 2*(w+0.34u);
 * multi-finger devices (even ng) share drains, as = ad = w*0.19u, ps = pd = w+2*ng*0.19u.
 *
-* Both stage-2 drivers take stage 1's output on an NMOS of stage 1's length,
-* degenerated, so their currents follow stage 1's, which IBIAS fixes.
-* The replica trims each driver with one PMOS current (VCTRLP, VCTRLN) so that
-* the stage-3 gates sit at the voltages of stage-3 copies carrying Iq.
+* The replica loop (dzreg) sets the stage-2 drivers of both sides through
+* VCTRLP and VCTRLN. Each side's trim (dztrim) then sets its own deadzone
+* width while the side is in reset or hold, and holds it through the transfer.
 
 * ============================================================================
-* ringamp   one pseudo-differential three-stage ring amplifier
+* ringamp   both sides: stages 1 to 3 and the trim steering
 * ============================================================================
-.subckt ringamp INP INN OUTP OUTN CMC VBP VCTRLP VCTRLN AZ AZB EN_AMP EN_AMPB
-+ VDD VSS VDDOP VDDON VSSO
+.subckt ringamp INP INN OUTP OUTN CMC VBP VCTRLP VCTRLN VHP VHN GPP GNP GPN GNN
++ AZ AZB EN_AMP EN_AMPB VDD VSS VDDOP VDDON VSSO
 
 * ---- stage 1 shared tail ---------------------------------------------------
-XMT1 TAIL VBP VDD VDD sg13_lv_pmos w=48u l=0.5u ng=8 as=9.12p ad=9.12p ps=51.0u pd=51.0u  ; 24 units of 5 uA
-XMT2 TAIL CMC VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; 4 units at CMC, the CM control
+XMT1   TAIL VBP VDD VDD     sg13_lv_pmos w=48u l=0.5u ng=8   as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; 24 units of 5 uA
+XMT2   TAIL CMC VDD VDD     sg13_lv_pmos w=8u l=0.5u ng=2    as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; 4 units at CMC, the CM control
 
-* ---- half P ----------------------------------------------------------------
-XMP1P X1P INP TAIL TAIL sg13_lv_pmos w=96u l=0.13u ng=16 as=18.2p ad=18.2p ps=102u pd=102u  ; gm/ID 20 by the tables at 70 uA (1.8 mS at the 86 uA simulated), bulk on the tail for headroom
-XMN1P X1P INP VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=9.12p ad=9.12p ps=51.0u pd=51.0u  ; gm/ID 20 by the tables at 70 uA (1.8 mS simulated), A1 about 17
-XAZNP INP AZ X1P VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; auto-zero, tau 1.4 ns set by gm1
-XAZPP INP AZB X1P VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; auto-zero, p side
+* ---- side P ------------------------------------------------------------------
+XMP1P  X1P INP TAIL TAIL    sg13_lv_pmos w=96u l=0.13u ng=16 as=18.24p ad=18.24p ps=102.08u pd=102.08u  ; gm/ID 20 at 70 uA, bulk on the tail for headroom
+XMN1P  X1P INP VSS VSS      sg13_lv_nmos w=48u l=0.13u ng=8  as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; gm/ID 20 at 70 uA, A1 about 17
+XAZNP  INP AZ X1P VSS       sg13_lv_nmos w=3u l=0.13u        as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; auto-zero: 50 uV left after 60 ns at ss
+XAZPP  INP AZB X1P VDD      sg13_lv_pmos w=3u l=0.13u        as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; auto-zero, p side
 
-XMNAP GPP X1P SNAP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, about 12 uA at tt: 0.55 V across the load before the trim
-XRSNAP SNAP VSS VSS rhigh w=0.5u l=0.9u  ; 3 kohm degeneration: A2 near 5, less DIBL spread
-XRLAP VDD GPP VSS rhigh w=0.5u l=14u  ; 46 kohm: covers the stage-3 PMOS gate drive at every corner
-XMKAP GPP VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; trim, off at the top of EA_P's range
-XMNBP GNP X1P SNBP VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; input, about 9 uA at tt, which the source carries on top of the load current
-XRSNBP SNBP VSS VSS rhigh w=0.5u l=1.2u  ; 4 kohm degeneration
-XRLBP GNP VSS VSS rhigh w=0.5u l=10.7u  ; 35 kohm: the NMOS gate rises to about 0.6 V at tt when the input lets go
-XMKBP GNP VCTRLN VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; source, about 17 uA at tt
+XDRVAP GPP X1P SDRVAP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; stage 1's length: its current follows stage 1
+XRDGAP SDRVAP VSS VSS       rhigh        w=1u l=2.1u                                                    ; 3 kohm degeneration
+XCDGAP VDD SDRVAP VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; 0.5 pF bypass: a zero near 100 MHz
+XRLDAP VDD GPP VSS          rhigh        w=0.5u l=12u                                                   ; 50 kohm load
+XKAP   GPP VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; coarse source from the replica loop
+XDRVBP GNP X1P SDRVBP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as driver A
+XRDGBP SDRVBP VSS VSS       rhigh        w=1u l=2.1u                                                    ; as driver A
+XCDGBP VDD SDRVBP VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as driver A
+XRLDBP GNP VSS VSS          rhigh        w=0.5u l=11.7u                                                 ; as driver A
+XKBP   GNP VCTRLN VDD VDD   sg13_lv_pmos w=16u l=0.5u ng=2   as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; coarse source from the replica loop
 
-XMP3P OUTP GPP VDDOP VDDOP sg13_lv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gm/ID about 20 at Iq, 210 uA at full drive
-XMN3P OUTP GNP VSSO VSS sg13_lv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gm/ID about 20 at Iq, 70 uA with its gate at 0.6 V
+XTAP   GPP VHP STAP VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; trim, four units: sinks from the PMOS gate as VH rises
+XRTAP  STAP VSS VSS         rhigh        w=0.5u l=10.125u                                               ; 30 kohm: trim gain follows the loads
+XTBP   TBP VHP STBP VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; trim: the same current, mirrored
+XRTBP  STBP VSS VSS         rhigh        w=0.5u l=10.125u
+XTBDP  TBP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XTBOP  GNP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; into the NMOS gate as VH rises
 
-XOFPP GPP AZB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stage 3 off in reset
-XOEPP GPP EN_AMP VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stage 3 off when disabled
-XOFNP GNP AZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stage 3 off in reset
-XOENP GNP EN_AMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; stage 3 off when disabled
+XMP3P  OUTP GPP VDDOP VDDOP sg13_lv_pmos w=1u l=0.45u        as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; gm/ID 21 at Iq, 100 uA at full drive
+XMN3P  OUTP GNP VSSO VSS    sg13_lv_nmos w=4u l=0.6u         as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; gm/ID 23 at Iq, 200 uA at full drive
+XOEPP  GPP EN_AMP VDD VDD   sg13_lv_pmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; stage 3 off when disabled
+XOENP  GNP EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; stage 3 off when disabled
 
-* ---- half N ----------------------------------------------------------------
-XMP1N X1N INN TAIL TAIL sg13_lv_pmos w=96u l=0.13u ng=16 as=18.2p ad=18.2p ps=102u pd=102u  ; as half P
-XMN1N X1N INN VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=9.12p ad=9.12p ps=51.0u pd=51.0u  ; as half P
-XAZNN INN AZ X1N VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as half P
-XAZPN INN AZB X1N VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as half P
+* ---- side N ------------------------------------------------------------------
+XMP1N  X1N INN TAIL TAIL    sg13_lv_pmos w=96u l=0.13u ng=16 as=18.24p ad=18.24p ps=102.08u pd=102.08u  ; as side P
+XMN1N  X1N INN VSS VSS      sg13_lv_nmos w=48u l=0.13u ng=8  as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; as side P
+XAZNN  INN AZ X1N VSS       sg13_lv_nmos w=3u l=0.13u        as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; as side P
+XAZPN  INN AZB X1N VDD      sg13_lv_pmos w=3u l=0.13u        as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; as side P
 
-XMNAN GPN X1N SNAN VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; as half P
-XRSNAN SNAN VSS VSS rhigh w=0.5u l=0.9u  ; as half P
-XRLAN VDD GPN VSS rhigh w=0.5u l=14u  ; as half P
-XMKAN GPN VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as half P
-XMNBN GNN X1N SNBN VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; as half P
-XRSNBN SNBN VSS VSS rhigh w=0.5u l=1.2u  ; as half P
-XRLBN GNN VSS VSS rhigh w=0.5u l=10.7u  ; as half P
-XMKBN GNN VCTRLN VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as half P
+XDRVAN GPN X1N SDRVAN VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as side P
+XRDGAN SDRVAN VSS VSS       rhigh        w=1u l=2.1u                                                    ; as side P
+XCDGAN VDD SDRVAN VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as side P
+XRLDAN VDD GPN VSS          rhigh        w=0.5u l=12u                                                   ; as side P
+XKAN   GPN VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; as side P
+XDRVBN GNN X1N SDRVBN VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as side P
+XRDGBN SDRVBN VSS VSS       rhigh        w=1u l=2.1u                                                    ; as side P
+XCDGBN VDD SDRVBN VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as side P
+XRLDBN GNN VSS VSS          rhigh        w=0.5u l=11.7u                                                 ; as side P
+XKBN   GNN VCTRLN VDD VDD   sg13_lv_pmos w=16u l=0.5u ng=2   as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; as side P
 
-XMP3N OUTN GPN VDDON VDDON sg13_lv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as half P
-XMN3N OUTN GNN VSSO VSS sg13_lv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as half P
+XTAN   GPN VHN STAN VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; as side P
+XRTAN  STAN VSS VSS         rhigh        w=0.5u l=10.125u                                               ; as side P
+XTBN   TBN VHN STBN VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; as side P
+XRTBN  STBN VSS VSS         rhigh        w=0.5u l=10.125u                                               ; as side P
+XTBDN  TBN TBN VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; as side P
+XTBON  GNN TBN VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; as side P
 
-XOFPN GPN AZB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as half P
-XOEPN GPN EN_AMP VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as half P
-XOFNN GNN AZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as half P
-XOENN GNN EN_AMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as half P
+XMP3N  OUTN GPN VDDON VDDON sg13_lv_pmos w=1u l=0.45u        as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; as side P
+XMN3N  OUTN GNN VSSO VSS    sg13_lv_nmos w=4u l=0.6u         as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; as side P
+XOEPN  GPN EN_AMP VDD VDD   sg13_lv_pmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; as side P
+XOENN  GNN EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; as side P
 
 * ---- wire loads ------------------------------------------------------------
-XWTL TAIL VSS cparasitic c=10f
-XWX1P X1P VSS cparasitic c=5f
-XWX1N X1N VSS cparasitic c=5f
-XWGPP GPP VSS cparasitic c=3f
-XWGPN GPN VSS cparasitic c=3f
-XWGNP GNP VSS cparasitic c=3f
-XWGNN GNN VSS cparasitic c=3f
+XWTAIL TAIL VSS             cparasitic   c=10f
+XWX1P  X1P VSS              cparasitic   c=5f
+XWX1N  X1N VSS              cparasitic   c=5f
+XWGPP  GPP VSS              cparasitic   c=3f
+XWGPN  GPN VSS              cparasitic   c=3f
+XWGNP  GNP VSS              cparasitic   c=3f
+XWGNN  GNN VSS              cparasitic   c=3f
 .ends ringamp
 
 * ============================================================================
-* dzreg   bias mirrors, stage 1-2 replica, two error amplifiers
+* dztrim   deadzone trim of one side: sampled sensing and integrator
 * ============================================================================
-.subckt dzreg IBIAS EN_BIAS VBP EAPOUT EANOUT VCTRLP VCTRLN VDD VSS
+* VH falls while (VGN - VGNREF) - (VGP - VGPREF) is positive, which widens
+* the deadzone through the steering pair in ringamp.
+.subckt dztrim GP GN VGPREF VGNREF SAMPLE SAMPLEB VBP VBN VH EN_AMPB VDD VSS
+
+* ---- sampling switches, equal on both inputs of each pair -------------------
+XSGPN GPS SAMPLE GP VSS       sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; PMOS gate
+XSGPP GPS SAMPLEB GP VDD      sg13_lv_pmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSRPN GPRS SAMPLE VGPREF VSS  sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; its reference, same charge
+XSRPP GPRS SAMPLEB VGPREF VDD sg13_lv_pmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSGN  GNS SAMPLE GN VSS       sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; NMOS gate
+XSRN  GNRS SAMPLE VGNREF VSS  sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; its reference, same charge
+
+* ---- PMOS-gate pair, NMOS inputs --------------------------------------------
+XPG   SUMB GPS TAILP VSS      sg13_lv_nmos w=8u l=2u         as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; offset 1 mV
+XPR   SUMA GPRS TAILP VSS     sg13_lv_nmos w=8u l=2u         as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; offset 1 mV
+XPT   TAILP VBN VSS VSS       sg13_lv_nmos w=1u l=8u         as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 0.8 uA tail
+
+* ---- NMOS-gate pair, PMOS inputs --------------------------------------------
+XNG   FOLDB GNS TAILN TAILN   sg13_lv_pmos w=8u l=2u         as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; offset 0.5 mV
+XNR   FOLDA GNRS TAILN TAILN  sg13_lv_pmos w=8u l=2u         as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; offset 0.5 mV
+XNT   TAILN VBP VDD VDD       sg13_lv_pmos w=1u l=1.6u       as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 0.8 uA tail
+
+* ---- current summing: B raises VH, A lowers it ------------------------------
+XFA   FOLDA FOLDA VSS VSS     sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fold diode
+XFB   FOLDB FOLDB VSS VSS     sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fold diode
+XFAC  SUMA FOLDA VSS VSS      sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fold copy into A
+XFBC  SUMB FOLDB VSS VSS      sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fold copy into B
+XLA   SUMA SUMA VDD VDD       sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; sum diode A, weak inversion for the pair below
+XLB   SUMB SUMB VDD VDD       sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; sum diode B
+XOA   MIRA SUMA VDD VDD       sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; A into the return mirror
+XMA   MIRA MIRA SMA VSS       sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; return mirror: one trim unit, so VH sits at MIRA mid-range
+XRMA  SMA VSS VSS             rhigh        w=0.5u l=40.5u                                           ; a trim unit's degeneration
+
+* ---- output into the hold capacitor -----------------------------------------
+XOB   VH SUMB VDD VDD         sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; B sources into VH
+XMAC  VH MIRA SMAC VSS        sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; A sinks from VH
+XRMAC SMAC VSS VSS            rhigh        w=0.5u l=40.5u
+XCH   VDD VH VDD VDD          sg13_lv_pmos w=20u l=6.5u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u    ; hold, 1 pF: loop crossing near 1.5 MHz
+
+* ---- off state: wide deadzone ----------------------------------------------
+XOFH  VH EN_AMPB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends dztrim
+
+* ============================================================================
+* dzreg   bias, references, replica and the two error amplifiers
+* ============================================================================
+.subckt dzreg IBIAS EN_BIAS VBP XREF VGPREF VGNREF EAPOUT EANOUT VCTRLP VCTRLN VDD VSS
 
 * ---- enable ----------------------------------------------------------------
-XENP ENB EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; local inverter
-XENN ENB EN_BIAS VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; local inverter
+XENP  ENB EN_BIAS VDD VDD    sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; local inverter
+XENN  ENB EN_BIAS VSS VSS    sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; local inverter
 
-* ---- IBIAS mirrors ---------------------------------------------------------
-XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA reference diode
-XMB1 VBP IBIAS VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 10 uA into the PMOS diode
-XMB2 VBP VBP VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 tail units, sets VBP and CMCREF
-XMB3 NREF IBIAS VSS VSS sg13_lv_nmos w=0.4u l=1u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA by ratio, the PMOS Iq reference; 1.15 uA simulated at tt, narrow-width and VDS errors move it over the corners
-XMB4 VGNREF VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; 1 uA by ratio, the NMOS Iq reference; 1.55 uA simulated at tt, as XMB3
-XMB5 EAPT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_P
-XMB6 EANT IBIAS VSS VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 5 uA tail, EA_N
+* ---- VT = VDD/2, the reference drains and the cascode gates -----------------
+XVTS  VTTOP ENB VDD VDD      sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRVT1 VTTOP VTM1 VSS         rhigh        w=0.5u l=101u                                                   ; 1.2 Mohm in all, 1 uA
+XRVT2 VTM1 VT VSS            rhigh        w=0.5u l=101u
+XRVT3 VT VTM2 VSS            rhigh        w=0.5u l=101u
+XRVT4 VTM2 VSS VSS           rhigh        w=0.5u l=101u
+XVTO  VT ENB VSS VSS         sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XVTC  VSS VT VSS VSS         sg13_lv_nmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 0.25 pF
 
-XOFB0 IBIAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; mirrors off
-XOFB1 VBP EN_BIAS VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; tails off
+* ---- IBIAS mirror: unit 2/8 um at 1.67 uA, cascodes on VT -------------------
+XB0A  NB0 IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; three units take IBIAS
+XB0B  NB0 IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XB0C  NB0 IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XB0CA IBIAS VT NB0 VSS       sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; cascodes, as at every output
+XB0CB IBIAS VT NB0 VSS       sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XB0CC IBIAS VT NB0 VSS       sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XB1A  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; three units into the tail diode
+XB1B  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XB1C  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XB2   VBP VBP VDD VDD        sg13_lv_pmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one tail unit, 5 uA
+XIRP  NIRP IBIAS VSS VSS     sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; unit, the PMOS reference current
+XIRPC VGPREF VT NIRP VSS     sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XIRD  NIRD IBIAS VSS VSS     sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; unit into the PMOS mirror
+XIRDC VPREF VT NIRD VSS      sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPRD  VPREF VPREF VDD VDD    sg13_lv_pmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; PMOS unit diode
+XIRN  QND VPREF VDD VDD      sg13_lv_pmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; unit, the NMOS reference current
+XOFB0 IBIAS ENB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; mirrors off
+XOFB1 VBP EN_BIAS VDD VDD    sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; tails off
+XOFB2 VPREF EN_BIAS VDD VDD  sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- Iq references: stage-3 copies at Iq ------------------------------------
-XMQP NREF NREF VDD VDD sg13_lv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; stage-3 PMOS copy, VGP reference
-XMQN VGNREF VGNREF VSS VSS sg13_lv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; stage-3 NMOS copy, VGN reference
+* ---- references: stage-3 copies at 1.67 uA, drains where stage 3's sit -----
+XQP   VGPREF VGPREF VDD VDD  sg13_lv_pmos w=1u l=0.45u       as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; stage-3 PMOS copy, diode
+XQN   QND VGNREF VSS VSS     sg13_lv_nmos w=4u l=0.6u        as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; stage-3 NMOS copy, drain held at VT
+XQA1  QNM QND QNT VSS        sg13_lv_nmos w=4u l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; pair holding QND at VT
+XQA2  VDD VT QNT VSS         sg13_lv_nmos w=4u l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XQAT  QNT IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; unit tail
+XQM1  QNM QNM VDD VDD        sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQM2  VGNREF QNM VDD VDD     sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQD   VGNREF VGNREF VSS VSS  sg13_lv_nmos w=2.6667u l=0.6u   as=0.9067p ad=0.9067p ps=6.0133u pd=6.0133u  ; two thirds of a copy: half the tail at VT
+XQC   VSS QND VSS VSS        sg13_lv_nmos w=10u l=6.5u       as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; 1 pF, the loop's dominant pole
+XOFQ1 VGNREF ENB VSS VSS     sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XOFQ2 QND ENB VSS VSS        sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XOFQ3 VGPREF EN_BIAS VDD VDD sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- stage-1 replica, never switched --------------------------------------
-XRT1 RTAIL VBP VDD VDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u  ; 3 units: an eighth of the shared tail, a quarter of one half
-XRT2 RTAIL VBP VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half a unit: the CMC device's share at its bias
-XRP1 XREF XREF RTAIL RTAIL sg13_lv_pmos w=24u l=0.13u ng=4 as=4.56p ad=4.56p ps=25.5u pd=25.5u  ; a quarter of one stage-1 half
-XRN1 XREF XREF VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=2.28p ps=12.8u pd=12.8u  ; a quarter of one stage-1 half
+XRT1  RTAIL VBP VDD VDD      sg13_lv_pmos w=6u l=0.5u        as=2.04p ad=2.04p ps=12.68u pd=12.68u        ; 3 units: an eighth of the shared tail
+XRT2  RTAIL VBP VDD VDD      sg13_lv_pmos w=1u l=0.5u        as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; half a unit: the CMC device's share
+XRP1  XREF XREF RTAIL RTAIL  sg13_lv_pmos w=24u l=0.13u ng=4 as=4.56p ad=4.56p ps=25.52u pd=25.52u        ; a quarter of one stage-1 side
+XRN1  XREF XREF VSS VSS      sg13_lv_nmos w=12u l=0.13u ng=2 as=2.28p ad=2.28p ps=12.76u pd=12.76u        ; a quarter of one stage-1 side
 
-* ---- stage-2 replica, K = 1 ------------------------------------------------
-XRNA GPR XREF SNA VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; copy of the core
-XRSNA SNA VSS VSS rhigh w=0.5u l=0.9u  ; copy of the core
-XRRA VDD GPR VSS rhigh w=0.5u l=14u  ; copy of the core
-XRKA GPR VCTRLP VDD VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; copy of the core
-XRNB GNR XREF SNB VSS sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.8u pd=14.8u  ; copy of the core
-XRSNB SNB VSS VSS rhigh w=0.5u l=1.2u  ; copy of the core
-XRRB GNR VSS VSS rhigh w=0.5u l=10.7u  ; copy of the core
-XRKB GNR VCTRLN VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; copy of the core
+* ---- stage-2 replica at half scale: half the fingers, twice the resistors ---
+XRDA  GPR XREF SRA VSS       sg13_lv_nmos w=7u l=0.13u       as=2.38p ad=2.38p ps=14.68u pd=14.68u        ; half of driver A
+XRSA1 SRA SRA1 VSS           rhigh        w=1u l=2.1u                                                     ; two degeneration units
+XRSA2 SRA1 VSS VSS           rhigh        w=1u l=2.1u
+XRLA1 VDD GRA1 VSS           rhigh        w=0.5u l=12u                                                    ; two load units
+XRLA2 GRA1 GPR VSS           rhigh        w=0.5u l=12u
+XRKA  GPR VCTRLP VDD VDD     sg13_lv_pmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one of the two coarse units
+XRTA  GPR VHMID SRTA VSS     sg13_lv_nmos w=1u l=4u ng=2     as=0.19p ad=0.19p ps=1.76u pd=1.76u          ; half the trim units, at mid-range
+XRRTA SRTA VSS VSS           rhigh        w=0.5u l=20.25u
+XRDB  GNR XREF SRB VSS       sg13_lv_nmos w=7u l=0.13u       as=2.38p ad=2.38p ps=14.68u pd=14.68u        ; half of driver B
+XRSB1 SRB SRB1 VSS           rhigh        w=1u l=2.1u
+XRSB2 SRB1 VSS VSS           rhigh        w=1u l=2.1u
+XRLB1 GNR GRB1 VSS           rhigh        w=0.5u l=11.7u
+XRLB2 GRB1 VSS VSS           rhigh        w=0.5u l=11.7u
+XRKB  GNR VCTRLN VDD VDD     sg13_lv_pmos w=8u l=0.5u        as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; one of the two coarse units
+XRTB  RTB VHMID SRTB VSS     sg13_lv_nmos w=1u l=4u ng=2     as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XRRTB SRTB VSS VSS           rhigh        w=0.5u l=20.25u
+XRTBD RTB RTB VDD VDD        sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRTBO GNR RTB VDD VDD        sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- EA_P: EAPOUT = A (GPR - VGP reference), drives VCTRLP -----------------
-XEP1 EPD GPR EAPT VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input pair, low offset
-XEP2 EAPOUT NREF EAPT VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input pair, low offset
-XEP3 EPD EPD VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror load
-XEP4 EAPOUT EPD VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror load
+* ---- trim mid-range: a trim unit at the return mirror's current ------------
+XHMS  VHMID VBP VDD VDD      sg13_lv_pmos w=1u l=1.6u        as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; 0.8 uA
+XHMD  VHMID VHMID SHMD VSS   sg13_lv_nmos w=0.5u l=4u        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRHMD SHMD VSS VSS           rhigh        w=0.5u l=40.5u
 
-* ---- EA_N: EANOUT = A (GNR - VGN reference), drives VCTRLN -----------------
-* Both inputs sit near 0.3 V; PMOS followers move them up for an NMOS pair.
-XENF1 VSS GNR ENS1 VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=3.04p ad=3.04p ps=16.8u pd=16.8u  ; level shift in weak inversion, room at 1.08 V
-XENF2 VSS VGNREF ENS2 VDD sg13_lv_pmos w=16u l=0.5u ng=2 as=3.04p ad=3.04p ps=16.8u pd=16.8u  ; level shift in weak inversion, room at 1.08 V
-XENB1 ENS1 VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; follower bias, 1 uA by ratio
-XENB2 ENS2 VBP VDD VDD sg13_lv_pmos w=0.4u l=0.5u as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; follower bias, 1 uA by ratio
-XEN1 END ENS1 EANT VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input pair, low offset
-XEN2 EANOUT ENS2 EANT VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; input pair, low offset
-XEN3 END END VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror load
-XEN4 EANOUT END VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror load
+* ---- EA_P: VCTRLP rises while GPR is above VGPREF ----------------------------
+XEP1  EPM GPR EPT VSS        sg13_lv_nmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; offset 1 mV
+XEP2  EAPOUT VGPREF EPT VSS  sg13_lv_nmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; offset 1 mV
+XEPT  EPT IBIAS VSS VSS      sg13_lv_nmos w=1u l=8u          as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; 0.8 uA tail
+XEP3  EPM EPM VDD VDD        sg13_lv_pmos w=1u l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEP4  EAPOUT EPM VDD VDD     sg13_lv_pmos w=1u l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- VCTRL decoupling and park-off ----------------------------------------
-XCDP VDD VCTRLP VDD VDD sg13_lv_pmos w=20u l=10u as=6.8p ad=6.8p ps=40.7u pd=40.7u  ; MOS cap, 2.2 pF simulated at 0.6-0.7 V, dominant pole
-XCDN VDD VCTRLN VDD VDD sg13_lv_pmos w=20u l=10u as=6.8p ad=6.8p ps=40.7u pd=40.7u  ; MOS cap, as XCDP
-XPKP VCTRLP EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; park: trims off
-XPKN VCTRLN EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; park: NMOS-gate source off
+* ---- EA_N: VCTRLN rises while GNR is above VGNREF ----------------------------
+XENF1 VSS GNR ENS1 VDD       sg13_lv_pmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; level shift up
+XENF2 VSS VGNREF ENS2 VDD    sg13_lv_pmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; level shift up
+XENB1 ENS1 VBP VDD VDD       sg13_lv_pmos w=0.6u l=1.5u      as=0.204p ad=0.204p ps=1.88u pd=1.88u        ; 0.5 uA
+XENB2 ENS2 VBP VDD VDD       sg13_lv_pmos w=0.6u l=1.5u      as=0.204p ad=0.204p ps=1.88u pd=1.88u        ; 0.5 uA
+XEN1  ENM ENS1 ENT VSS       sg13_lv_nmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XEN2  EANOUT ENS2 ENT VSS    sg13_lv_nmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XENT  ENT IBIAS VSS VSS      sg13_lv_nmos w=1u l=8u          as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; 0.8 uA tail
+XEN3  ENM ENM VDD VDD        sg13_lv_pmos w=1u l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XEN4  EANOUT ENM VDD VDD     sg13_lv_pmos w=1u l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- VCTRL decoupling: the dominant poles; park on the wide-deadzone side ---
+XCDP  VSS VCTRLP VSS VSS     sg13_lv_nmos w=20u l=3.25u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u          ; 1 pF
+XCDN  VSS VCTRLN VSS VSS     sg13_lv_nmos w=20u l=3.25u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u          ; 1 pF
+XPKP  VCTRLP EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; coarse sources off
+XPKN  VCTRLN EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; coarse sources off
+XPKH  VHMID ENB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends dzreg
 
 * ============================================================================
-* ra_core   ring amplifier and its regulation
+* ra_core   ring amplifier, its trims and its regulation
 * ============================================================================
-.subckt ra_core INP INN OUTP OUTN CMC CMCREF IBIAS EN_BIAS EN_AMP AZ AZB
+.subckt ra_core INP INN OUTP OUTN CMC CMCREF IBIAS EN_BIAS EN_AMP AZ AZB HOLD
 + VDD VSS VDDOP VDDON VSSO
-XAMPEN EN_AMPB EN_AMP VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; local inverter
-XAMPEN2 EN_AMPB EN_AMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; local inverter
-XAMP INP INN OUTP OUTN CMC CMCREF VCTRLP VCTRLN AZ AZB EN_AMP EN_AMPB VDD VSS VDDOP VDDON VSSO ringamp
-XREG IBIAS EN_BIAS CMCREF VCTRLP VCTRLN VCTRLP VCTRLN VDD VSS dzreg
+* ---- enable and trim sampling (reset or hold) -------------------------------
+XAMPENP EN_AMPB EN_AMP VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; local inverter
+XAMPENN EN_AMPB EN_AMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; local inverter
+XSMPP1  SMPM AZ VDD VDD        sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NOR of AZ and HOLD
+XSMPP2  SAMPLEB HOLD SMPM VDD  sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSMPN1  SAMPLEB AZ VSS VSS     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSMPN2  SAMPLEB HOLD VSS VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSMPIP  SAMPLE SAMPLEB VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSMPIN  SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- blocks ----------------------------------------------------------------
+XAMP INP INN OUTP OUTN CMC CMCREF VCTRLP VCTRLN VHP VHN GPP GNP GPN GNN
++ AZ AZB EN_AMP EN_AMPB VDD VSS VDDOP VDDON VSSO ringamp
+XTRIMP GPP GNP VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS VHP EN_AMPB VDD VSS dztrim
+XTRIMN GPN GNN VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS VHN EN_AMPB VDD VSS dztrim
+XREG IBIAS EN_BIAS CMCREF XREF VGPREF VGNREF VCTRLP VCTRLN VCTRLP VCTRLN VDD VSS dzreg
+
+* ---- wire loads ------------------------------------------------------------
 XWCP VCTRLP VSS cparasitic c=10f
 XWCN VCTRLN VSS cparasitic c=10f
 XWBP CMCREF VSS cparasitic c=10f
+XWGP VGPREF VSS cparasitic c=10f
+XWGN VGNREF VSS cparasitic c=10f
+XWXR XREF VSS cparasitic c=10f
 .ends ra_core
