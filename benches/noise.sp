@@ -48,15 +48,16 @@ LCFN XFE.OUTN DCN 1e7
 LCMC XFE.CMC XFE.CMCREF 1e7
 * The deadzone trims hold what they sampled in reset: a choke from each held
 * input to the node it samples gives the sampled operating point and opens
-* above 1 kHz, as the off sampling switches do.
-LTPGP XFE.XCORE.XTRIMP.GPS XFE.XCORE.GPP 1e7
-LTPRP XFE.XCORE.XTRIMP.GPRS XFE.XCORE.VGPREF 1e7
-LTPGN XFE.XCORE.XTRIMP.GNS XFE.XCORE.GNP 1e7
-LTPRN XFE.XCORE.XTRIMP.GNRS XFE.XCORE.VGNREF 1e7
-LTNGP XFE.XCORE.XTRIMN.GPS XFE.XCORE.GPN 1e7
-LTNRP XFE.XCORE.XTRIMN.GPRS XFE.XCORE.VGPREF 1e7
-LTNGN XFE.XCORE.XTRIMN.GNS XFE.XCORE.GNN 1e7
-LTNRN XFE.XCORE.XTRIMN.GNRS XFE.XCORE.VGNREF 1e7
+* above 1 kHz, as the off sampling switches do. 1e12 H keeps the choke's
+* resonance with the few fF of each held node below 10 Hz.
+LTPGP XFE.XCORE.XTRIMP.GPS XFE.XCORE.GPP 1e12
+LTPRP XFE.XCORE.XTRIMP.GPRS XFE.XCORE.VGPREF 1e12
+LTPGN XFE.XCORE.XTRIMP.GNS XFE.XCORE.GNP 1e12
+LTPRN XFE.XCORE.XTRIMP.GNRS XFE.XCORE.VGNREF 1e12
+LTNGP XFE.XCORE.XTRIMN.GPS XFE.XCORE.GPN 1e12
+LTNRP XFE.XCORE.XTRIMN.GPRS XFE.XCORE.VGPREF 1e12
+LTNGN XFE.XCORE.XTRIMN.GNS XFE.XCORE.GNN 1e12
+LTNRN XFE.XCORE.XTRIMN.GNRS XFE.XCORE.VGNREF 1e12
 
 * ---- starting guesses for the operating point --------------------------------
 .nodeset v(inp)=0.42 v(inn)=0.42 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.42 v(xfe.xcore.xamp.x1n)=0.42
