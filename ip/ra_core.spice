@@ -22,8 +22,8 @@ XMT2   TAIL CMC VDD VDD     sg13_lv_pmos w=8u l=0.5u ng=2    as=1.52p ad=1.52p p
 * ---- side P ------------------------------------------------------------------
 XMP1P  X1P INP TAIL TAIL    sg13_lv_pmos w=96u l=0.13u ng=16 as=18.24p ad=18.24p ps=102.08u pd=102.08u  ; gm/ID 20 at 70 uA, bulk on the tail for headroom
 XMN1P  X1P INP VSS VSS      sg13_lv_nmos w=48u l=0.13u ng=8  as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; gm/ID 20 at 70 uA, A1 about 17
-XAZNP  INP AZ X1P VSS       sg13_lv_nmos w=3u l=0.13u        as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; auto-zero: 50 uV left after 60 ns at ss
-XAZPP  INP AZB X1P VDD      sg13_lv_pmos w=3u l=0.13u        as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; auto-zero, p side
+XAZNP  INP AZ X1P VSS       sg13_lv_nmos w=8u l=0.13u        as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; auto-zero, NMOS: 7 uV left after a 60 ns reset at ss, where the PMOS barely conducts
+XAZPP  INP AZB X1P VDD      sg13_lv_pmos w=4u l=0.13u        as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; auto-zero, PMOS: conducts at tt and ff
 
 XDRVAP GPP X1P SDRVAP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; stage 1's length: its current follows stage 1
 XRDGAP SDRVAP VSS VSS       rhigh        w=1u l=2.1u                                                    ; 3 kohm degeneration
@@ -51,8 +51,8 @@ XOENP  GNP EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u      as=0.17p ad=0.17p p
 * ---- side N ------------------------------------------------------------------
 XMP1N  X1N INN TAIL TAIL    sg13_lv_pmos w=96u l=0.13u ng=16 as=18.24p ad=18.24p ps=102.08u pd=102.08u  ; as side P
 XMN1N  X1N INN VSS VSS      sg13_lv_nmos w=48u l=0.13u ng=8  as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; as side P
-XAZNN  INN AZ X1N VSS       sg13_lv_nmos w=3u l=0.13u        as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; as side P
-XAZPN  INN AZB X1N VDD      sg13_lv_pmos w=3u l=0.13u        as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; as side P
+XAZNN  INN AZ X1N VSS       sg13_lv_nmos w=8u l=0.13u        as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as side P
+XAZPN  INN AZB X1N VDD      sg13_lv_pmos w=4u l=0.13u        as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; as side P
 
 XDRVAN GPN X1N SDRVAN VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as side P
 XRDGAN SDRVAN VSS VSS       rhigh        w=1u l=2.1u                                                    ; as side P
