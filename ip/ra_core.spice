@@ -251,10 +251,12 @@ XPKH  VHMID ENB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p p
 * ---- enable and trim sampling (reset or hold) -------------------------------
 XAMPENP EN_AMPB EN_AMP VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; local inverter
 XAMPENN EN_AMPB EN_AMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; local inverter
-XSMPP1  SMPM AZ VDD VDD        sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NOR of AZ and HOLD
-XSMPP2  SAMPLEB HOLD SMPM VDD  sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSMPP1  SMPM AZ VDD VDD        sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NOR of AZ, HOLD and disable:
+XSMPP2  SMPM2 HOLD SMPM VDD    sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; disabled, the trims track their
+XSMPP0  SAMPLEB EN_AMPB SMPM2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inputs, which sit at the rails
 XSMPN1  SAMPLEB AZ VSS VSS     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSMPN2  SAMPLEB HOLD VSS VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSMPN0  SAMPLEB EN_AMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSMPIP  SAMPLE SAMPLEB VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSMPIN  SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
