@@ -421,6 +421,33 @@ Failures met:
   common mode. Fix: the charge is cancelled where it arrives, by the balance units of cmbal on a
   code that the sequencer searches before READY (sections cmbal, cmcmp and Sequencer).
 
+## Function at the slow corner
+
+Failure met: the function row read 2.31 % at ss_1p08V_m20C (`signoff sim signoff/readout.toml
+convert --corner ss_1p08V_m20C --samples 0 --out build/signoff/convert_ss`, schematic). The held
+values were +370.41 mV (-FS after the -FS calibration frames), -387.90 mV (+FS after -FS) and
+-371.02 mV (+FS after +FS) against +/-379.16 mV from the reference's 400 ns transfers after long
+resets: a frame memory of +/-2.3 % with the previous frame's sign.
+
+Cause: the stage-1 auto-zero switches of ra_core (NMOS 0.5 um, PMOS 1 um) do not finish in a 60 ns
+reset at 1.08 V and -20 C. A private deck of the front end at frame timing (phases as PWL through
+100 ohm, code 44 with the half step, ss_1p08V_m20C, schematic) reproduces convert's frames within
+0.1 mV; after 200 ns resets its 40 ns frames lie within 0.006 % of its own 400 ns reference,
+although the ADC capacitors still hold the previous frame's value, so the calibration, the
+sampler, the reference's timing and the bench's reading add less than 0.01 %. At the end of a
+60 ns reset the side that the previous transfer pushed one way still has 28-29 mV across its
+auto-zero switch, the other side 1-3 mV. With a private copy of ra_core whose auto-zero switches
+are NMOS 4 um and PMOS 8 um, or NMOS 8 um and PMOS 4 um, the worst frame is 0.010 % or 0.009 %
+from the reference, with 1 uV left across the switches (doc/attempts/function.md holds the
+frames). The first cut's estimate was 0.9 %; the balance array adds 260 fF to each
+summing node that the switch must also charge, and 260 fF more in the private deck raised the
+memory from 2.33 % to 2.62 %, so the array explains about a tenth of the difference. The rest was
+not separated.
+
+Fix: wider auto-zero switches in ra_core, which the core's redesign carries (NMOS 8 um, PMOS 4 um).
+Nothing in cmbal, cmcmp, the sequencer or the benches causes the memory, and none of them changes;
+until the redesigned core is in, the row stays missed at ss on this branch.
+
 ## Benches
 
 - The noise bench first read 13.9 mV. Cause: ngspice's onoise_total is already the integrated rms

@@ -1,0 +1,41 @@
+# function: the slow corner
+
+The row holds the held value of a full-scale frame at 10 MS/s within 0.1 % of a 400 ns transfer,
+at every corner. convert measures it from EN, logic in the loop, against a reference front end
+whose frames follow 200 ns resets, so frame memory enters the row. Figures are from the schematic.
+
+| Attempt | Design | Command | Figure at ss_1p08V_m20C |
+|---|---|---|---|
+| 1 | cmbal, cmcmp, six calibration frames; ra_core with 0.5/1 um auto-zero switches | `signoff sim signoff/readout.toml convert --corner ss_1p08V_m20C --samples 0 --out build/signoff/convert_ss` | 2.31 % (missed) |
+| 2 | attempt 1, ra_core privately with NMOS 4 um / PMOS 8 um auto-zero switches | private deck, below | 0.010 % |
+| 3 | attempt 1, ra_core privately with NMOS 8 um / PMOS 4 um auto-zero switches (the core redesign's sizes) | private deck, below | 0.009 % |
+
+Attempt 1 held +370.41 mV (-FS after the -FS calibration frames), -387.90 mV (+FS after -FS) and
+-371.02 mV (+FS after +FS) against +/-379.16 mV from the reference: the two +FS frames differ by
+16.9 mV, a memory of +/-2.3 % with the previous frame's sign.
+
+The private deck is the settle bench's front end at ss_1p08V_m20C with the phases of the frame
+(60 ns reset, 40 ns transfer, PWL through 100 ohm), code 44 with the half step (the code convert
+found), the bench sensor and ADC load. It runs four frames at 60 ns resets (-FS after -FS, +FS
+after -FS, +FS after +FS, -FS after +FS), three 40 ns frames after 200 ns resets, and two 400 ns
+transfers after 200 ns resets as its reference; each value is read 3 ns after the sampler opens,
+as convert reads. Held values in mV:
+
+| ra_core auto-zero switches | 60 ns resets | 200 ns resets | 400 ns reference |
+|---|---|---|---|
+| NMOS 0.5 um, PMOS 1 um | 370.35, -387.94, -370.96, 387.92 | 379.16, -379.13, -379.17 | -379.14, 379.17 |
+| as above, 260 fF more on each summing node | 369.23, -389.01, -370.16, 388.97 | 379.11, -379.11, -379.11 | -379.09, 379.12 |
+| NMOS 4 um, PMOS 8 um | 379.18, -379.12, -379.18, 379.12 | 379.18, -379.12, -379.18 | -379.15, 379.15 |
+| NMOS 8 um, PMOS 4 um | 379.18, -379.12, -379.18, 379.12 | 379.18, -379.12, -379.18 | -379.15, 379.15 |
+
+The first row reproduces convert's frames within 0.1 mV. With 200 ns resets the memory is gone
+although the ADC capacitors still hold the previous frame's value, so the sampler, the
+calibration and the reference's timing add less than 0.01 %. At the end of a 60 ns reset, the
+side that the previous transfer pushed one way still has 28-29 mV across its auto-zero switch
+(X1 against the summing node), the other side 1-3 mV (the run with 260 fF more, the only one with
+the small switches that saved those nodes); with NMOS 8 um / PMOS 4 um both sides have 1 uV.
+Errors against the reference of the same sign, worst of the seven 40 ns frames: 2.33 % with the
+small switches (2.62 % with 260 fF more), 0.010 % and 0.009 % with the larger ones.
+
+The fix is the core's: its auto-zero switches. This branch does not change ra_core, so the row
+stays missed here until the redesigned core is in.
