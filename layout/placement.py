@@ -2,38 +2,45 @@
 # placement.py   Rows of the ring-amplifier core's layout
 # ============================================================================
 # rows(devices) turns the flattened schematic into the rows that ra_core.py
-# draws, bottom to top: NMOS rows, resistor rows, PMOS rows. Matched devices
-# are split into parts and interleaved (stage 1 as ABBA); every row gets a
-# tap at least every TAP_EVERY um, so that no diffusion is 20 um from one
-# (latch-up rules LU.a, LU.b).
+# draws, bottom to top. The signal path comes first and close together:
+# stage 1's NMOS and PMOS rows face each other, so that the summing nodes and
+# stage 1's outputs stay short; stage 2 with its loads follows, then stage 3,
+# then the trims and the replica with its references. Matched devices are
+# split into parts and interleaved (stage 1 as ABBA). Every row gets a tap at
+# least every TAP_EVERY um, so that no diffusion is 20 um from one (latch-up
+# rules LU.a, LU.b).
 
-ROW_WIDTH = 60.0     # um of devices in a row before a new row starts
+ROW_WIDTH = 100.0    # um of devices in a row before a new row starts
 TAP_EVERY = 12.0     # um of devices between taps
 
-# Matched pairs, interleaved A B B A: (device A, device B, parts of each)
-ABBA = [
-    ("XAMP/XMN1P", "XAMP/XMN1N", 2),
-    ("XAMP/XMP1P", "XAMP/XMP1N", 2),
-]
+# Matched pairs, interleaved A B B A: (device A, device B, repeats)
+ABBA = {
+    "XAMP/XMN1P": ("XAMP/XMN1N", 2),
+    "XAMP/XMP1P": ("XAMP/XMP1N", 2),
+}
 
-# Groups in drawing order: devices named here sit together, in this order
-NMOS_GROUPS = [
-    # stage 1, its auto-zero switches and the stage-1 replica
-    ["XAMP/XAZNP", "ABBA:XAMP/XMN1P", "XAMP/XAZNN", "XREG/XRN1"],
-    # stage-2 drivers, the replica drivers between the two halves
-    ["XAMP/XDRVAP", "XAMP/XDRVBP", "XREG/XRDA", "XREG/XRDB",
-     "XAMP/XDRVBN", "XAMP/XDRVAN"],
-    # stage-3 NMOS and their references
-    ["XAMP/XMN3P", "XREG/XQN", "XREG/XQD", "XAMP/XMN3N"],
-    # per-half trim sinks, matched with the replica's
-    ["XAMP/XTAP", "XAMP/XTBP", "XREG/XRTA", "XREG/XRTB", "XAMP/XTBN", "XAMP/XTAN"],
+S = "XAMP/X"     # the two halves of the ring amplifier
+R = "XREG/X"     # the replica, its references and error amplifiers
+
+# Rows from the bottom, each a list of devices; "ABBA:name" interleaves a pair
+ROWS = [
+    [S + "AZNP", "ABBA:" + S + "MN1P", S + "AZNN", R + "RN1"],
+    [S + "AZPP", "ABBA:" + S + "MP1P", S + "AZPN", R + "RP1"],
+    [S + "MT1", S + "MT2", R + "RT1", R + "RT2", R + "RKA", R + "RKB"],
+    [S + "RLDAP", S + "RDGAP", S + "DRVAP", S + "DRVBP", S + "RDGBP", S + "RLDBP",
+     R + "RDA", R + "RDB",
+     S + "RLDBN", S + "RDGBN", S + "DRVBN", S + "DRVAN", S + "RDGAN", S + "RLDAN"],
+    [S + "RTAP", S + "TAP", S + "TBP", S + "RTBP", R + "RTA", R + "RTB",
+     S + "RTBN", S + "TBN", S + "TAN", S + "RTAN"],
+    [S + "KAP", S + "KBP", S + "TBDP", S + "TBOP", S + "OEPP",
+     S + "OEPN", S + "TBON", S + "TBDN", S + "KBN", S + "KAN"],
+    [S + "CDGAP", S + "CDGBP", S + "MP3P", R + "QP", S + "MP3N", S + "CDGBN", S + "CDGAN"],
+    [S + "OENP", S + "MN3P", R + "QN", R + "QD", S + "MN3N", S + "OENN"],
+    # the trims' sampling switches on the stage-3 gates and their references
+    ["XTRIMP/XSGPN", "XTRIMP/XSGN", "XTRIMP/XSRPN", "XTRIMP/XSRN",
+     "XTRIMN/XSRN", "XTRIMN/XSRPN", "XTRIMN/XSGN", "XTRIMN/XSGPN",
+     "XTRIMP/XSGPP", "XTRIMP/XSRPP", "XTRIMN/XSRPP", "XTRIMN/XSGPP"],
 ]
-PMOS_GROUPS = [
-    ["XAMP/XMT1", "XAMP/XMT2", "XREG/XRT1", "XREG/XRT2"],
-    ["XAMP/XKAP", "XAMP/XKBP", "XREG/XRKA", "XREG/XRKB", "XAMP/XKBN", "XAMP/XKAN"],
-    ["XAMP/XTBDP", "XAMP/XTBOP", "XREG/XRTBD", "XREG/XRTBO", "XAMP/XTBON", "XAMP/XTBDN"],
-]
-# PMOS in wells of their own net (bulk not VDD) sit together by bulk net
 
 
 def width_of(device, fingers=None):
@@ -62,41 +69,51 @@ def item_width(item, by_name):
     return width_of(by_name[name], fingers)
 
 
-def pack(items, tap, by_name):
-    """Items into rows at most ROW_WIDTH wide, taps at both ends and every
-    TAP_EVERY um between."""
-    rows, row, width, since_tap = [], [tap], 0.0, 0.0
+def tap_for(item, by_name):
+    """The tap beside an item: a PMOS's own well net, else the substrate."""
+    name = item if isinstance(item, str) else item[0]
+    d = by_name[name]
+    return ("ntap", d[2]["b"]) if d[1] == "pmos" else ("ptap", "VSS")
+
+
+def pack(items, by_name):
+    """Items into rows at most ROW_WIDTH wide; a tap at both ends of each run
+    of items with the same tap, and at least every TAP_EVERY um in it."""
+    rows, row, width, since, current = [], [], 0.0, 0.0, None
     for item in items:
         w = item_width(item, by_name)
-        if width + w > ROW_WIDTH and width > 0:
+        tap = tap_for(item, by_name)
+        if row and width + w > ROW_WIDTH:
+            rows.append(row + [current])
+            row, width, current = [], 0.0, None
+        if tap != current:
+            if current:
+                row.append(current)
             row.append(tap)
-            rows.append(row)
-            row, width, since_tap = [tap], 0.0, 0.0
-        if since_tap + w > TAP_EVERY and since_tap > 0:
+            current, since = tap, 0.0
+        elif since + w > TAP_EVERY:
             row.append(tap)
-            since_tap = 0.0
+            since = 0.0
         row.append(item)
         width += w
-        since_tap += w
-    if width:
-        row.append(tap)
-        rows.append(row)
+        since += w
+    if row:
+        rows.append(row + [current])
     return rows
 
 
-def expand(group, by_name, placed):
+def expand(names, by_name, placed):
     items = []
-    for name in group:
+    for name in names:
         if name.startswith("ABBA:"):
-            for a, b, n in ABBA:
-                if a == name[5:]:
-                    ng_a = int(by_name[a][3].get("ng", 1)) // (2 * n)
-                    ng_b = int(by_name[b][3].get("ng", 1)) // (2 * n)
-                    for k in range(n):
-                        items += [(a, ng_a), (b, ng_b), (b, ng_b), (a, ng_a)]
-                    placed.update((a, b))
-            continue
-        if name in by_name and name not in placed:
+            a = name[5:]
+            b, n = ABBA[a]
+            fa = int(by_name[a][3].get("ng", 1)) // (2 * n)
+            fb = int(by_name[b][3].get("ng", 1)) // (2 * n)
+            for k in range(n):
+                items += [(a, fa), (b, fb), (b, fb), (a, fa)]
+            placed.update((a, b))
+        elif name in by_name and name not in placed:
             items += parts(by_name[name])
             placed.add(name)
     return items
@@ -106,46 +123,19 @@ def rows(devices):
     by_name = {d[0]: d for d in devices}
     placed = set()
     result = []
+    for names in ROWS:
+        result += pack(expand(names, by_name, placed), by_name)
 
-    # NMOS: named groups, then the rest in schematic order
-    nitems = []
-    for group in NMOS_GROUPS:
-        nitems += expand(group, by_name, placed)
-    nitems += expand([d[0] for d in devices if d[1] == "nmos"], by_name, placed)
-    result += pack(nitems, ("ptap", "VSS"), by_name)
+    # the rest by kind and well: trims, replica and references, bias
+    rest = [d for d in devices if d[0] not in placed]
+    nm = [d[0] for d in rest if d[1] == "nmos"]
+    rh = [d[0] for d in sorted((d for d in rest if d[1] == "rhigh"),
+                               key=lambda d: -float(d[3]["l"].rstrip("u")))]
+    pm = [d[0] for d in sorted((d for d in rest if d[1] == "pmos"),
+                               key=lambda d: d[2]["b"] != "VDD")]
+    for names in (nm, rh, pm):
+        result += pack(expand(names, by_name, placed), by_name)
 
-    # resistors, longest first so that rows keep similar heights
-    res = sorted((d for d in devices if d[1] == "rhigh"),
-                 key=lambda d: -float(d[3]["l"].rstrip("u")))
-    result += pack([d[0] for d in res], ("ptap", "VSS"), by_name)
-    placed.update(d[0] for d in res)
-
-    # PMOS in VDD wells, then those in wells of their own bulk net
-    pitems = []
-    for group in PMOS_GROUPS:
-        pitems += expand(group, by_name, placed)
-    pitems += expand([d[0] for d in devices if d[1] == "pmos" and d[2]["b"] == "VDD"],
-                     by_name, placed)
-    result += pack(pitems, ("ntap", "VDD"), by_name)
-
-    # wells of their own net: one segment each, segments side by side
-    segments = []
-    for bulk in dict.fromkeys(d[2]["b"] for d in devices
-                              if d[1] == "pmos" and d[2]["b"] != "VDD"):
-        group = [f"ABBA:{a}" for a, b, n in ABBA
-                 if a in by_name and by_name[a][2]["b"] == bulk]
-        group += [d[0] for d in devices if d[1] == "pmos" and d[2]["b"] == bulk]
-        segments += pack(expand(group, by_name, placed), ("ntap", bulk), by_name)
-    row, width = [], 0.0
-    for seg in segments:
-        w = sum(item_width(i, by_name) for i in seg if i[0] not in ("ptap", "ntap"))
-        if row and width + w > ROW_WIDTH:
-            result.append(row)
-            row, width = [], 0.0
-        row += seg
-        width += w
-    if row:
-        result.append(row)
     missing = [d[0] for d in devices if d[0] not in placed]
     if missing:
         raise SystemExit(f"placement: not placed: {missing}")

@@ -11,6 +11,7 @@ import klayout.lay as lay
 view = lay.LayoutView()
 view.load_layout(sys.argv[1])
 view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 800

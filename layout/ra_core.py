@@ -35,6 +35,12 @@ TRACK_W = 0.3
 TRACK_PITCH = 0.6
 STRAP_W = 0.3
 STRAP_PITCH = 0.6   # Metal5 width 0.3, space 0.21 and margin
+
+# Nets that a few fF of coupling moves: the summing nodes, stage 1's outputs,
+# the stage-2 nodes (their pole sets the loop's phase margin) and the
+# outputs. Their tracks and straps keep an empty place on either side.
+SENSITIVE = {"INP", "INN", "OUTP", "OUTN", "GPP", "GNP", "GPN", "GNN",
+             "XAMP/X1P", "XAMP/X1N", "XAMP/TAIL"}
 WELL_GAP = 1.8      # NW.b1, wells of different nets
 GRID = 0.005
 
@@ -291,12 +297,13 @@ def assign_tracks(rows):
             continue
         centres = sorted((p[2] + p[3]) / 2 for p in pins[net])
         target = centres[len(centres) // 2]
-        taken = [x for n, x in straps.items()
+        taken = [(x, 2 if n in SENSITIVE or net in SENSITIVE else 1)
+                 for n, x in straps.items()
                  if not (c1 < min(q[1] for q in pins[n]) or max(q[1] for q in pins[n]) < c0)]
         k = 0
         while True:
             x = snap(target + (k // 2 + 1) * STRAP_PITCH * (1 if k % 2 else -1)) if k else snap(target)
-            if all(abs(x - t) >= STRAP_PITCH for t in taken):
+            if all(abs(x - t) >= m * STRAP_PITCH for t, m in taken):
                 break
             k += 1
         straps[net] = x
@@ -311,11 +318,13 @@ def assign_tracks(rows):
                 span = reach[(net, c)]
                 span[0] = min(span[0], straps[net] - 0.5)
                 span[1] = max(span[1], straps[net] + 0.5)
+    # sensitive nets take every other slot above the rest, an empty one below
     slots = {}
     for c in sorted({key[1] for key in reach}):
         ends = []
         for x0, x1, key in sorted((v[0], max(v[1], v[0] + 1.1), k)
-                                  for k, v in reach.items() if k[1] == c):
+                                  for k, v in reach.items()
+                                  if k[1] == c and k[0] not in SENSITIVE):
             for s, end in enumerate(ends):
                 if end + 0.5 < x0:
                     ends[s] = x1
@@ -324,6 +333,9 @@ def assign_tracks(rows):
             else:
                 slots[key] = len(ends)
                 ends.append(x1)
+        quiet = [key for key in reach if key[1] == c and key[0] in SENSITIVE]
+        for k, key in enumerate(sorted(quiet)):
+            slots[key] = len(ends) + 1 + 2 * k
     return pins, slots, straps
 
 
