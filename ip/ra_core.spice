@@ -20,15 +20,15 @@ XMT1   TAIL VBP VDD VDD     sg13_lv_pmos w=48u l=0.5u ng=8   as=9.12p ad=9.12p p
 XMT2   TAIL CMC VDD VDD     sg13_lv_pmos w=8u l=0.5u ng=2    as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; 4 units at CMC, the CM control
 
 * ---- side P ------------------------------------------------------------------
-XMP1P  X1P INP TAIL TAIL    sg13_lv_pmos w=96u l=0.13u ng=16 as=18.24p ad=18.24p ps=102.08u pd=102.08u  ; gm/ID 20 at 70 uA, bulk on the tail for headroom
-XMN1P  X1P INP VSS VSS      sg13_lv_nmos w=48u l=0.13u ng=8  as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; gm/ID 20 at 70 uA, A1 about 17
+XMP1P  X1P INP TAIL TAIL    sg13_lv_pmos w=96u l=0.13u ng=16 as=18.24p ad=18.24p ps=102.08u pd=102.08u  ; gm/ID 20 at 70 uA by the tables (21.9 simulated), bulk on the tail for headroom
+XMN1P  X1P INP VSS VSS      sg13_lv_nmos w=48u l=0.13u ng=8  as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; gm/ID 20 at 70 uA by the tables (21.6 simulated), A1 about 17
 XAZNP  INP AZ X1P VSS       sg13_lv_nmos w=8u l=0.13u        as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; auto-zero, NMOS: 7 uV left after a 60 ns reset at ss, where the PMOS barely conducts
 XAZPP  INP AZB X1P VDD      sg13_lv_pmos w=4u l=0.13u        as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; auto-zero, PMOS: conducts at tt and ff
 
 XDRVAP GPP X1P SDRVAP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; stage 1's length: its current follows stage 1
-XRDGAP SDRVAP VSS VSS       rhigh        w=1u l=2.1u                                                    ; 3 kohm degeneration
-XCDGAP VDD SDRVAP VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; 0.5 pF bypass: a zero near 100 MHz
-XRLDAP VDD GPP VSS          rhigh        w=0.5u l=12u                                                   ; 50 kohm load
+XRDGAP SDRVAP VSS VSS       rhigh        w=1u l=2.1u                                                    ; 3.3 kohm degeneration
+XCDGAP VDD SDRVAP VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; 0.39 pF bypass: a zero near 125 MHz
+XRLDAP VDD GPP VSS          rhigh        w=0.5u l=12u                                                   ; 39 kohm load
 XKAP   GPP VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; coarse source from the replica loop
 XDRVBP GNP X1P SDRVBP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as driver A
 XRDGBP SDRVBP VSS VSS       rhigh        w=1u l=2.1u                                                    ; as driver A
@@ -37,14 +37,14 @@ XRLDBP GNP VSS VSS          rhigh        w=0.5u l=11.7u                         
 XKBP   GNP VCTRLN VDD VDD   sg13_lv_pmos w=16u l=0.5u ng=2   as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; coarse source from the replica loop
 
 XTAP   GPP VHP STAP VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; trim, four units: sinks from the PMOS gate as VH rises
-XRTAP  STAP VSS VSS         rhigh        w=0.5u l=10.125u                                               ; 30 kohm: trim gain follows the loads
+XRTAP  STAP VSS VSS         rhigh        w=0.5u l=10.125u                                               ; 33 kohm: trim gain follows the loads
 XTBP   TBP VHP STBP VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; trim: the same current, mirrored
 XRTBP  STBP VSS VSS         rhigh        w=0.5u l=10.125u
 XTBDP  TBP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XTBOP  GNP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; into the NMOS gate as VH rises
 
-XMP3P  OUTP GPP VDDOP VDDOP sg13_lv_pmos w=1u l=0.45u        as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; gm/ID 21 at Iq, 100 uA at full drive
-XMN3P  OUTP GNP VSSO VSS    sg13_lv_nmos w=4u l=0.6u         as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; gm/ID 23 at Iq, 200 uA at full drive
+XMP3P  OUTP GPP VDDOP VDDOP sg13_lv_pmos w=1u l=0.45u        as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; gm/ID 13 at Iq: narrow, for the stage-2 pole
+XMN3P  OUTP GNP VSSO VSS    sg13_lv_nmos w=4u l=0.6u         as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; gm/ID 25 at Iq, wide for the pull-down drive
 XOEPP  GPP EN_AMP VDD VDD   sg13_lv_pmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; stage 3 off when disabled
 XOENP  GNP EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; stage 3 off when disabled
 
@@ -110,7 +110,7 @@ XPT   TAILP VBN VSS VSS       sg13_lv_nmos w=1u l=8u         as=0.34p ad=0.34p p
 * ---- NMOS-gate pair, PMOS inputs --------------------------------------------
 XNG   FOLDB GNS TAILN TAILN   sg13_lv_pmos w=8u l=2u         as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; offset 0.5 mV
 XNR   FOLDA GNRS TAILN TAILN  sg13_lv_pmos w=8u l=2u         as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; offset 0.5 mV
-XNT   TAILN VBP VDD VDD       sg13_lv_pmos w=1u l=1.6u       as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 0.8 uA tail
+XNT   TAILN VBP VDD VDD       sg13_lv_pmos w=1u l=1.6u       as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 1.1 uA tail
 
 * ---- current summing: B raises VH, A lowers it ------------------------------
 XFA   FOLDA FOLDA VSS VSS     sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fold diode
@@ -127,7 +127,7 @@ XRMA  SMA VSS VSS             rhigh        w=0.5u l=40.5u                       
 XOB   VH SUMB VDD VDD         sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; B sources into VH
 XMAC  VH MIRA SMAC VSS        sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; A sinks from VH
 XRMAC SMAC VSS VSS            rhigh        w=0.5u l=40.5u
-XCH   VDD VH VDD VDD          sg13_lv_pmos w=20u l=6.5u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u    ; hold, 1 pF: loop crossing near 1.5 MHz
+XCH   VDD VH VDD VDD          sg13_lv_pmos w=20u l=6.5u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u    ; hold, 1.5 pF: trim loops cross at 0.7-3.6 MHz
 
 * ---- off state: wide deadzone ----------------------------------------------
 XOFH  VH EN_AMPB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -144,12 +144,12 @@ XENN  ENB EN_BIAS VSS VSS    sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p p
 
 * ---- VT = VDD/2, the reference drains and the cascode gates -----------------
 XVTS  VTTOP ENB VDD VDD      sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRVT1 VTTOP VTM1 VSS         rhigh        w=0.5u l=101u                                                   ; 1.2 Mohm in all, 1 uA
+XRVT1 VTTOP VTM1 VSS         rhigh        w=0.5u l=101u                                                   ; 1.3 Mohm in all, 0.9 uA
 XRVT2 VTM1 VT VSS            rhigh        w=0.5u l=101u
 XRVT3 VT VTM2 VSS            rhigh        w=0.5u l=101u
 XRVT4 VTM2 VSS VSS           rhigh        w=0.5u l=101u
 XVTO  VT ENB VSS VSS         sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XVTC  VSS VT VSS VSS         sg13_lv_nmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 0.25 pF
+XVTC  VSS VT VSS VSS         sg13_lv_nmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 0.19 pF
 
 * ---- IBIAS mirror: unit 2/8 um at 1.67 uA, cascodes on VT -------------------
 XB0A  NB0 IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; three units take IBIAS
@@ -161,7 +161,7 @@ XB0CC IBIAS VT NB0 VSS       sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p p
 XB1A  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; three units into the tail diode
 XB1B  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB1C  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XB2   VBP VBP VDD VDD        sg13_lv_pmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one tail unit, 5 uA
+XB2   VBP VBP VDD VDD        sg13_lv_pmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one tail unit, 5 uA by ratio (5.4 uA simulated)
 XIRP  NIRP IBIAS VSS VSS     sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; unit, the PMOS reference current
 XIRPC VGPREF VT NIRP VSS     sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XIRD  NIRD IBIAS VSS VSS     sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; unit into the PMOS mirror
@@ -181,7 +181,7 @@ XQAT  QNT IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p p
 XQM1  QNM QNM VDD VDD        sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQM2  VGNREF QNM VDD VDD     sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQD   VGNREF VGNREF VSS VSS  sg13_lv_nmos w=2.6667u l=0.6u   as=0.9067p ad=0.9067p ps=6.0133u pd=6.0133u  ; two thirds of a copy: half the tail at VT
-XQC   VSS QND VSS VSS        sg13_lv_nmos w=10u l=6.5u       as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; 1 pF, the loop's dominant pole
+XQC   VSS QND VSS VSS        sg13_lv_nmos w=10u l=6.5u       as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; 0.76 pF, the loop's dominant pole
 XOFQ1 VGNREF ENB VSS VSS     sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XOFQ2 QND ENB VSS VSS        sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XOFQ3 VGPREF EN_BIAS VDD VDD sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -213,7 +213,7 @@ XRTBD RTB RTB VDD VDD        sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p p
 XRTBO GNR RTB VDD VDD        sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- trim mid-range: a trim unit at the return mirror's current ------------
-XHMS  VHMID VBP VDD VDD      sg13_lv_pmos w=1u l=1.6u        as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; 0.8 uA
+XHMS  VHMID VBP VDD VDD      sg13_lv_pmos w=1u l=1.6u        as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; 1.1 uA, as the trims' NMOS-gate tail
 XHMD  VHMID VHMID SHMD VSS   sg13_lv_nmos w=0.5u l=4u        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRHMD SHMD VSS VSS           rhigh        w=0.5u l=40.5u
 
@@ -227,8 +227,8 @@ XEP4  EAPOUT EPM VDD VDD     sg13_lv_pmos w=1u l=2u          as=0.34p ad=0.34p p
 * ---- EA_N: VCTRLN rises while GNR is above VGNREF ----------------------------
 XENF1 VSS GNR ENS1 VDD       sg13_lv_pmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; level shift up
 XENF2 VSS VGNREF ENS2 VDD    sg13_lv_pmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; level shift up
-XENB1 ENS1 VBP VDD VDD       sg13_lv_pmos w=0.6u l=1.5u      as=0.204p ad=0.204p ps=1.88u pd=1.88u        ; 0.5 uA
-XENB2 ENS2 VBP VDD VDD       sg13_lv_pmos w=0.6u l=1.5u      as=0.204p ad=0.204p ps=1.88u pd=1.88u        ; 0.5 uA
+XENB1 ENS1 VBP VDD VDD       sg13_lv_pmos w=0.6u l=1.5u      as=0.204p ad=0.204p ps=1.88u pd=1.88u        ; 0.7 uA
+XENB2 ENS2 VBP VDD VDD       sg13_lv_pmos w=0.6u l=1.5u      as=0.204p ad=0.204p ps=1.88u pd=1.88u        ; 0.7 uA
 XEN1  ENM ENS1 ENT VSS       sg13_lv_nmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XEN2  EANOUT ENS2 ENT VSS    sg13_lv_nmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XENT  ENT IBIAS VSS VSS      sg13_lv_nmos w=1u l=8u          as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; 0.8 uA tail
@@ -236,8 +236,8 @@ XEN3  ENM ENM VDD VDD        sg13_lv_pmos w=1u l=2u          as=0.34p ad=0.34p p
 XEN4  EANOUT ENM VDD VDD     sg13_lv_pmos w=1u l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- VCTRL decoupling: the dominant poles; park on the wide-deadzone side ---
-XCDP  VSS VCTRLP VSS VSS     sg13_lv_nmos w=20u l=3.25u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u          ; 1 pF
-XCDN  VSS VCTRLN VSS VSS     sg13_lv_nmos w=20u l=3.25u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u          ; 1 pF
+XCDP  VSS VCTRLP VSS VSS     sg13_lv_nmos w=20u l=3.25u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u          ; 0.79 pF
+XCDN  VSS VCTRLN VSS VSS     sg13_lv_nmos w=20u l=3.25u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u          ; 0.79 pF
 XPKP  VCTRLP EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; coarse sources off
 XPKN  VCTRLN EN_BIAS VDD VDD sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; coarse sources off
 XPKH  VHMID ENB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u

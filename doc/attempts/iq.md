@@ -22,3 +22,12 @@ reverted. Attempt 4 tested the idea that the remaining excess is the core's high
 it widened the spread and was reverted too, so the cause of the excess at ff is not found yet.
 The next attempt should take the reference currents from unit copies, as attempt 3 did, while
 keeping Iq near 1.7 uA.
+
+## The trimmed core
+
+The core that replaced attempt 2 takes every reference current from a unit copy of the bias diode
+(2/8 um at IBIAS/3, cascoded on VT = VDD/2), holds the NMOS reference's drain at VT, and trims each
+side's deadzone against the references in reset and hold. From the schematic with
+`signoff sim signoff/readout.toml iq --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 1 --samples 0`:
+1.725 uA at tt (+0.30 % of the declared 1.72 uA), 1.701 uA at ss (-1.10 %), 1.774 uA at ff
+(+3.14 %). The row is met at every corner.

@@ -14,3 +14,12 @@ Three attempts are recorded; the row stays pending, with attempt 2 the design ke
 (gm/ID is higher at -20 C), so the crossover moves up by 20 % against tt while the stage-1 pole
 falls with the triode tail. A third attempt should reduce the cold gain rather than Iq, for example
 by regulating gm3 instead of Iq.
+
+## The trimmed core
+
+The core with a bypassed stage-2 degeneration (a zero near the crossover), a 1/0.45 um stage-3
+PMOS and per-side deadzone trims gives, from the schematic with
+`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 1 --samples 0`:
+72.2 deg at 40.4 MHz (tt), 61.6 deg at 59.2 MHz (ss), 80.3 deg at 25.8 MHz (ff). The row is met.
+A 2 um stage-3 PMOS (for the slow corner's settling) gave 58.5 deg at 64.9 MHz at ss and was not
+kept (doc/attempts/settling.md).
