@@ -145,70 +145,211 @@ Failure met: with 2/4 um switches on the top-plate side the coupling was 0.60 at
 
 ## ra_core
 
-The core is one file, ip/ra_core.spice, holding `ringamp` (both halves), `dzreg` (bias, replica and
-error amplifiers) and `ra_core`, which joins them. Figures below are from the schematic at
-tt_1p20V_27C unless another corner is named; the run that gave each is named beside it.
+The core is one file, ip/ra_core.spice, holding `ringamp` (both sides: stages 1 to 3 and the trim
+steering), `dztrim` (the deadzone trim of one side), `dzreg` (bias, references, replica and error
+amplifiers) and `ra_core`, which joins them and makes the trims' sampling signal. Figures below are
+from the schematic; each names the command that printed it. "iq", "core", "stab", "startup", "noise"
+and "settle" stand for `signoff sim signoff/readout.toml BENCH --corner C --samples 0`
+(`signoff/ra_core.toml` for core) at the corners named; "private" marks a copy of a bench under
+build/ with extra measures, never committed.
 
 ### Sizing
 
-Stage 1 is a current-biased inverter per half on one shared PMOS tail of 28 units of 5 uA
-(140 uA, 4 of the units on CMC). At 70 uA a half, the tables give gm/ID 20 at 2.0 uA/um for the
-NMOS and 1.2 uA/um for the PMOS at L = 0.13 um, so the NMOS is 48 um (1.5 uA/um) and the PMOS
-96 um (0.73 uA/um). The operating point (open-loop test in build/lead, not committed) shows
-gm_n = gm_p = 1.8 mS, gm1 = 3.6 mS a half (the budget asks 3.3 mS) and A1 = gm1/(gds_n+gds_p) = 17.
-The PMOS bulks sit on the tail, which gains about 40 mV of headroom. The tail is still the
-tightest stack: VGS_n + VSG_p + VDS_tail is about 1.15 V at ss_1p08V_m20C, so the tail leaves
-saturation there.
+Stage 1 is a current-biased inverter per side on one shared PMOS tail of 28 units of 5 uA (140 uA, 4
+of the units on CMC). At 70 uA a side, the tables give gm/ID 20 at 2.04 uA/um for the NMOS and 1.23
+uA/um for the PMOS at L = 0.13 um, so the NMOS is 48 um (1.5 uA/um) and the PMOS 96 um (0.73 uA/um),
+in fingers of 6 um. The PMOS bulks sit on the tail for about 40 mV of headroom. A1 is 24.5 dB at tt,
+26.2 dB at ss and 23.1 dB at ff (stab), and stage 1's pole sits at @F1@ MHz (private stab).
 
-Stage 2 drives each stage-3 gate with a resistively loaded, degenerated NMOS input of stage 1's
-length, so both drivers' currents follow stage 1's, which IBIAS fixes. The driver of the PMOS
-gate (A) has 14 um with 3 kohm of degeneration and a 46 kohm load to VDD; the driver of the NMOS
-gate (B) has the same input with 4 kohm, a 35 kohm load to VSS and a regulated PMOS source. The
-degeneration holds A2 = gm_eff * R of driver A near 5 on every corner (13.4-14.5 dB in an
-open-loop test deck under build/, not committed), and the loads keep the stage-2 pole at 113 MHz
-(ss), 165 MHz (tt) and 257 MHz (ff) in the same test. Released, the PMOS gate rises through its load to VDD, and the
-NMOS gate rises to I_source * R, about 0.6 V at tt; stage 3 then drives about 210 uA (PMOS,
-full gate drive) and 70 uA (NMOS) by a DC check of the devices.
+Stage 2 drives each stage-3 gate from stage 1's output through an NMOS of stage 1's length (14/0.13
+um, ng = 2), so that its current follows stage 1's, which IBIAS fixes. Each driver has a rhigh
+source degeneration (1/2.1 um, 3.3 kohm) bypassed by a PMOS MOS capacitor (8/4 um, 392 fF at
+its bias), which holds the low-frequency gain near 4 while the zero at 1/(2 pi R C) = 125 MHz lifts
+the gain back near the loop's crossover. Driver A loads the PMOS gate with rhigh 0.5/12 um (39
+kohm) to VDD; driver B loads the NMOS gate with 0.5/11.7 um (38 kohm) to VSS and is fed by a PMOS
+source (16/0.5 um) that carries its input's current plus the load's quiescent current. A2 is
+12.5/12.6/12.1 dB for the PMOS gate and 9.4/10.9/6.9 dB for the NMOS gate at tt/ss/ff (stab).
 
-Stage 3 is 4/0.45 um PMOS and 2/0.45 um NMOS on VDDOP/VDDON and VSSO, at Iq = 1.68 uA a half
-(0.4 and 0.8 uA/um, gm/ID about 21, Gm3 about 70 uS). The differential loop crosses at 48.6 MHz
-with 64.0 deg (`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C --samples 0`), and a
-full-scale transfer settles to 0.0006 % at the sampling instant (settle, same form).
+The stage-2 pole is the load resistance against the stage-3 gate, the driver's drain, the trim and
+source devices and 3 fF of wire: @CGP@ fF on the PMOS gate at tt (private operating point). The
+private stab run reads the -3 dB frequency of the stage-2 transfer at @F2A@ MHz (PMOS gate) and
+@F2B@ MHz (NMOS gate) at tt/ss/ff, against loop crossovers of 40.4/59.2/25.8 MHz (stab). That pole
+sets how wide stage 3 can be: a 2 um stage-3 PMOS moved the slow corner's crossover from 59 to 65
+MHz and its margin from 61.6 to 58.5 deg (doc/attempts/settling.md), so stage 3 stays narrow and the
+degeneration bypass supplies the phase.
 
-The replica (dzreg) carries a quarter of one stage-1 half, never switched, whose trip point XREF
-feeds one copy of each stage-2 driver (K = 1). The references are stage-3 copies (K = 1) carrying
-1 uA each from IBIAS mirrors. EA_P (NMOS pair, 5 uA tail) compares the replica's PMOS-gate voltage
-with its reference and trims driver A's pull-up current (VCTRLP); EA_N compares the NMOS-gate
-voltage and sets driver B's source (VCTRLN), through PMOS followers in weak inversion that keep its
-pair in range at 1.08 V. 2 pF MOS capacitors on VCTRLP and VCTRLN make the dominant poles: the
-loops cross at 6.4 and 10.1 MHz with 84.5 and 79.1 deg (stab, tt). The core's Iq runs above the
-references' 1 uA because its stage-3 drains sit at VCM, not at their gates.
+Stage 3 is a 1/0.45 um PMOS and a 4/0.6 um NMOS on VDDOP/VDDON and VSSO. At the design Iq of IBIAS/3
+= 1.67 uA (1.725 uA simulated) the PMOS runs at 1.7 uA/um, gm/ID 13 by the L = 0.45 um table, and
+the NMOS at 0.43 uA/um, gm/ID 21-22 between the 0.45 and 0.7 um tables; the operating point gives
+gm/ID @GMID3P@ (PMOS) and @GMID3N@ (NMOS), Gm3 = @GM3@ uS a side at tt (private stab). The NMOS is
+long and wide so that its gate, which stage 2 can lift only to about 0.6 V, still drives the
+output's negative steps; the PMOS is short and narrow for the stage-2 pole.
+
+The replica (dzreg) carries a quarter of one stage-1 side, never switched, whose trip point XREF
+feeds a half-scale copy of both stage-2 drivers (half the fingers, twice the resistors, half the
+coarse and trim units, the trim at mid-range VHMID). The references are stage-3 copies at K = 1
+carrying one IBIAS unit (1.67 uA) each: a PMOS diode for VGPREF and an NMOS whose drain a small
+amplifier holds at VT = VDD/2 (near the outputs' common mode) for VGNREF. EA_P and EA_N (NMOS pairs
+8/2 um, 0.8 uA tails, 1 mV offset sigma) drive VCTRLP and VCTRLN onto 1 pF MOS capacitors, the
+loops' dominant poles: they cross at 3.9/3.0/3.1 MHz with 80.6/82.2/84.9 deg (PMOS gate) and
+7.1/7.1/3.9 MHz with 66.3/66.0/78.5 deg (NMOS gate) at tt/ss/ff (stab).
+
+### Deadzone trims
+
+Each side's trim (dztrim) follows the design review's finding on the per-half trim (R1): one trim
+per side of the deadzone width, driven by (VGN - VGNREF) - (VGP - VGPREF). Two pairs compare the
+side's stage-3 gates with the references (NMOS inputs 8/2 um for the PMOS gate, PMOS inputs 8/2 um
+for the NMOS gate, 0.8 uA tails); their currents fold into one output that charges a 1 pF MOS hold
+capacitor (VH). VH steers four degenerated units (2/4 um, 30 kohm) that sink from the PMOS gate and,
+mirrored, source into the NMOS gate, so a rising VH lowers VGP and raises VGN together: the deadzone
+narrows and Iq rises. The trims sample while AZ or HOLD is high and while the core is disabled (a
+three-input NOR of AZ, HOLD and EN_AMPB), and hold through the transfer. The trim loops cross at
+1.10/3.62/0.73 MHz with 85.5/62.3/88.0 deg at tt/ss/ff (stab), which sets reg_pm at ss. In the hold
+the trims sit -1.3/-8.1/-8.2 mV from mid-range at tt/ss/ff (iq, trim_p_mv).
+
+Range (the design review's finding on the trim range, R3): under mismatch the trims sit -87 to +26 mV (side P) and -94 to +24 mV (side N) from
+mid-range over the ten seeds at tt (sigma 45 and 35 mV; trim_p_mv and trim_n_mv of the iq bench's
+mismatch samples), and -83 to +23 mV over nine seeds at ss. The trim units (33 kohm degeneration)
+against the 38-39 kohm loads move a gate by about 1 V per V of VH. At tt VH can fall about 0.25 V
+below mid-range (0.61 V) before the units cut off, and rise further than that before the summing
+output saturates, so the 3-sigma position (about 135 mV below mid-range) lies inside the range.
+The range is an estimate from the operating point (the units carry 4.4 uA at 0.15 V of source
+degeneration), not a simulated sweep of VH; that sweep is still to be run.
+
+### Auto-zero switches (design review, frame memory at ss, M5)
+
+The auto-zero switch of each side is an 8/0.13 um NMOS with a 4/0.13 um PMOS. At ss_1p08V_m20C the
+summing node sits at 0.48 V, where the PMOS barely conducts and the NMOS has 0.6 V of gate drive, so
+the NMOS sets the time constant C_in (R_on + 1/gm1). A private deck (the settle deck's phases with
+four 60 ns resets after alternating full-scale transfers, reading X1 - IN 1 ns before AZ falls)
+gives at ss_1p08V_m20C:
+
+| Switches (NMOS/PMOS, um) | Stage-1 residual at the end of the reset (uV) |
+|---|---|
+| 3 / 3 | 104, 144, 159, 162 |
+| 4 / 4 | 53, 69, 77, 78 |
+| 6 / 6 | 7, 16, 19, 22 |
+| 8 / 4 (kept) | 1.6, 1.9, 7.0, 5.7 |
+
+The alternating part of the held summing-node voltage is common mode (95 uV on each side, 0.5 uV
+differential) and the same for every size. Gate capacitance, from a private AC deck on the core
+bench in reset: AZ 124 fF at tt and 93 fF at ss (both sides' NMOS switches and the sampling NOR),
+AZB 89 fF at tt and 81 fF at ss.
+
+### Mismatch
+
+The iq row's ten fixed seeds at tt (`signoff sim signoff/readout.toml iq --corner
+tt_1p20V_27C`, schematic) give Iq from 1.474 to 1.991 uA on side P and from 1.638 to 2.026 uA on
+side N: iq_dev_pct from -14.3 % to +17.8 % against +/-25 % (met). The sample sigma is 0.144 uA
+(8.4 % of the typical 1.72 uA) on side P and 0.120 uA (7.0 %) on side N, above the 6 % target. The
+seeds' mean (1.777 uA) sits 3 % above typical because every sample also moves every rhigh by
++1 sigma together. The same seeds at ss_1p08V_m20C (`signoff sim signoff/readout.toml iq --corner
+ss_1p08V_m20C`) give 1.432 to 2.041 uA (-16.8 % to +18.7 %) over nine seeds; the second seed found
+no operating point at ss (the transient operating point failed), so that run printed no row figure.
+
+### Sensitivity of Iq to each device
+
+Each device's threshold (MOS, sigma = 3.9 or 2.2 mV um / sqrt(W L)) or resistance
+(rhigh, 5 % um / sqrt(W L)) was moved by one sigma alone in the stab bench's hold configuration
+(trims sampling, every loop closed), and side P's Iq read from the operating point at
+tt_1p20V_27C (private deck, schematic; 43 devices: side P, its trim and the shared regulation).
+The linear sum gives sigma(Iq) = 5.9 % for side P against the 6 % target; the ten-seed runs above
+read 8.4 % and 7.0 %, which also hold mobility, width and length variation and the spread of ten
+samples.
+
+| Device | Type, W/L (um) | sigma | dIq/Iq per sigma | Share of variance |
+|---|---|---|---|---|
+| XQP (reference copy) | pmos 1/0.45 | 3.28 mV | +2.67 % | 20.5 % |
+| XMP3P | pmos 1/0.45 | 3.28 mV | -2.66 % | 20.3 % |
+| XMN3P | nmos 4/0.6 | 2.52 mV | +2.26 % | 14.7 % |
+| XQN (reference copy) | nmos 4/0.6 | 2.52 mV | -2.10 % | 12.7 % |
+| XOB (trim output) | pmos 2/1 | 1.56 mV | -1.73 % | 8.6 % |
+| XLB (trim sum diode) | pmos 2/1 | 1.56 mV | +1.66 % | 8.0 % |
+| XLA (trim sum diode) | pmos 2/1 | 1.56 mV | -1.57 % | 7.1 % |
+| XPG, XPR (trim pair, PMOS gate) | nmos 8/2 | 0.98 mV | +/-0.79 % | 3.6 % |
+| XMAC (trim output mirror) | nmos 0.5/4 | 2.76 mV | -0.73 % | 1.5 % |
+| XIRP (PMOS reference current) | nmos 2/8 | 0.98 mV | +0.57 % | 0.9 % |
+| XNG, XNR (trim pair, NMOS gate) | pmos 8/2 | 0.55 mV | +/-0.48 % | 1.4 % |
+| the other 30: stage 1, stage 2, replica, EAs, loads | | | each at most 0.3 % | 0.7 % |
+
+Two pairs hold 68 % of the variance: stage 3 against its reference copy. The references are K = 1
+copies and the trim compares the gates with them, so a copy's threshold enters Iq undivided, times
+gm/ID (13 for the PMOS, 25 for the NMOS). The trims' summing PMOS (XLA, XLB, XOB) add 24 %: their
+mismatch is an offset current at the hold node, which the trim cancels with a deadzone error.
+Stage 1, stage 2 and the replica, which held 92 % of the variance in the replica-only core, are
+at most 0.3 % each: the trims remove them. The 6 % target asks next for larger stage-3 devices and
+copies, which the stage-2 pole limits on the PMOS side, and longer summing devices in the trims.
+
+### Off state
+
+With EN_BIAS and EN_AMP low (private operating point of the core bench, AZ and HOLD low, at tt and
+ss): IBIAS, VT, VHMID, VGNREF, the stage-3 NMOS gates and VH sit at VSS; VBP (CMCREF), VPREF,
+VGPREF, VCTRLP, VCTRLN and the stage-3 PMOS gates at VDD; the trims' held inputs follow their gates
+and references to the rails. The cascode sources below the off mirrors (NB0, NIRP, NIRD) and the
+reference amplifier's tail (QNT) have no driven path and settle by leakage at 3.7 mV (NB0), 26 mV (NIRP, NIRD) and 47 mV (QNT) at ss. The
+core draws about 0.1 uA at tt from VDD with EN low besides the 5 uA the bench's IBIAS source pushes into the
+grounded IBIAS node.
+
+### Figures at the three corners
+
+| Figure | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C | Command |
+|---|---|---|---|---|
+| Iq a side (uA), deviation from 1.72 uA | 1.725, +0.30 % | 1.701, -1.10 % | 1.774, +3.14 % | iq |
+| Iq, core alone (uA), deviation | 1.725, +0.31 % | 1.701, -1.08 % | 1.782, +3.58 % | core |
+| iq_mismatch, 10 seeds | -14.3 % to +17.8 % (sigma 8.4 % side P, 7.0 % side N) | -16.8 % to +18.7 % over 9 seeds; seed 2 found no operating point | - | `signoff sim signoff/readout.toml iq --corner C` |
+| loop_pm (deg), f_u (MHz) | 72.2, 40.4 | 61.6, 59.2 | 80.3, 25.8 | stab |
+| cm_pm (deg) | 70.2 | 61.9 | 78.9 | stab |
+| reg_pm (deg): worst of the coarse and trim loops | 66.3 | 62.3 | 78.5 | stab |
+| startup iq_err / osc / final (%) | 0.004 / 0.002 / +0.29 | no operating point | 0.039 / 0.011 / +2.99 | startup |
+| noise (uV rms), 27 / 85 C | 239.3 / 243.2 | - | - | noise |
+| settling error / overshoot (%) | 0.00033 / 0.049 | 0.765 / 0.766 | 0.360 / 0 | settle |
+| VDD current of the front end in the hold (uA) | 280.0 | 221.0 | 311.1 | iq (idd_ua) |
 
 ### Design failures met
 
+Earlier cuts of the core, replica-regulated only:
 - The first cut oscillated in a 6 ns limit cycle in every transfer. Cause: the current-starved
   stage-2 outputs were high-impedance nodes (A2 of 22, pole at 11 MHz), below the loop's
-  crossover. Fix: resistive stage-2 loads (kit rhigh), which set A2 and move that pole above
-  150 MHz; the starving devices became trims of a resistively loaded stage.
+  crossover. Fix: resistive stage-2 loads (kit rhigh), which set A2 and move that pole up.
 - Iq regulation railed at ss and ff. Cause: the stage-2 drivers took stage 1's output on a PMOS
-  (VSG = VDD - X), which tracks neither stage 1 nor the supply, so the trims ran out of range.
-  Fix: both drivers take it on NMOS devices of stage 1's length, which run at stage 1's current
-  density at every corner.
-- Transfers settled in 60 ns, slewing. Cause: the NMOS gate could rise only to I_starve * R,
-  about 0.4 V, so stage 3 pulled down with 26 uA. Fix: the driver's regulated PMOS source carries
-  the input's current plus the quiescent load current, so the released gate rises to about 0.6 V
-  at tt. The NMOS side still drives about a third of the PMOS side's current.
+  (VSG = VDD - X), which tracks neither stage 1 nor the supply. Fix: both drivers take it on NMOS
+  devices of stage 1's length, which run at stage 1's current density at every corner.
+- Transfers settled in 60 ns, slewing. Cause: the NMOS gate could rise only to I_starve * R, about
+  0.4 V. Fix: driver B's PMOS source carries the input's current plus the load's quiescent
+  current.
 - The summing nodes sat 36 mV below the replica's trip point in the transfer phase. Cause: the
-  replica's tail was a quarter of the shared tail, twice the current density of a quarter of one
-  half. Fix: an eighth of the tail.
-- Iq spans -2 % (ss) to +34 % (ff) of its typical value. The reference currents alone move by -28 %
-  and +50 % over the corners: the 1 uA reference mirrors are 0.4 um wide against 2 and 4 um
-  diodes. Unit copies into K = 5 references narrowed the spread to +29 %, but the lower Iq that
-  came with them failed the fast corner's transfers, so that change was reverted
-  (doc/attempts/iq.md); the row is listed.
-- The EA for the NMOS gate had no output range at ss (inputs near 0.42 V, followers clipped at
-  VDD). Fix: wider followers in weak inversion; the ss corner still leaves this loop short and is
-  listed in signoff/pending.
+  replica's tail had twice the current density of a quarter of one side. Fix: an eighth of the
+  tail.
+- Iq spanned -2 % (ss) to +34 % (ff) of its typical value. Cause: the 1 uA reference currents came
+  from 0.4 um mirrors against 2 and 4 um diodes (-28 % and +50 % over the corners), and the
+  references' drains sat at their gates while the core's sit at VCM. Fix: every reference current
+  is one unit (2/8 um at IBIAS/3) with a cascode on VT = VDD/2, and the NMOS reference's drain is
+  held at VT by a small amplifier; iq now spans -1.1 % to +3.1 % (doc/attempts/iq.md).
+- loop_pm was 50.4 deg at ss. Cause: the cold corner's gains move the crossover to 60 MHz against
+  a stage-2 pole near 110 MHz. Fix: the stage-2 source bypass (a zero near the crossover) and a
+  narrow stage-3 PMOS: 61.6 deg at ss (doc/attempts/loop_pm.md).
+
+The trimmed core:
+- Iq under mismatch spread -48 % to +146 % over 10 seeds (design review, M2). Cause:
+  core-to-replica differences of stage 2 (degeneration ratios, input thresholds times A2) move
+  each side's deadzone, which the shared replica cannot see. Fix: a deadzone trim per side,
+  sampled in reset and hold, with degeneration of 3 kohm on 1 um wide rhigh: -14.3 % to +17.8 % over the same seeds.
+- A first trim set one stage-2 bias of each side to its reference. Cause: the main loop already
+  forces a side's two stage-3 currents equal in the hold, so two targets over-determine it and the
+  trim wound to a rail (design review, R1). Fix: the trim acts on the deadzone width alone, on
+  both gates in opposite directions, from (VGN - VGNREF) - (VGP - VGPREF).
+- 3/3 um auto-zero switches left 104-162 uV of stage-1 residual at the end of a 60 ns reset at ss
+  (design review, M5). Cause: at 0.48 V the PMOS barely conducts in the cold and the 3 um NMOS's
+  resistance sets the summing node's time constant near 28 ns. Fix: an 8 um NMOS (1.6-7.0 uV).
+- The core's operating point with EN low failed at ss (gmin and source stepping), and the start-up
+  bench found none there. Cause: the trims' held inputs float while the core is off. Fix: the
+  trims sample while disabled (EN_AMPB into the sampling NOR), so their inputs follow the rails;
+  the core's own off-state point now converges at ss. The start-up bench at ss still finds no
+  operating point (see Open items).
+- Settling at ss is 0.765 % (settle). Cause: the outputs' common mode steps by 168 mV with the
+  differential step at ss (the output_cm row's cause), and the 1 um stage-3 PMOS of the rising
+  side slews both at about 30 uA. A 2 um PMOS gave 0.115 % but cost loop_pm (58.5 deg at ss); not
+  fixed in the core (doc/attempts/settling.md).
 
 ## Sequencer
 
@@ -313,6 +454,9 @@ Failures met:
 - The first transfer-configuration operating point put the outputs 311 mV below VCM. Cause: the
   bench-only 10 Gohm path across Cf carried the summing node's 27 pA of gate and junction leakage.
   Fix: ideal chokes (1e7 H, above 60 Gohm from 1 kHz) stand in for the stored charge.
+- With the trimmed core the noise bench read 496 uV. Cause: the new 1e7 H chokes on the trims'
+  held inputs resonated with the few fF of those nodes near 1 kHz, inside the band. Fix: 1e12 H
+  on those nodes, whose resonance falls below 10 Hz.
 - The start-up bench showed a 17 % peak-to-peak "oscillation" of Iq in a static hold. Cause:
   trapezoidal ringing of the supply current in a circuit at rest (node voltages moved by uV).
   Fix: gear integration for every run, in the configuration's [spice] options.
