@@ -159,38 +159,41 @@ Stage 1 is a current-biased inverter per side on one shared PMOS tail of 28 unit
 of the units on CMC). At 70 uA a side, the tables give gm/ID 20 at 2.04 uA/um for the NMOS and 1.23
 uA/um for the PMOS at L = 0.13 um, so the NMOS is 48 um (1.5 uA/um) and the PMOS 96 um (0.73 uA/um),
 in fingers of 6 um. The PMOS bulks sit on the tail for about 40 mV of headroom. A1 is 24.5 dB at tt,
-26.2 dB at ss and 23.1 dB at ff (stab), and stage 1's pole sits at @F1@ MHz (private stab).
+26.2 dB at ss and 23.1 dB at ff (stab), and stage 1's pole sits at 118/104/123 MHz at tt/ss/ff
+(private copy of the stab deck).
 
 Stage 2 drives each stage-3 gate from stage 1's output through an NMOS of stage 1's length (14/0.13
 um, ng = 2), so that its current follows stage 1's, which IBIAS fixes. Each driver has a rhigh
-source degeneration (1/2.1 um, 3.3 kohm) bypassed by a PMOS MOS capacitor (8/4 um, 392 fF at
-its bias), which holds the low-frequency gain near 4 while the zero at 1/(2 pi R C) = 125 MHz lifts
-the gain back near the loop's crossover. Driver A loads the PMOS gate with rhigh 0.5/12 um (39
-kohm) to VDD; driver B loads the NMOS gate with 0.5/11.7 um (38 kohm) to VSS and is fed by a PMOS
-source (16/0.5 um) that carries its input's current plus the load's quiescent current. A2 is
-12.5/12.6/12.1 dB for the PMOS gate and 9.4/10.9/6.9 dB for the NMOS gate at tt/ss/ff (stab).
+source degeneration (1/2.1 um, 3.3 kohm) bypassed by a PMOS MOS capacitor (8/4 um, 392 fF at its
+bias), which holds the low-frequency gain near 4 while the zero at 1/(2 pi R C) = 125 MHz lifts the
+gain back near the loop's crossover. Driver A loads the PMOS gate with rhigh 0.5/12 um (39 kohm) to
+VDD; driver B loads the NMOS gate with 0.5/11.7 um (38 kohm) to VSS and is fed by a PMOS source
+(16/0.5 um) that carries its input's current plus the load's quiescent current. A2 is 12.5/12.6/12.1
+dB for the PMOS gate and 9.4/10.9/6.9 dB for the NMOS gate at tt/ss/ff (stab).
 
-The stage-2 pole is the load resistance against the stage-3 gate, the driver's drain, the trim and
-source devices and 3 fF of wire: @CGP@ fF on the PMOS gate at tt (private operating point). The
-private stab run reads the -3 dB frequency of the stage-2 transfer at @F2A@ MHz (PMOS gate) and
-@F2B@ MHz (NMOS gate) at tt/ss/ff, against loop crossovers of 40.4/59.2/25.8 MHz (stab). That pole
-sets how wide stage 3 can be: a 2 um stage-3 PMOS moved the slow corner's crossover from 59 to 65
-MHz and its margin from 61.6 to 58.5 deg (doc/attempts/settling.md), so stage 3 stays narrow and the
+The stage-2 poles are the loads against the stage-3 gate nodes. A private copy of the stab deck
+reads, at tt, the phase of the stage-2 transfer against its DC inversion: the PMOS-gate path lags
+7.9 deg at 40 MHz and 11.4 deg at 60 MHz, because the source bypass's zero (125 MHz) offsets most of
+its pole; the NMOS-gate path, with the 4/0.6 um stage-3 NMOS on its 38 kohm load, lags 38.2 deg at
+40 MHz and 47.8 deg at 60 MHz, a pole near 50 MHz. The loop crosses at 40.4/59.2/25.8 MHz at
+tt/ss/ff (stab), so that pole sets the slow corner's margin (61.6 deg). A wider stage-3 device adds
+gate capacitance to these nodes: a 2 um stage-3 PMOS moved the slow corner's crossover from 59 to 65
+MHz and its margin to 58.5 deg (doc/attempts/settling.md), so stage 3 stays narrow and the
 degeneration bypass supplies the phase.
 
 Stage 3 is a 1/0.45 um PMOS and a 4/0.6 um NMOS on VDDOP/VDDON and VSSO. At the design Iq of IBIAS/3
 = 1.67 uA (1.725 uA simulated) the PMOS runs at 1.7 uA/um, gm/ID 13 by the L = 0.45 um table, and
 the NMOS at 0.43 uA/um, gm/ID 21-22 between the 0.45 and 0.7 um tables; the operating point gives
-gm/ID @GMID3P@ (PMOS) and @GMID3N@ (NMOS), Gm3 = @GM3@ uS a side at tt (private stab). The NMOS is
-long and wide so that its gate, which stage 2 can lift only to about 0.6 V, still drives the
-output's negative steps; the PMOS is short and narrow for the stage-2 pole.
+gm/ID 12.7 (PMOS) and 24.9 (NMOS), Gm3 = 22 + 43 uS a side at tt; 13.9 and 29.2 at ss, 11.5 and 21.0
+at ff (private copy of the stab deck). The NMOS is wide and long for its pull-down drive at a low
+gate voltage; the PMOS is short and narrow for the stage-2 pole.
 
 The replica (dzreg) carries a quarter of one stage-1 side, never switched, whose trip point XREF
 feeds a half-scale copy of both stage-2 drivers (half the fingers, twice the resistors, half the
 coarse and trim units, the trim at mid-range VHMID). The references are stage-3 copies at K = 1
 carrying one IBIAS unit (1.67 uA) each: a PMOS diode for VGPREF and an NMOS whose drain a small
 amplifier holds at VT = VDD/2 (near the outputs' common mode) for VGNREF. EA_P and EA_N (NMOS pairs
-8/2 um, 0.8 uA tails, 1 mV offset sigma) drive VCTRLP and VCTRLN onto 1 pF MOS capacitors, the
+8/2 um, 0.8 uA tails, 1 mV offset sigma) drive VCTRLP and VCTRLN onto 0.79 pF MOS capacitors, the
 loops' dominant poles: they cross at 3.9/3.0/3.1 MHz with 80.6/82.2/84.9 deg (PMOS gate) and
 7.1/7.1/3.9 MHz with 66.3/66.0/78.5 deg (NMOS gate) at tt/ss/ff (stab).
 
@@ -199,22 +202,23 @@ loops' dominant poles: they cross at 3.9/3.0/3.1 MHz with 80.6/82.2/84.9 deg (PM
 Each side's trim (dztrim) follows the design review's finding on the per-half trim (R1): one trim
 per side of the deadzone width, driven by (VGN - VGNREF) - (VGP - VGPREF). Two pairs compare the
 side's stage-3 gates with the references (NMOS inputs 8/2 um for the PMOS gate, PMOS inputs 8/2 um
-for the NMOS gate, 0.8 uA tails); their currents fold into one output that charges a 1 pF MOS hold
-capacitor (VH). VH steers four degenerated units (2/4 um, 30 kohm) that sink from the PMOS gate and,
-mirrored, source into the NMOS gate, so a rising VH lowers VGP and raises VGN together: the deadzone
-narrows and Iq rises. The trims sample while AZ or HOLD is high and while the core is disabled (a
-three-input NOR of AZ, HOLD and EN_AMPB), and hold through the transfer. The trim loops cross at
-1.10/3.62/0.73 MHz with 85.5/62.3/88.0 deg at tt/ss/ff (stab), which sets reg_pm at ss. In the hold
-the trims sit -1.3/-8.1/-8.2 mV from mid-range at tt/ss/ff (iq, trim_p_mv).
+for the NMOS gate, 0.85 and 1.1 uA tails); their currents fold into one output that charges a 1.5 pF
+MOS hold capacitor (VH). VH steers four 0.5/4 um units on 33 kohm of degeneration that sink from the
+PMOS gate and, mirrored, source into the NMOS gate, so a rising VH lowers VGP and raises VGN
+together: the deadzone narrows and Iq rises. The trims sample while AZ or HOLD is high and while the
+core is disabled (a three-input NOR of AZ, HOLD and EN_AMPB), and hold through the transfer. The
+trim loops cross at 1.10/3.62/0.73 MHz with 85.5/62.3/88.0 deg at tt/ss/ff (stab), which sets reg_pm
+at ss. In the hold the trims sit -1.3/-8.1/-8.2 mV from mid-range at tt/ss/ff (iq, trim_p_mv).
 
-Range (the design review's finding on the trim range, R3): under mismatch the trims sit -87 to +26 mV (side P) and -94 to +24 mV (side N) from
-mid-range over the ten seeds at tt (sigma 45 and 35 mV; trim_p_mv and trim_n_mv of the iq bench's
-mismatch samples), and -83 to +23 mV over nine seeds at ss. The trim units (33 kohm degeneration)
-against the 38-39 kohm loads move a gate by about 1 V per V of VH. At tt VH can fall about 0.25 V
-below mid-range (0.61 V) before the units cut off, and rise further than that before the summing
-output saturates, so the 3-sigma position (about 135 mV below mid-range) lies inside the range.
-The range is an estimate from the operating point (the units carry 4.4 uA at 0.15 V of source
-degeneration), not a simulated sweep of VH; that sweep is still to be run.
+Range (the design review's finding on the trim range, R3): under mismatch the trims sit -87 to +26
+mV (side P) and -94 to +24 mV (side N) from mid-range over the ten seeds at tt (sigma 45 and 35 mV;
+trim_p_mv and trim_n_mv of the iq bench's mismatch samples), and -83 to +23 mV over nine seeds at
+ss. The trim units (33 kohm degeneration) against the 38-39 kohm loads move a gate by about 1 V per
+V of VH. At tt VH can fall about 0.25 V below mid-range (0.61 V) before the units cut off, and rise
+further than that before the summing output saturates, so the 3-sigma position (about 135 mV below
+mid-range) lies inside the range. The range is an estimate from the operating point (the units carry
+4.4 uA at 0.15 V of source degeneration), not a simulated sweep of VH; that sweep is still to be
+run.
 
 ### Auto-zero switches (design review, frame memory at ss, M5)
 
@@ -238,24 +242,23 @@ AZB 89 fF at tt and 81 fF at ss.
 
 ### Mismatch
 
-The iq row's ten fixed seeds at tt (`signoff sim signoff/readout.toml iq --corner
-tt_1p20V_27C`, schematic) give Iq from 1.474 to 1.991 uA on side P and from 1.638 to 2.026 uA on
-side N: iq_dev_pct from -14.3 % to +17.8 % against +/-25 % (met). The sample sigma is 0.144 uA
-(8.4 % of the typical 1.72 uA) on side P and 0.120 uA (7.0 %) on side N, above the 6 % target. The
-seeds' mean (1.777 uA) sits 3 % above typical because every sample also moves every rhigh by
-+1 sigma together. The same seeds at ss_1p08V_m20C (`signoff sim signoff/readout.toml iq --corner
-ss_1p08V_m20C`) give 1.432 to 2.041 uA (-16.8 % to +18.7 %) over nine seeds; the second seed found
-no operating point at ss (the transient operating point failed), so that run printed no row figure.
+The iq row's ten fixed seeds at tt (`signoff sim signoff/readout.toml iq --corner tt_1p20V_27C`,
+schematic) give Iq from 1.474 to 1.991 uA on side P and from 1.638 to 2.026 uA on side N: iq_dev_pct
+from -14.3 % to +17.8 % against +/-25 % (met). The sample sigma is 0.144 uA (8.4 % of the typical
+1.72 uA) on side P and 0.120 uA (7.0 %) on side N, above the 6 % target. The seeds' mean (1.777 uA)
+sits 3 % above typical because every sample also moves every rhigh by +1 sigma together. The same
+seeds at ss_1p08V_m20C (`signoff sim signoff/readout.toml iq --corner ss_1p08V_m20C`) give 1.432 to
+2.041 uA (-16.8 % to +18.7 %) over nine seeds; the second seed found no operating point at ss (the
+transient operating point failed), so that run printed no row figure.
 
 ### Sensitivity of Iq to each device
 
-Each device's threshold (MOS, sigma = 3.9 or 2.2 mV um / sqrt(W L)) or resistance
-(rhigh, 5 % um / sqrt(W L)) was moved by one sigma alone in the stab bench's hold configuration
-(trims sampling, every loop closed), and side P's Iq read from the operating point at
-tt_1p20V_27C (private deck, schematic; 43 devices: side P, its trim and the shared regulation).
-The linear sum gives sigma(Iq) = 5.9 % for side P against the 6 % target; the ten-seed runs above
-read 8.4 % and 7.0 %, which also hold mobility, width and length variation and the spread of ten
-samples.
+Each device's threshold (MOS, sigma = 3.9 or 2.2 mV um / sqrt(W L)) or resistance (rhigh, 5 % um /
+sqrt(W L)) was moved by one sigma alone in the stab bench's hold configuration (trims sampling,
+every loop closed), and side P's Iq read from the operating point at tt_1p20V_27C (private deck,
+schematic; 43 devices: side P, its trim and the shared regulation). The linear sum gives sigma(Iq) =
+5.9 % for side P against the 6 % target; the ten-seed runs above read 8.4 % and 7.0 %, which also
+hold mobility, width and length variation and the spread of ten samples.
 
 | Device | Type, W/L (um) | sigma | dIq/Iq per sigma | Share of variance |
 |---|---|---|---|---|
@@ -275,10 +278,10 @@ samples.
 Two pairs hold 68 % of the variance: stage 3 against its reference copy. The references are K = 1
 copies and the trim compares the gates with them, so a copy's threshold enters Iq undivided, times
 gm/ID (13 for the PMOS, 25 for the NMOS). The trims' summing PMOS (XLA, XLB, XOB) add 24 %: their
-mismatch is an offset current at the hold node, which the trim cancels with a deadzone error.
-Stage 1, stage 2 and the replica, which held 92 % of the variance in the replica-only core, are
-at most 0.3 % each: the trims remove them. The 6 % target asks next for larger stage-3 devices and
-copies, which the stage-2 pole limits on the PMOS side, and longer summing devices in the trims.
+mismatch is an offset current at the hold node, which the trim cancels with a deadzone error. Stage
+1, stage 2 and the replica, which held 92 % of the variance in the replica-only core, are at most
+0.3 % each: the trims remove them. The 6 % target asks next for larger stage-3 devices and copies,
+which the stage-2 pole limits on the PMOS side, and longer summing devices in the trims.
 
 ### Off state
 
@@ -286,9 +289,9 @@ With EN_BIAS and EN_AMP low (private operating point of the core bench, AZ and H
 ss): IBIAS, VT, VHMID, VGNREF, the stage-3 NMOS gates and VH sit at VSS; VBP (CMCREF), VPREF,
 VGPREF, VCTRLP, VCTRLN and the stage-3 PMOS gates at VDD; the trims' held inputs follow their gates
 and references to the rails. The cascode sources below the off mirrors (NB0, NIRP, NIRD) and the
-reference amplifier's tail (QNT) have no driven path and settle by leakage at 3.7 mV (NB0), 26 mV (NIRP, NIRD) and 47 mV (QNT) at ss. The
-core draws about 0.1 uA at tt from VDD with EN low besides the 5 uA the bench's IBIAS source pushes into the
-grounded IBIAS node.
+reference amplifier's tail (QNT) have no driven path and settle by leakage at 3.7 mV (NB0), 26 mV
+(NIRP, NIRD) and 47 mV (QNT) at ss. The core draws about 0.1 uA at tt from VDD with EN low besides
+the 5 uA the bench's IBIAS source pushes into the grounded IBIAS node.
 
 ### Figures at the three corners
 
@@ -333,7 +336,8 @@ The trimmed core:
 - Iq under mismatch spread -48 % to +146 % over 10 seeds (design review, M2). Cause:
   core-to-replica differences of stage 2 (degeneration ratios, input thresholds times A2) move
   each side's deadzone, which the shared replica cannot see. Fix: a deadzone trim per side,
-  sampled in reset and hold, with degeneration of 3 kohm on 1 um wide rhigh: -14.3 % to +17.8 % over the same seeds.
+  sampled in reset and hold, with degeneration of 3 kohm on 1 um wide rhigh: -14.3 % to +17.8 %
+  over the same seeds.
 - A first trim set one stage-2 bias of each side to its reference. Cause: the main loop already
   forces a side's two stage-3 currents equal in the hold, so two targets over-determine it and the
   trim wound to a rail (design review, R1). Fix: the trim acts on the deadzone width alone, on
@@ -474,3 +478,13 @@ Failures met:
   curvature. The 400 ns reference carries the same injection, so the function rows do not see it;
   the inl row does (0.10 % at tt). Smaller sampler devices with half-size dummies are the next
   step.
+- ra_core: the start-up bench finds no operating point at ss_1p08V_m20C with EN low (the
+  transient operating point fails), while the core's own off-state point converges there; the
+  nodes of the front end at that point are not analysed yet.
+- ra_core: settling at ss (0.765 %) and ff (0.360 %) waits for the common-mode charge balance
+  (output_cm), then for a stage-3 resize if still needed (doc/attempts/settling.md).
+- ra_core: the Iq sigma under mismatch is 8.4 % (side P) in ten seeds against a 6 % target;
+  larger stage-3 devices and reference copies and longer trim summing devices come next. The trim
+  range is estimated, not yet swept.
+- ra_core: convert, inl and power are not yet run on the trimmed core; the front end draws 280 uA
+  from VDD in the hold at tt (iq, idd_ua), 336 uW at 1.2 V.
