@@ -37,6 +37,9 @@ XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
 * floating nodes of the off state start discharged
 .ic v(inp)=0 v(inn)=0 v(adcp)=0 v(adcn)=0 v(xfe.cmc)=0
+* the core's nodes that only leakage defines while it is off: cascode sources
+* below the off mirrors and the reference amplifier's tail
+.nodeset v(xfe.xcore.xreg.nb0)=0 v(xfe.xcore.xreg.nirp)=0 v(xfe.xcore.xreg.nird)=0 v(xfe.xcore.xreg.qnt)=0
 XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 

@@ -303,7 +303,7 @@ the 5 uA the bench's IBIAS source pushes into the grounded IBIAS node.
 | loop_pm (deg), f_u (MHz) | 72.2, 40.4 | 61.6, 59.2 | 80.3, 25.8 | stab |
 | cm_pm (deg) | 70.2 | 61.9 | 78.9 | stab |
 | reg_pm (deg): worst of the coarse and trim loops | 66.3 | 62.3 | 78.5 | stab |
-| startup iq_err / osc / final (%) | 0.004 / 0.002 / +0.29 | no operating point | 0.039 / 0.011 / +2.99 | startup |
+| startup iq_err / osc / final (%) | 0.004 / 0.002 / +0.29 | 0.0015 / 0.0005 / -1.10 | 0.039 / 0.011 / +2.99 | startup |
 | noise (uV rms), 27 / 85 C | 239.3 / 243.2 | - | - | noise |
 | settling error / overshoot (%) | 0.00033 / 0.049 | 0.765 / 0.766 | 0.360 / 0 | settle |
 | VDD current of the front end in the hold (uA) | 280.0 | 221.0 | 311.1 | iq (idd_ua) |
@@ -348,8 +348,10 @@ The trimmed core:
 - The core's operating point with EN low failed at ss (gmin and source stepping), and the start-up
   bench found none there. Cause: the trims' held inputs float while the core is off. Fix: the
   trims sample while disabled (EN_AMPB into the sampling NOR), so their inputs follow the rails;
-  the core's own off-state point now converges at ss. The start-up bench at ss still finds no
-  operating point (see Open items).
+  the core's own off-state point now converges at ss. The start-up bench at ss still found none
+  until it gave starting guesses (0 V) to the four nodes that only leakage defines while the core
+  is off: the cascode sources NB0, NIRP and NIRD and the reference amplifier's tail QNT (0.0015 %
+  at ss with them).
 - Settling at ss is 0.765 % (settle). Cause: the outputs' common mode steps by 168 mV with the
   differential step at ss (the output_cm row's cause), and the 1 um stage-3 PMOS of the rising
   side slews both at about 30 uA. A 2 um PMOS gave 0.115 % but cost loop_pm (58.5 deg at ss); not
@@ -478,9 +480,8 @@ Failures met:
   curvature. The 400 ns reference carries the same injection, so the function rows do not see it;
   the inl row does (0.10 % at tt). Smaller sampler devices with half-size dummies are the next
   step.
-- ra_core: the start-up bench finds no operating point at ss_1p08V_m20C with EN low (the
-  transient operating point fails), while the core's own off-state point converges there; the
-  nodes of the front end at that point are not analysed yet.
+- ra_core: four nodes of dzreg (NB0, NIRP, NIRD, QNT) have no driven path while the core is off;
+  the start-up bench gives them starting guesses. Pull-downs on EN would define them.
 - ra_core: settling at ss (0.765 %) and ff (0.360 %) waits for the common-mode charge balance
   (output_cm), then for a stage-3 resize if still needed (doc/attempts/settling.md).
 - ra_core: the Iq sigma under mismatch is 8.4 % (side P) in ten seeds against a 6 % target;
