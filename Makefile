@@ -15,7 +15,7 @@ TT      := tt_1p20V_27C
 # ---- main job: one conversion run at typical, with its plot ----------------
 all: logic convert
 
-convert: logic
+convert: logic layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(TT)
 	$(PYTHON) tools/plot_frame.py build/signoff/readout.sim.convert/spec/convert/$(TT)/frame.dat doc/frame.png
 
@@ -58,7 +58,7 @@ crossings: logic
 # ---- tests and sign-off ----------------------------------------------------
 # signoff runs whole on every configuration; the target fails if any run
 # fails. The pending list and the wall times are printed after the verdicts.
-test: tables logic
+test: tables logic layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-sim
 	@status=0; \

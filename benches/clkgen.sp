@@ -75,7 +75,7 @@ XRST outp outn vcm phr_gate phrb_gate vdd 0 resetsw
 XSMP outp outn adcp adcn phs_gate phsb_gate vdd 0 sampler
 XADC adcp adcn adcload
 
-.nodeset v(inp)=0.45 v(inn)=0.45 v(outp)=0.6 v(outn)=0.6 v(xcore.xamp.x1p)=0.45 v(xcore.xamp.x1n)=0.45
+.nodeset v(inp)=0.45 v(inn)=0.45 v(outp)=0.6 v(outn)=0.6 v(xcore.xamp_x1p)=0.45 v(xcore.xamp_x1n)=0.45
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(s) v(az) v(azb) v(phr) v(phrb) v(phx) v(phxb) v(phs) v(phsb) i(vddclk)

@@ -36,10 +36,10 @@ XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN 0 0 0 0 0 0 0 0 CMDEC IBIAS VEXC VCM EXC 
 + VDD 0 VDDOP VDDON VSSO frontend
 
 * ---- starting guesses for the operating point --------------------------------
-.nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.45 v(xfe.xcore.xamp.x1n)=0.45
+.nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp_x1p)=0.45 v(xfe.xcore.xamp_x1n)=0.45
 
 .control
-save i(vddop) i(vddon) v(adcp) v(adcn) v(iqtyp) v(xfe.xcore.vhp) v(xfe.xcore.vhn) v(xfe.xcore.xreg.vhmid) i(vdd)
+save i(vddop) i(vddon) v(adcp) v(adcn) v(iqtyp) v(xfe.xcore.vhp) v(xfe.xcore.vhn) v(xfe.xcore.xreg_vhmid) i(vdd)
 tran 0.1n 600n
 let iq_typ_ua = v(iqtyp)[0]
 meas tran ip avg i(vddop) from=500n to=600n
@@ -64,7 +64,7 @@ echo "iq_n_ua = $&iqn"
 * current the bench draws from VDD (the whole front end)
 meas tran vhp avg v(xfe.xcore.vhp) from=500n to=600n
 meas tran vhn avg v(xfe.xcore.vhn) from=500n to=600n
-meas tran vhmid avg v(xfe.xcore.xreg.vhmid) from=500n to=600n
+meas tran vhmid avg v(xfe.xcore.xreg_vhmid) from=500n to=600n
 meas tran idd avg i(vdd) from=500n to=600n
 let trim_p_mv = 1000*(vhp-vhmid)
 let trim_n_mv = 1000*(vhn-vhmid)

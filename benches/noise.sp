@@ -50,21 +50,21 @@ LCMC XFE.CMC XFE.CMCREF 1e7
 * input to the node it samples gives the sampled operating point and opens
 * above 1 kHz, as the off sampling switches do. 1e12 H keeps the choke's
 * resonance with the few fF of each held node below 10 Hz.
-LTPGP XFE.XCORE.XTRIMP.GPS XFE.XCORE.GPP 1e12
-LTPRP XFE.XCORE.XTRIMP.GPRS XFE.XCORE.VGPREF 1e12
-LTPGN XFE.XCORE.XTRIMP.GNS XFE.XCORE.GNP 1e12
-LTPRN XFE.XCORE.XTRIMP.GNRS XFE.XCORE.VGNREF 1e12
-LTNGP XFE.XCORE.XTRIMN.GPS XFE.XCORE.GPN 1e12
-LTNRP XFE.XCORE.XTRIMN.GPRS XFE.XCORE.VGPREF 1e12
-LTNGN XFE.XCORE.XTRIMN.GNS XFE.XCORE.GNN 1e12
-LTNRN XFE.XCORE.XTRIMN.GNRS XFE.XCORE.VGNREF 1e12
+LTPGP XFE.XCORE.XTRIMP_GPS XFE.XCORE.GPP 1e12
+LTPRP XFE.XCORE.XTRIMP_GPRS XFE.XCORE.VGPREF 1e12
+LTPGN XFE.XCORE.XTRIMP_GNS XFE.XCORE.GNP 1e12
+LTPRN XFE.XCORE.XTRIMP_GNRS XFE.XCORE.VGNREF 1e12
+LTNGP XFE.XCORE.XTRIMN_GPS XFE.XCORE.GPN 1e12
+LTNRP XFE.XCORE.XTRIMN_GPRS XFE.XCORE.VGPREF 1e12
+LTNGN XFE.XCORE.XTRIMN_GNS XFE.XCORE.GNN 1e12
+LTNRN XFE.XCORE.XTRIMN_GNRS XFE.XCORE.VGNREF 1e12
 
 * ---- starting guesses for the operating point --------------------------------
-.nodeset v(inp)=0.42 v(inn)=0.42 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.42 v(xfe.xcore.xamp.x1n)=0.42
-.nodeset v(xfe.xcore.vhp)=0.5 v(xfe.xcore.vhn)=0.5 v(xfe.xcore.xreg.vt)={vdd/2} v(xfe.xcore.xreg.qnd)={vdd/2}
+.nodeset v(inp)=0.42 v(inn)=0.42 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp_x1p)=0.42 v(xfe.xcore.xamp_x1n)=0.42
+.nodeset v(xfe.xcore.vhp)=0.5 v(xfe.xcore.vhn)=0.5 v(xfe.xcore.xreg_vt)={vdd/2} v(xfe.xcore.xreg_qnd)={vdd/2}
 .nodeset v(xfe.xcore.vgpref)={vdd-0.45} v(xfe.xcore.vgnref)=0.25 v(xfe.xcore.gpp)={vdd-0.45} v(xfe.xcore.gpn)={vdd-0.45}
 .nodeset v(xfe.xcore.gnp)=0.25 v(xfe.xcore.gnn)=0.25 v(xfe.xcore.vctrlp)={vdd-0.5} v(xfe.xcore.vctrln)={vdd-0.5}
-.nodeset v(xfe.xcore.xreg.gpr)={vdd-0.45} v(xfe.xcore.xreg.gnr)=0.25 v(xfe.xcore.xref)=0.45
+.nodeset v(xfe.xcore.xreg_gpr)={vdd-0.45} v(xfe.xcore.xreg_gnr)=0.25 v(xfe.xcore.xref)=0.45
 
 .control
 op

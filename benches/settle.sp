@@ -56,7 +56,7 @@ VKP KP 0 PWL(0 0 130n 0 131n 2 1050n 2 1051n 0)
 
 * ---- starting guesses for the operating point, as in iq ----------------------
 * Without them some codes find no operating point at ss_1p08V_m20C.
-.nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp.x1p)=0.45 v(xfe.xcore.xamp.x1n)=0.45
+.nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp_x1p)=0.45 v(xfe.xcore.xamp_x1n)=0.45
 
 * ---- circuit ---------------------------------------------------------------
 XSENS EXC INP INN KP sensor

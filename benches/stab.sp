@@ -53,14 +53,34 @@ XWINN INN 0 cparasitic c=10f
 XWOUTP OUTP 0 cparasitic c=20f
 XWOUTN OUTN 0 cparasitic c=20f
 XWEXCB EXCB 0 cparasitic c=20f
-XWCP VCTRLP 0 cparasitic c=10f
-XWCN VCTRLN 0 cparasitic c=10f
-XWBP CMCREF 0 cparasitic c=10f
 XWCMC CMC 0 cparasitic c=5f
 XWEXC EXC 0 cparasitic c=10f
-XWGP VGPREF 0 cparasitic c=10f
-XWGN VGNREF 0 cparasitic c=10f
-XWXR XREF 0 cparasitic c=10f
+
+* ---- wiring of the drawn core ------------------------------------------------
+* stab builds the core from its subcircuits, so it can't take the extracted
+* netlist. Each net of the core carries instead the total wiring capacitance
+* that the extraction gives it (signoff run signoff/ra_core.toml, pex netlist
+* of the drawn core, 153.9 x 423.5 um), to ground.
+XXINP  INP        0 cparasitic c=44f
+XXINN  INN        0 cparasitic c=41f
+XXOUTP OUTP       0 cparasitic c=6.5f
+XXOUTN OUTN       0 cparasitic c=6f
+XXTAIL XAMP.TAIL  0 cparasitic c=63f
+XXX1P  XAMP.X1P   0 cparasitic c=55f
+XXX1N  XAMP.X1N   0 cparasitic c=54f
+XXGPP  GPP        0 cparasitic c=27.5f
+XXGPN  GPN        0 cparasitic c=33f
+XXGNP  GNP        0 cparasitic c=23f
+XXGNN  GNN        0 cparasitic c=27f
+XXCMC  CMC        0 cparasitic c=3.7f
+XXCP   VCTRLP     0 cparasitic c=168f
+XXCN   VCTRLN     0 cparasitic c=120f
+XXBP   CMCREF     0 cparasitic c=162f
+XXGP   VGPREF     0 cparasitic c=98f
+XXGN   VGNREF     0 cparasitic c=121f
+XXXR   XREF       0 cparasitic c=53f
+XXHP   THP        0 cparasitic c=115f
+XXHN   THN        0 cparasitic c=147f
 
 * ---- trim sampling: on for the first operating point, then held -------------
 VSMP SAMPLE 0 {vdd}
