@@ -448,6 +448,43 @@ Fix: wider auto-zero switches in ra_core, which the core's redesign carries (NMO
 Nothing in cmbal, cmcmp, the sequencer or the benches causes the memory, and none of them changes;
 until the redesigned core is in, the row stays missed at ss on this branch.
 
+## Corner and baseline runs
+
+All from the schematic. convert runs the calibration from EN with the synthesised sequencer
+(`signoff sim signoff/readout.toml convert --corner C --samples 0 --out build/signoff/NAME`);
+settle and inl search the code in their own decks (`signoff sim signoff/readout.toml settle
+--corner C --samples 0 --out build/signoff/NAME`, the same for inl; `--at sensor_c0=V` for another
+baseline). Output common mode is at the sampling instant, from VCM, worst frame.
+
+| Run (NAME) | Corner | C0 | Code found | Common mode | Figure |
+|---|---|---|---|---|---|
+| convert (convert_tt4) | tt_1p20V_27C | 1 pF | 32 + half | -7.6 mV | function 0.0019 %, VALID 19.7 ns after the sampler opens |
+| convert (convert_ss) | ss_1p08V_m20C | 1 pF | 44 + half | -16.7 mV | function 2.31 % (section Function at the slow corner) |
+| convert (convert_ff) | ff_1p32V_85C | 1 pF | 19 + half | -15.3 mV | function 0.065 % (+FS after -FS: -485.31 against -485.63 mV) |
+| settle (settle_inl_tt) | tt_1p20V_27C | 1 pF | 31 + half | +6.8 mV | settling 0.00013 %, overshoot 3.5 % |
+| settle (settle_ss) | ss_1p08V_m20C | 1 pF | 43 + half | -4.4 mV | settling 0.0058 %, overshoot 13.2 % |
+| settle (settle_ff) | ff_1p32V_85C | 1 pF | 18 + half | +4.0 mV | settling 0.064 %, overshoot 0.0004 % |
+| inl (inl_tt2) | tt_1p20V_27C | 1 pF | 32 + half | -7.3 mV | inl 0.079 % |
+| inl (inl_ss) | ss_1p08V_m20C | 1 pF | 43 + half | -7.1 mV | inl 0.091 % |
+| inl (inl_ttff) | ff_1p32V_85C | 1 pF | 18 + half | -2.6 mV | inl 0.128 % |
+| settle (settle_c076) | tt_1p20V_27C | 0.76 pF | 61 + half | -3.0 mV | settling 0.00048 %, overshoot 0.85 % |
+| settle (settle_c124) | tt_1p20V_27C | 1.24 pF | 2 + half | +2.8 mV | settling 0.00040 %, overshoot 5.0 % |
+| settle (settle_ss_c090) | ss_1p08V_m20C | 0.9 pF | 54 + half | -1.9 mV | settling 0.0084 %, overshoot 12.0 % |
+| settle (settle_ff_c110) | ff_1p32V_85C | 1.1 pF | 4 + half | +11.2 mV | settling 0.075 %, overshoot 0.0004 % |
+| settle (settle_tt_c0) | tt_1p20V_27C | 0.9 pF | 44 + half | -4.1 mV | settling 0.00018 %, overshoot 2.1 % |
+| settle (settle_tt_c0) | tt_1p20V_27C | 1.1 pF | 19 + half | +4.0 mV | settling 0.00023 %, overshoot 4.2 % |
+| settle (settle_ss_c110) | ss_1p08V_m20C | 1.1 pF | 31 + half | +7.8 mV | settling 0.0089 %, overshoot 14.0 % |
+| settle (settle_ff_c090) | ff_1p32V_85C | 0.9 pF | 31 + half | +10.3 mV | settling 0.044 %, overshoot 0.0004 % |
+
+The baselines 0.76 and 1.24 pF put the code near the two ends of its range (61 and 2 of 0-63)
+at tt; C0 = 0.9 pF at ss and 1.1 pF at ff are the largest needs over the capacitor corners
+(Cref at +10 % against a low sensor, Cref at -10 % against a high one). The common mode stays
+within 17 mV of VCM in every run, against +/-30 mV. settle's common mode runs 2-6 mV above the
+sequencer's (section Benches: its search frame starts from the hold's operating point), which is
+why settle finds a code one step below convert's at each corner. The overshoot row, a stretch row,
+is missed at tt and ss; it is set by the frames that begin with the ADC capacitors holding a
+same-sign value (section Benches).
+
 ## Benches
 
 - The noise bench first read 13.9 mV. Cause: ngspice's onoise_total is already the integrated rms

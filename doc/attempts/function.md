@@ -39,3 +39,8 @@ small switches (2.62 % with 260 fF more), 0.010 % and 0.009 % with the larger on
 
 The fix is the core's: its auto-zero switches. This branch does not change ra_core, so the row
 stays missed here until the redesigned core is in.
+
+The same design meets the row at the other corners: 0.0019 % at tt_1p20V_27C
+(`signoff sim signoff/readout.toml convert --corner tt_1p20V_27C --samples 0 --out
+build/signoff/convert_tt4`) and 0.065 % at ff_1p32V_85C (`--corner ff_1p32V_85C --out
+build/signoff/convert_ff`), where the +FS frame after -FS is 0.32 mV short of the reference.
