@@ -542,3 +542,8 @@ same-sign value (section Benches).
   curvature. The 400 ns reference carries the same injection, so the function rows do not see it;
   the inl row does (0.10 % at tt). Smaller sampler devices with half-size dummies are the next
   step.
+- The function row at ss_1p08V_m20C waits for the core's wider auto-zero switches (section
+  Function at the slow corner); convert at ss is to be run again once they are in, and the new
+  core's HOLD port is to be wired in the front end.
+- The overshoot row (stretch) is missed at tt and ss, from the ADC capacitors' same-sign value at
+  the start of a transfer (section Corner and baseline runs).
