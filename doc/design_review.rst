@@ -105,3 +105,82 @@ reason for none, and the test or run that covers it. Figures for each run are in
      - Still open: stage 1 keeps one shared tail; the output common mode at sampling is now a
        row of the project's own.
      - convert (project row output_cm)
+   * - M1
+     - The output common mode lands 165-189 mV off VCM at ss and ff: cmim references against a
+       fixed sensor put about 120 fC of common-mode charge on each summing node, and the
+       auto-zeroed stage 1 undoes any CMC level between frames.
+     - high
+     - Common-mode charge balance (cmbal) on the summing nodes, its code found by a successive
+       approximation in calibration frames before READY (cmcmp, seq); the CMFB trims the rest.
+     - convert (project row output_cm, function); runs with C0 = 0.9 and 1.1 pF
+   * - M2
+     - Iq spreads with a sigma of 40-70 % under mismatch, 92 % of it from core-to-replica
+       differences of stage 2.
+     - high
+     - A deadzone trim for each half, sampled in reset and hold, held in transfer.
+     - iq_mismatch (10 seeds at tt), a recorded run at ss, the sensitivity table of the design
+       notes
+   * - M3
+     - Iq is 34 % high at ff: reference mirrors at unequal drain voltages, a finite-gain error
+       amplifier and the stage-3 drain voltage against its diode reference.
+     - high
+     - Matched unit mirrors at equal drain voltages, error amplifiers with at most 1 mV of
+       residual, references that copy the stage-3 drain voltage.
+     - iq and startup_final at every corner
+   * - M4
+     - Loop phase margin 50 deg at ss: the stage-2 PMOS-gate driver's pole sits near 47 MHz
+       against a 65 MHz crossover.
+     - high
+     - That pole raised to at least 2.5 f_u at the largest beta, paid for within the power budget.
+     - stab (loop_pm) at every corner; power at tt
+   * - M5
+     - Small auto-zero switches leave 5.5 mV of stage-1 residual at ss, so a held value moves
+       0.9 % with its predecessor's sign, unseen by benches whose references share the short
+       resets.
+     - high
+     - Auto-zero switches sized for at most 50 uV of residual at ss; convert's reference takes
+       long resets.
+     - convert (function), settle with both predecessors
+   * - M6
+     - The excitation muxes draw 63-69 uW from VEXC, which the README counted nowhere.
+     - low
+     - The power row stays on VDD; VEXC's power is printed apart.
+     - power (p_vexc_uw)
+   * - M7
+     - Phase gaps were measured on stand-in loads of a third of the real switch gates.
+     - medium
+     - The clkgen bench loads each phase with the cells it drives plus wire.
+     - clkgen (project row phase_gaps) at every corner
+   * - M8
+     - VALID rises 0.4-0.7 ns before the sampler opens.
+     - medium
+     - VALID rises one edge after the sampler has opened.
+     - the sequencer's Icarus bench; convert checks the order
+   * - R1
+     - A trim that drives both stage-3 gates to their references has no steady state, because the
+       main loop already forces the two currents equal.
+     - high
+     - One trim a half of the deadzone width, moving the two gates in opposite directions.
+     - startup and iq show the trims inside their range; stab includes the trim loops
+   * - R2
+     - A 5-bit array of 20 fC steps leaves up to 30 mV of output common mode on one side.
+     - medium
+     - Six bits with a half-step offset, steps of at most 10 fC.
+     - output_cm at every corner; the C0 runs of M1
+   * - R3
+     - A trim range of +/-30 mV covers only a small share of the gate offsets.
+     - high
+     - A range of at least +/-80 mV, or a stage-2 offset cut by sizing so that the range covers
+       3 sigma.
+     - iq_mismatch prints each half's trim level
+   * - R4
+     - Corner and mismatch budgets of +/-12 % and 8 % leave the Iq row marginal.
+     - low
+     - Corners +/-8 %, sigma at most 6 % per half, kept as budget targets.
+     - iq at every corner; recorded mismatch runs at ss
+   * - R5
+     - Raising the stage-2 pole by a three times lower load costs about 94 uW and breaks the power
+       limit.
+     - medium
+     - Paid for by a smaller stage-3 PMOS or a scaled-down replica stage 2.
+     - power at tt
