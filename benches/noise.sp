@@ -60,6 +60,9 @@ LTNGN XFE.XCORE.XTRIMN_GNS XFE.XCORE.GNN 1e12
 LTNRN XFE.XCORE.XTRIMN_GNRS XFE.XCORE.VGNREF 1e12
 
 * ---- starting guesses for the operating point --------------------------------
+* The extracted core's operating point does not converge without a leak from
+* every node; 1 Tohm to ground gives one.
+.options rshunt=1e12
 .nodeset v(inp)=0.42 v(inn)=0.42 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp_x1p)=0.42 v(xfe.xcore.xamp_x1n)=0.42
 .nodeset v(xfe.xcore.vhp)=0.5 v(xfe.xcore.vhn)=0.5 v(xfe.xcore.xreg_vt)={vdd/2} v(xfe.xcore.xreg_qnd)={vdd/2}
 .nodeset v(xfe.xcore.vgpref)={vdd-0.45} v(xfe.xcore.vgnref)=0.25 v(xfe.xcore.gpp)={vdd-0.45} v(xfe.xcore.gpn)={vdd-0.45}
