@@ -32,6 +32,15 @@ The blocks are hand-written SPICE subcircuits in ip/, one a file; `frontend` hol
 block and `readout` adds the sequencer. doc/design-notes.md gives each block's sizing and the
 design failures met.
 
+The ring-amplifier core (`ra_core`: both halves, their trims, the replica and its references) is
+drawn: layout/ra_core.py places the kit's PCells with gdstk and routes them (`make layout`), and
+signoff/ra_core.toml signs it off alone (DRC, LVS, extraction, its quiescent current on the
+extracted netlist at three corners, two planted faults). Every readout bench that instantiates
+the core simulates its extracted netlist; the stability bench, which breaks loops inside the core,
+runs its subcircuits with the extraction's wiring as loads.
+
+![ra_core layout](doc/ra_core_layout.png)
+
 ## 2. Results
 
 The table below is signoff's specification table (build/signoff/readout/spec/table.md) from
@@ -85,13 +94,15 @@ Two commands do everything on a fresh machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (calibration from EN, then three full-scale frames at 10 MS/s, logic in the loop) and writes doc/frame.png |
-| `make test` | builds the sizing tables and the logic from source, runs the Python tests and the sequencer's Icarus bench, then `signoff run` whole on each configuration in signoff/ (readout.toml, the whole front end; ra_core.toml, the ring-amplifier core alone), prints signoff/pending and the wall times, and exits non-zero if any run fails |
+| `make test` | builds the sizing tables, the logic and the core's layout from source, runs the Python tests and the sequencer's Icarus bench, then `signoff run` whole on each configuration in signoff/ (readout.toml, the whole front end with the extracted core; ra_core.toml, the drawn ring-amplifier core alone), prints signoff/pending and the wall times, and exits non-zero if any run fails |
 
-`make tables` alone writes the gm/ID and inverter tables to build/tables. A single bench at one
+`make tables` alone writes the gm/ID and inverter tables to build/tables; `make layout` writes
+build/gds/ra_core.gds (both `make` and `make test` build it first). A single bench at one
 corner runs with `signoff sim signoff/readout.toml BENCH --corner tt_1p20V_27C --samples 0`.
 
 The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with numpy,
-matplotlib and pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off
+matplotlib, pytest and gdstk, KLayout's Python module ($PYTHON_EXE, or the klayout package), Magic
+and netgen, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off
 command. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
 
