@@ -36,7 +36,7 @@ XKAP   GPP VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p p
 XDRVBP GNP X1P SDRVBP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as driver A
 XRDGBP SDRVBP VSS VSS       rhigh        w=1u l=2.1u                                                    ; as driver A
 XCDGBP VDD SDRVBP VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as driver A
-XRLDBP GNP VSS VSS          rhigh        w=0.5u l=11.7u                                                 ; as driver A
+XRLDBP GNP VSS VSS          rhigh        w=0.5u l=5.5u                                                  ; 18 kohm: the NMOS-gate pole near 2 f_u at ss
 XKBP   GNP VCTRLN VDD VDD   sg13_lv_pmos w=16u l=0.5u ng=2   as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; coarse source from the replica loop
 
 XTAP   GPP VHP STAP VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; trim, four units: sinks from the PMOS gate as VH rises
@@ -65,7 +65,7 @@ XKAN   GPN VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p p
 XDRVBN GNN X1N SDRVBN VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as side P
 XRDGBN SDRVBN VSS VSS       rhigh        w=1u l=2.1u                                                    ; as side P
 XCDGBN VDD SDRVBN VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as side P
-XRLDBN GNN VSS VSS          rhigh        w=0.5u l=11.7u                                                 ; as side P
+XRLDBN GNN VSS VSS          rhigh        w=0.5u l=5.5u                                                  ; as side P
 XKBN   GNN VCTRLN VDD VDD   sg13_lv_pmos w=16u l=0.5u ng=2   as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; as side P
 
 XTAN   GPN VHN STAN VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; as side P
@@ -199,8 +199,8 @@ XRRTA SRTA VSS VSS           rhigh        w=0.5u l=20.25u
 XRDB  GNR XREF SRB VSS       sg13_lv_nmos w=7u l=0.13u       as=2.38p ad=2.38p ps=14.68u pd=14.68u        ; half of driver B
 XRSB1 SRB SRB1 VSS           rhigh        w=1u l=2.1u
 XRSB2 SRB1 VSS VSS           rhigh        w=1u l=2.1u
-XRLB1 GNR GRB1 VSS           rhigh        w=0.5u l=11.7u
-XRLB2 GRB1 VSS VSS           rhigh        w=0.5u l=11.7u
+XRLB1 GNR GRB1 VSS           rhigh        w=0.5u l=5.5u                                                   ; two load units
+XRLB2 GRB1 VSS VSS           rhigh        w=0.5u l=5.5u
 XRKB  GNR VCTRLN VDD VDD     sg13_lv_pmos w=8u l=0.5u        as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; one of the two coarse units
 XRTB  RTB VHMID SRTB VSS     sg13_lv_nmos w=1u l=4u ng=2     as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XRRTB SRTB VSS VSS           rhigh        w=0.5u l=20.25u

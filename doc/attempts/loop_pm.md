@@ -23,3 +23,28 @@ PMOS and per-side deadzone trims gives, from the schematic with
 72.2 deg at 40.4 MHz (tt), 61.6 deg at 59.2 MHz (ss), 80.3 deg at 25.8 MHz (ff). The row is met.
 A 2 um stage-3 PMOS (for the slow corner's settling) gave 58.5 deg at 64.9 MHz at ss and was not
 kept (doc/attempts/settling.md).
+
+## The drawn core
+
+With the extraction's wiring as bench loads (benches/stab.sp, block "wiring of the drawn core"),
+the trimmed core gave 52.7 deg at 43.9 MHz at ss_1p08V_m20C (65.9 deg at tt, 77.4 deg at ff),
+from `signoff sim signoff/readout.toml stab --corner ss_1p08V_m20C,tt_1p20V_27C -j 2 --samples 0`
+(schematic core, extracted wiring). A private copy of the stab deck read the phase of each stage's
+transfer at the crossover at ss: stage 1 lags 22 deg, the PMOS-gate path of stage 2 25 deg and the
+NMOS-gate path 50 deg, a pole near 37 MHz: the 38 kohm NMOS-gate load against the stage-3 NMOS
+gate, the coarse source's drain, the trim mirror and 23-27 fF of wiring. That path also carries
+most of the loop gain (A2 of 3 into the 4/0.6 um NMOS at gm/ID 25, against 4 into the 1/0.45 um
+PMOS at gm/ID 13).
+
+| Attempt | Change | ss_1p08V_m20C | tt_1p20V_27C | ff_1p32V_85C |
+|---|---|---|---|---|
+| 4 | NMOS-gate loads (and the replica's two units) 0.5/11.7 um -> 0.5/7.8 um, about 25 kohm | 60.3 deg at 39.5 MHz | 71.3 deg at 28.3 MHz | - |
+| 5 | the same, 0.5/5.5 um, about 18 kohm | 65.7 deg at 35.2 MHz | 74.6 deg at 25.1 MHz | 81.5 deg at 16.9 MHz |
+| 5, new extraction | attempt 5 drawn and extracted again (stage-2 wiring GPP/GPN 40/43 fF, GNP/GNN 25/24 fF) | 64.3 deg at 34.4 MHz | 73.3 deg at 24.9 MHz | - |
+
+Attempts 4 and 5 ran `signoff sim signoff/readout.toml stab --corner ss_1p08V_m20C,tt_1p20V_27C -j 2
+--samples 0` (ff with `--corner ff_1p32V_85C`); the wiring loads of the last row come from
+`signoff run signoff/ra_core.toml --only drc,lvs,pex --out build/signoff/ra_core` after `make
+layout`. The lower load lowers the NMOS-gate path's gain (A2 from 10.9 to 5.7 dB at ss), so the
+crossover falls with the pole rising; the coarse source carries 0.3 V / 18 kohm instead of
+0.3 V / 38 kohm more, about 9 uA a side.
