@@ -60,27 +60,27 @@ XWEXC EXC 0 cparasitic c=10f
 * stab builds the core from its subcircuits, so it can't take the extracted
 * netlist. Each net of the core carries instead the total wiring capacitance
 * that the extraction gives it (signoff run signoff/ra_core.toml, pex netlist
-* of the drawn core, 153.9 x 423.5 um), to ground.
-XXINP  INP        0 cparasitic c=44f
-XXINN  INN        0 cparasitic c=40f
-XXOUTP OUTP       0 cparasitic c=4.9f
-XXOUTN OUTN       0 cparasitic c=4.8f
-XXTAIL XAMP.TAIL  0 cparasitic c=64f
-XXX1P  XAMP.X1P   0 cparasitic c=53f
-XXX1N  XAMP.X1N   0 cparasitic c=53f
-XXGPP  GPP        0 cparasitic c=40f
-XXGPN  GPN        0 cparasitic c=43f
-XXGNP  GNP        0 cparasitic c=25f
-XXGNN  GNN        0 cparasitic c=24f
-XXCMC  CMC        0 cparasitic c=3.7f
-XXCP   VCTRLP     0 cparasitic c=142f
-XXCN   VCTRLN     0 cparasitic c=99f
-XXBP   CMCREF     0 cparasitic c=232f
-XXGP   VGPREF     0 cparasitic c=95f
-XXGN   VGNREF     0 cparasitic c=105f
-XXXR   XREF       0 cparasitic c=36f
-XXHP   THP        0 cparasitic c=103f
-XXHN   THN        0 cparasitic c=144f
+* of the drawn core, 212.9 x 367.8 um), to ground.
+XXINP  INP        0 cparasitic c=46f
+XXINN  INN        0 cparasitic c=41f
+XXOUTP OUTP       0 cparasitic c=5.5f
+XXOUTN OUTN       0 cparasitic c=5.3f
+XXTAIL XAMP.TAIL  0 cparasitic c=67f
+XXX1P  XAMP.X1P   0 cparasitic c=55f
+XXX1N  XAMP.X1N   0 cparasitic c=58f
+XXGPP  GPP        0 cparasitic c=23f
+XXGPN  GPN        0 cparasitic c=26f
+XXGNP  GNP        0 cparasitic c=27f
+XXGNN  GNN        0 cparasitic c=26f
+XXCMC  CMC        0 cparasitic c=3.8f
+XXCP   VCTRLP     0 cparasitic c=116f
+XXCN   VCTRLN     0 cparasitic c=91f
+XXBP   CMCREF     0 cparasitic c=231f
+XXGP   VGPREF     0 cparasitic c=94f
+XXGN   VGNREF     0 cparasitic c=115f
+XXXR   XREF       0 cparasitic c=41f
+XXHP   THP        0 cparasitic c=92f
+XXHN   THN        0 cparasitic c=88f
 
 * ---- trim sampling: on for the first operating point, then held -------------
 VSMP SAMPLE 0 {vdd}

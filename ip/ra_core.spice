@@ -22,6 +22,8 @@
 XMT1   TAIL VBP VDD VDD     sg13_lv_pmos w=48u l=0.5u ng=8   as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; 24 units of 5 uA
 XMT2   TAIL CMC VDD VDD     sg13_lv_pmos w=8u l=0.5u ng=2    as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; 4 units at CMC, the CM control
 
+XRX1   X1P X1N VSS          rhigh        w=1u l=18.4u                                                   ; 26 kohm across stage 1: A1 down 2.8 dB at ss, the crossover from 44 to 38 MHz
+
 * ---- side P ------------------------------------------------------------------
 XMP1P  X1P INP TAIL TAIL    sg13_lv_pmos w=96u l=0.13u ng=16 as=18.24p ad=18.24p ps=102.08u pd=102.08u  ; gm/ID 20 at 70 uA by the tables (21.9 simulated), bulk on the tail for headroom
 XMN1P  X1P INP VSS VSS      sg13_lv_nmos w=48u l=0.13u ng=8  as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; gm/ID 20 at 70 uA by the tables (21.6 simulated), A1 about 17
@@ -33,15 +35,15 @@ XRDGAP SDRVAP VSS VSS       rhigh        w=1u l=2.1u                            
 XCDGAP VDD SDRVAP VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; 0.39 pF bypass: a zero near 125 MHz
 XRLDAP VDD GPP VSS          rhigh        w=0.5u l=12u                                                   ; 39 kohm load
 XKAP   GPP VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; coarse source from the replica loop
-XDRVBP GNP X1P SDRVBP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as driver A
-XRDGBP SDRVBP VSS VSS       rhigh        w=1u l=2.1u                                                    ; as driver A
-XCDGBP VDD SDRVBP VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as driver A
+XDRVBP GNP X1P SDRVBP VSS   sg13_lv_nmos w=28u l=0.13u ng=4  as=5.32p ad=5.32p ps=29.52u pd=29.52u      ; twice driver A on half its load: the NMOS-gate pole doubles, the drive and A2 stay
+XRDGBP SDRVBP VSS VSS       rhigh        w=2u l=2.1u                                                    ; 1.6 kohm, driver A's ratio
+XCDGBP VDD SDRVBP VDD VDD   sg13_lv_pmos w=16u l=4u ng=2     as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; 0.78 pF bypass: the same zero
 XRLDBP GNP VSS VSS          rhigh        w=0.5u l=5.5u                                                  ; 18 kohm: the NMOS-gate pole near 2 f_u at ss
-XKBP   GNP VCTRLN VDD VDD   sg13_lv_pmos w=16u l=0.5u ng=2   as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; coarse source from the replica loop
+XKBP   GNP VCTRLN VDD VDD   sg13_lv_pmos w=32u l=0.5u ng=4   as=6.08p ad=6.08p ps=33.52u pd=33.52u      ; coarse source: the driver's current plus the load's
 
-XTAP   GPP VHP STAP VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; trim, four units: sinks from the PMOS gate as VH rises
+XTAP   GPP VHP STAP VSS     sg13_lv_nmos w=2u l=4u ng=2      as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; trim, four units in two 1 um fingers: sinks from the PMOS gate as VH rises
 XRTAP  STAP VSS VSS         rhigh        w=0.5u l=10.125u                                               ; 33 kohm: trim gain follows the loads
-XTBP   TBP VHP STBP VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; trim: the same current, mirrored
+XTBP   TBP VHP STBP VSS     sg13_lv_nmos w=2u l=4u ng=2      as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; trim: the same current, mirrored
 XRTBP  STBP VSS VSS         rhigh        w=0.5u l=10.125u
 XTBDP  TBP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XTBOP  GNP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; into the NMOS gate as VH rises
@@ -62,15 +64,15 @@ XRDGAN SDRVAN VSS VSS       rhigh        w=1u l=2.1u                            
 XCDGAN VDD SDRVAN VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as side P
 XRLDAN VDD GPN VSS          rhigh        w=0.5u l=12u                                                   ; as side P
 XKAN   GPN VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; as side P
-XDRVBN GNN X1N SDRVBN VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as side P
-XRDGBN SDRVBN VSS VSS       rhigh        w=1u l=2.1u                                                    ; as side P
-XCDGBN VDD SDRVBN VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as side P
+XDRVBN GNN X1N SDRVBN VSS   sg13_lv_nmos w=28u l=0.13u ng=4  as=5.32p ad=5.32p ps=29.52u pd=29.52u      ; as side P
+XRDGBN SDRVBN VSS VSS       rhigh        w=2u l=2.1u                                                    ; as side P
+XCDGBN VDD SDRVBN VDD VDD   sg13_lv_pmos w=16u l=4u ng=2     as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; as side P
 XRLDBN GNN VSS VSS          rhigh        w=0.5u l=5.5u                                                  ; as side P
-XKBN   GNN VCTRLN VDD VDD   sg13_lv_pmos w=16u l=0.5u ng=2   as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; as side P
+XKBN   GNN VCTRLN VDD VDD   sg13_lv_pmos w=32u l=0.5u ng=4   as=6.08p ad=6.08p ps=33.52u pd=33.52u      ; as side P
 
-XTAN   GPN VHN STAN VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; as side P
+XTAN   GPN VHN STAN VSS     sg13_lv_nmos w=2u l=4u ng=2      as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; as side P
 XRTAN  STAN VSS VSS         rhigh        w=0.5u l=10.125u                                               ; as side P
-XTBN   TBN VHN STBN VSS     sg13_lv_nmos w=2u l=4u ng=4      as=0.38p ad=0.38p ps=3.52u pd=3.52u        ; as side P
+XTBN   TBN VHN STBN VSS     sg13_lv_nmos w=2u l=4u ng=2      as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; as side P
 XRTBN  STBN VSS VSS         rhigh        w=0.5u l=10.125u                                               ; as side P
 XTBDN  TBN TBN VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; as side P
 XTBON  GNN TBN VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; as side P
@@ -194,15 +196,15 @@ XRSA2 SRA1 VSS VSS           rhigh        w=1u l=2.1u
 XRLA1 VDD GRA1 VSS           rhigh        w=0.5u l=12u                                                    ; two load units
 XRLA2 GRA1 GPR VSS           rhigh        w=0.5u l=12u
 XRKA  GPR VCTRLP VDD VDD     sg13_lv_pmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one of the two coarse units
-XRTA  GPR VHMID SRTA VSS     sg13_lv_nmos w=1u l=4u ng=2     as=0.19p ad=0.19p ps=1.76u pd=1.76u          ; half the trim units, at mid-range
+XRTA  GPR VHMID SRTA VSS     sg13_lv_nmos w=1u l=4u          as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; half the trim units, one 1 um finger, at mid-range
 XRRTA SRTA VSS VSS           rhigh        w=0.5u l=20.25u
-XRDB  GNR XREF SRB VSS       sg13_lv_nmos w=7u l=0.13u       as=2.38p ad=2.38p ps=14.68u pd=14.68u        ; half of driver B
-XRSB1 SRB SRB1 VSS           rhigh        w=1u l=2.1u
-XRSB2 SRB1 VSS VSS           rhigh        w=1u l=2.1u
+XRDB  GNR XREF SRB VSS       sg13_lv_nmos w=14u l=0.13u ng=2 as=2.66p ad=2.66p ps=14.76u pd=14.76u        ; half of driver B
+XRSB1 SRB SRB1 VSS           rhigh        w=2u l=2.1u
+XRSB2 SRB1 VSS VSS           rhigh        w=2u l=2.1u
 XRLB1 GNR GRB1 VSS           rhigh        w=0.5u l=5.5u                                                   ; two load units
 XRLB2 GRB1 VSS VSS           rhigh        w=0.5u l=5.5u
-XRKB  GNR VCTRLN VDD VDD     sg13_lv_pmos w=8u l=0.5u        as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; one of the two coarse units
-XRTB  RTB VHMID SRTB VSS     sg13_lv_nmos w=1u l=4u ng=2     as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XRKB  GNR VCTRLN VDD VDD     sg13_lv_pmos w=16u l=0.5u ng=2  as=3.04p ad=3.04p ps=16.76u pd=16.76u        ; one of the two coarse units
+XRTB  RTB VHMID SRTB VSS     sg13_lv_nmos w=1u l=4u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRRTB SRTB VSS VSS           rhigh        w=0.5u l=20.25u
 XRTBD RTB RTB VDD VDD        sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRTBO GNR RTB VDD VDD        sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u

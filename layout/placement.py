@@ -26,20 +26,22 @@ R = "XREG/X"     # the replica, its references and error amplifiers
 ROWS = [
     [S + "AZNP", "ABBA:" + S + "MN1P", S + "AZNN", R + "RN1"],
     [S + "AZPP", "ABBA:" + S + "MP1P", S + "AZPN", R + "RP1"],
-    [S + "MT1", S + "MT2", R + "RT1", R + "RT2", R + "RKA", R + "RKB"],
+    # stage 2's bypass capacitors beside the tail, under their drivers' sources
+    [S + "CDGAP", S + "CDGBP", S + "MT1", S + "RX1", S + "MT2", R + "RT1", R + "RT2", R + "RKA", R + "RKB",
+     S + "CDGBN", S + "CDGAN"],
     [S + "RLDAP", S + "RDGAP", S + "DRVAP", S + "DRVBP", S + "RDGBP", S + "RLDBP",
      R + "RDA", R + "RDB",
      S + "RLDBN", S + "RDGBN", S + "DRVBN", S + "DRVAN", S + "RDGAN", S + "RLDAN"],
+    # trim units in 1 um fingers, so that each side's stage-2 devices stay in one column
     [S + "RTAP", S + "TAP", S + "TBP", S + "RTBP", R + "RTA", R + "RTB",
      S + "RTBN", S + "TBN", S + "TAN", S + "RTAN"],
-    [S + "KAP", S + "KBP", S + "TBDP", S + "TBOP", S + "OEPP",
-     S + "OEPN", S + "TBON", S + "TBDN", S + "KBN", S + "KAN"],
-    [S + "CDGAP", S + "CDGBP", S + "MP3P", R + "QP", S + "MP3N", S + "CDGBN", S + "CDGAN"],
-    [S + "OENP", S + "MN3P", R + "QN", R + "QD", S + "MN3N", S + "OENN"],
-    # the trims' sampling switches on the stage-3 gates and their references
-    ["XTRIMP/XSGPN", "XTRIMP/XSGN", "XTRIMP/XSRPN", "XTRIMP/XSRN",
-     "XTRIMN/XSRN", "XTRIMN/XSRPN", "XTRIMN/XSGN", "XTRIMN/XSGPN",
-     "XTRIMP/XSGPP", "XTRIMP/XSRPP", "XTRIMN/XSRPP", "XTRIMN/XSGPP"],
+    [S + "TBDP", S + "KAP", S + "OEPP", S + "KBP", S + "TBOP",
+     S + "TBON", S + "KBN", S + "OEPN", S + "KAN", S + "TBDN"],
+    # stage 3 with the trims' sampling switches on its gates
+    ["XTRIMP/XSRPP", "XTRIMP/XSGPP", S + "MP3P", R + "QP", S + "MP3N", "XTRIMN/XSGPP", "XTRIMN/XSRPP"],
+    ["XTRIMP/XSRPN", "XTRIMP/XSGPN", "XTRIMP/XSRN", "XTRIMP/XSGN", S + "OENP", S + "MN3P",
+     R + "QN", R + "QD", S + "MN3N", S + "OENN",
+     "XTRIMN/XSGN", "XTRIMN/XSRN", "XTRIMN/XSGPN", "XTRIMN/XSRPN"],
 ]
 
 
