@@ -452,6 +452,31 @@ the 5 uA the bench's IBIAS source pushes into the grounded IBIAS node.
 | settling error / overshoot (%) | 0.00033 / 0.049 | 0.765 / 0.766 | 0.360 / 0 | settle |
 | VDD current of the front end in the hold (uA) | 280.0 | 221.0 | 311.1 | iq (idd_ua) |
 
+### The drawn core's loop
+
+With the extraction's wiring as stab's bench loads, the core lost 9 deg at ss (52.7 deg at 43.9
+MHz). A private copy of the stab deck reads the phase of each stage at the crossover at ss: stage
+1 lags 22 deg, the PMOS-gate path 25 deg and the NMOS-gate path 50 deg. The NMOS-gate path carries
+most of the loop gain and the slowest pole: its 38 kohm load against the stage-3 NMOS gate, the
+coarse source, the trim mirror and 23-27 fF of wiring. The core now has:
+
+- driver B doubled (28/0.13 um, ng = 4, 1.6 kohm degeneration with a 0.78 pF bypass, the same zero)
+  on half the load (rhigh 0.5/5.5 um, about 18 kohm), its coarse source 32/0.5 um and the replica's
+  half-scale copy likewise: A2 and the highest NMOS-gate voltage (driver current times load plus
+  VGNREF) stay, and the NMOS-gate pole doubles;
+- 26 kohm (rhigh 1/18.4 um) between X1P and X1N, which lowers stage 1's differential gain only:
+  A1 23.4/21.6/19.1 dB at ss/tt/ff (26.2/24.5/23.1 before);
+- trim units in 1 um fingers (2/4 um, ng = 2; the replica's half unit 1/4 um, one finger), so that
+  the placement keeps them as one device, and layout rows (layout/placement.py) that hold each
+  side's stage-2 devices in one column: stage-2 bypass capacitors beside the tail, the trim units
+  over the drivers, the coarse sources and mirrors next, stage 3 with the trims' sampling switches
+  on its gates. GPP/GPN wiring 40/43 fF -> 23/26 fF, GNP/GNN 25/24 -> 27/26 fF, X1P/X1N 55/58 fF.
+
+stab (`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 2
+--samples 0`, schematic core with the extraction's wiring): loop_pm 75.4/65.1/83.7 deg at
+25.5/38.1/14.8 MHz at tt/ss/ff, cm_pm 65.4/56.5/75.7 deg, reg_pm 71.6/72.8/80.5 deg. The
+attempts are in doc/attempts/loop_pm.md and doc/attempts/settling.md.
+
 ### Design failures met
 
 Earlier cuts of the core, replica-regulated only:
@@ -500,6 +525,12 @@ The trimmed core:
   differential step at ss (the output_cm row's cause), and the 1 um stage-3 PMOS of the rising
   side slews both at about 30 uA. A 2 um PMOS gave 0.115 % but cost loop_pm (58.5 deg at ss); not
   fixed in the core (doc/attempts/settling.md).
+- With the extraction's wiring loop_pm read 52.7 deg at ss. Cause: the NMOS-gate path's pole (38
+  kohm against about 110 fF) near 37 MHz, under a 44 MHz crossover. A load of 18 kohm alone gave
+  66.7 deg but failed settling (4.54 % at ss, 47.3 % at ff, extracted): the NMOS gate then rises
+  to only about 0.4 V at ff when driver B lets go, and stage 3 barely pulls down. Fix: driver B
+  doubled on the halved load, which keeps that voltage, and 26 kohm between the stage-1 outputs
+  (65.1 deg at ss).
 
 ## Sequencer
 

@@ -48,3 +48,28 @@ Attempts 4 and 5 ran `signoff sim signoff/readout.toml stab --corner ss_1p08V_m2
 layout`. The lower load lowers the NMOS-gate path's gain (A2 from 10.9 to 5.7 dB at ss), so the
 crossover falls with the pole rising; the coarse source carries 0.3 V / 18 kohm instead of
 0.3 V / 38 kohm more, about 9 uA a side.
+
+Attempt 5 was not kept: it also lowers the highest voltage the NMOS gate reaches when driver B
+lets go (the driver's current times the load, plus VGNREF), and the extracted core's settling
+failed at ss and ff (doc/attempts/settling.md). The attempts below keep that voltage.
+
+| Attempt | Change | ss_1p08V_m20C | tt_1p20V_27C | ff_1p32V_85C |
+|---|---|---|---|---|
+| 6 | layout rows only (trim units in 1 um fingers, each side's stage-2 devices in one column): GPP/GPN wiring 40/43 -> 26/24 fF; loads back at 0.5/11.7 um | 53.6 deg at 44.3 MHz | - | - |
+| 7 | 6 with the loads 0.5/8.5 um | 59.6 deg at 41.0 MHz | - | - |
+| 8 | 6 with driver B doubled (28/0.13 um, 1.6 kohm, 0.78 pF bypass, coarse source 32/0.5 um, replica likewise) on 0.5/5.5 um: drive and A2 as in 6, the NMOS-gate pole doubled | 57.1 deg at 45.9 MHz | - | - |
+| 9 | 8 with driver A doubled likewise on 0.5/5.8 um | 57.5 deg at 47.2 MHz, reg_p_pm not measured | - | - |
+| 10 | 6 with 13 kohm (rhigh 1/9.2 um) between X1P and X1N: A1 26.2 -> 21.4 dB at ss | 66.9 deg at 31.6 MHz | - | - |
+| 11 | 10 with the stage-3 PMOS and its copy 2/0.45 um | 64.7 deg at 34.7 MHz (cm_pm 49.9) | 75.6 deg at 23.4 MHz | 84.6 deg at 12.9 MHz |
+| 12 (kept) | 8 with 26 kohm (rhigh 1/18.4 um) between X1P and X1N, drawn beside the tail; stab wiring from its extraction | 65.1 deg at 38.1 MHz | 75.4 deg at 25.5 MHz | 83.7 deg at 14.8 MHz |
+
+Attempts 6 to 11 ran `signoff sim signoff/readout.toml stab --corner ss_1p08V_m20C --samples 0`
+on the wiring of attempt 6's extraction; attempt 12 ran `signoff sim signoff/readout.toml stab
+--corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 2 --samples 0 --out build/signoff/stab` after
+`make layout` and `signoff run signoff/ra_core.toml --only drc,lvs,pex --out build/signoff/ra_core`
+(DRC, LVS and extraction pass), with cm_pm 56.5/65.4/75.7 deg and reg_pm 72.8/71.6/80.5 deg at
+ss/tt/ff (trim loops 73.0/87.8/90.3 deg). Doubling a driver on half the load doubles its node's
+pole at the same gain but adds its gate to stage 1's output, so alone it gains 3.5 deg. The
+resistor between the stage-1 outputs lowers the differential gain only (cm_pm keeps its common-mode
+loop), and the crossover with it; it lowers A1 more at ff (23.1 -> 19.1 dB) than at ss (26.2 ->
+23.4 dB), so ff's crossover falls from 21.4 to 14.8 MHz, which the settling at ff has to bear.

@@ -21,3 +21,21 @@ gate, so the loop's crossover moves from 59 to 65 MHz and the margin falls below
 common-mode step itself is the output_cm row's cause (Cref against the bench sensor at the
 capacitor corners); the common-mode charge balance built for that row removes most of the
 common-mode slewing, and the row is to be measured again on it before the core is resized.
+
+## The drawn core (extracted)
+
+Every settle run below simulates the extracted core (`make layout`, then `signoff sim
+signoff/readout.toml settle --corner C --samples 0 --out build/signoff/NAME`). The trimmed core as
+drawn gave 2.82 % at ss_1p08V_m20C (overshoot 4.76 %), set by transfer 5 (-FS after -FS, the ADC
+capacitors holding the previous same-sign value): 352.8 mV at the sampling instant against
+363.0 mV at 400 ns; the other three transfers read 0.03-0.35 %.
+
+| Attempt | Change | ss error / overshoot | ff error / overshoot |
+|---|---|---|---|
+| 2 | NMOS-gate loads 0.5/5.5 um, about 18 kohm (loop_pm attempt 5) | 4.54 % / 3.60 % (code 43) | 47.3 % / 6.50 % (code 25) |
+
+Attempt 2 failed by slewing: transfer 2 at ff reached -239.5 mV at the sampling instant against
+-439.9 mV. With a single driver on 18 kohm the NMOS gate rises at most to the driver's current
+times the load plus VGNREF, about 0.4 V at ff, where the 4/0.6 um stage-3 NMOS pulls down little
+more than its quiescent current. loop_pm's attempt 12 keeps that voltage (a doubled driver B on the
+halved load).
