@@ -477,6 +477,13 @@ stab (`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C
 25.5/38.1/14.8 MHz at tt/ss/ff, cm_pm 65.4/56.5/75.7 deg, reg_pm 71.6/72.8/80.5 deg. The
 attempts are in doc/attempts/loop_pm.md and doc/attempts/settling.md.
 
+iq on the extracted core (`signoff sim signoff/readout.toml iq --corner
+tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 1 --samples 0 --out build/signoff/iq`): Iq 1.726/1.703/
+1.777 uA, +0.36/-0.97/+3.31 % at tt/ss/ff, trims -0.7/-9.1/-8.6 mV from mid-range; the front end
+draws 318.1/253.8/352.0 uA from VDD in the hold (280.0 uA at tt before), 382 uW at tt, which the
+power row (470 uW, readout at tt) has still to confirm. iq_mismatch, core, noise, startup and power
+are not yet run on this core.
+
 ### Design failures met
 
 Earlier cuts of the core, replica-regulated only:
