@@ -484,6 +484,10 @@ draws 318.1/253.8/352.0 uA from VDD in the hold (280.0 uA at tt before), 382 uW 
 power row (470 uW, readout at tt) has still to confirm. iq_mismatch, core, noise, startup and power
 are not yet run on this core.
 
+settle on the extracted core at ss (`signoff sim signoff/readout.toml settle --corner ss_1p08V_m20C
+--samples 0 --out build/signoff/settle_ss2`): 1.74 % error, 2.64 % overshoot (2.82 % and 4.76 %
+before), set by transfer 5 (-FS after -FS); the row stays missed (doc/attempts/settling.md).
+
 ### Design failures met
 
 Earlier cuts of the core, replica-regulated only:

@@ -33,9 +33,18 @@ capacitors holding the previous same-sign value): 352.8 mV at the sampling insta
 | Attempt | Change | ss error / overshoot | ff error / overshoot |
 |---|---|---|---|
 | 2 | NMOS-gate loads 0.5/5.5 um, about 18 kohm (loop_pm attempt 5) | 4.54 % / 3.60 % (code 43) | 47.3 % / 6.50 % (code 25) |
+| 3 (kept) | driver B doubled on the 18 kohm load, 26 kohm between X1P and X1N, new rows (loop_pm attempt 12) | 1.74 % / 2.64 % (code 43) | - |
 
 Attempt 2 failed by slewing: transfer 2 at ff reached -239.5 mV at the sampling instant against
 -439.9 mV. With a single driver on 18 kohm the NMOS gate rises at most to the driver's current
 times the load plus VGNREF, about 0.4 V at ff, where the 4/0.6 um stage-3 NMOS pulls down little
 more than its quiescent current. loop_pm's attempt 12 keeps that voltage (a doubled driver B on the
 halved load).
+
+Attempt 3 at ss (`--out build/signoff/settle_ss2`): transfers 2-5 read 0.29, 0.08, 0.38 and 1.74 %;
+transfer 5 (-FS after -FS) is again the worst, 356.4 mV at the sampling instant against 362.7 mV.
+The margin from 52.7 to 65.1 deg took a third of that error and half the overshoot, so what is
+left is not ringing of the small-signal loop: the frames that start with the ADC capacitors holding
+a same-sign value kick the outputs past their final value as the sampler closes, and the core
+pulls them back through its quiescent-biased stage 3. The row stays missed at ss; ff with attempt
+3 ran out of the time given to this pass.
