@@ -825,8 +825,10 @@ same-sign value (section Benches).
   again once the output common mode is held. convert ran at tt only with the dummies.
 - ra_core: four nodes of dzreg (NB0, NIRP, NIRD, QNT) have no driven path while the core is off;
   the start-up bench gives them starting guesses. Pull-downs on EN would define them.
-- ra_core: settling at ss (0.765 %) and ff (0.360 %) waits for the common-mode charge balance
-  (output_cm), then for a stage-3 resize if still needed (doc/attempts/settling.md).
+- ra_core: settling on the extracted core is 1.74 % at ss (transfer 5, -FS after -FS); tt and ff
+  are not yet run on the kept core, whose ff crossover fell from 21.4 to 14.8 MHz with the stage-1
+  resistor (doc/attempts/settling.md). power, core, iq_mismatch, noise and startup are to be run
+  again on it.
 - ra_core: the Iq sigma under mismatch is 8.4 % (side P) in ten seeds against a 6 % target;
   larger stage-3 devices and reference copies and longer trim summing devices come next. The trim
   range is estimated, not yet swept.
