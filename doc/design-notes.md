@@ -486,7 +486,9 @@ are not yet run on this core.
 
 settle on the extracted core at ss (`signoff sim signoff/readout.toml settle --corner ss_1p08V_m20C
 --samples 0 --out build/signoff/settle_ss2`): 1.74 % error, 2.64 % overshoot (2.82 % and 4.76 %
-before), set by transfer 5 (-FS after -FS); the row stays missed (doc/attempts/settling.md).
+before), set by transfer 5 (-FS after -FS); at ff (`--corner ff_1p32V_85C --out
+build/signoff/settle_ff2`) 4.80 % and 6.92 %, the frames after an opposite full scale still short
+at 40 ns with the crossover at 14.8 MHz. The row stays missed (doc/attempts/settling.md).
 
 ### Design failures met
 
@@ -825,9 +827,9 @@ same-sign value (section Benches).
   again once the output common mode is held. convert ran at tt only with the dummies.
 - ra_core: four nodes of dzreg (NB0, NIRP, NIRD, QNT) have no driven path while the core is off;
   the start-up bench gives them starting guesses. Pull-downs on EN would define them.
-- ra_core: settling on the extracted core is 1.74 % at ss (transfer 5, -FS after -FS); tt and ff
-  are not yet run on the kept core, whose ff crossover fell from 21.4 to 14.8 MHz with the stage-1
-  resistor (doc/attempts/settling.md). power, core, iq_mismatch, noise and startup are to be run
+- ra_core: settling on the extracted core is 1.74 % at ss (transfer 5, -FS after -FS) and 4.80 %
+  at ff, whose crossover fell from 21.4 to 14.8 MHz with the stage-1 resistor; tt is not yet run
+  (doc/attempts/settling.md). power, core, iq_mismatch, noise and startup are to be run
   again on it.
 - ra_core: the Iq sigma under mismatch is 8.4 % (side P) in ten seeds against a 6 % target;
   larger stage-3 devices and reference copies and longer trim summing devices come next. The trim

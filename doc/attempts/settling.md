@@ -33,7 +33,7 @@ capacitors holding the previous same-sign value): 352.8 mV at the sampling insta
 | Attempt | Change | ss error / overshoot | ff error / overshoot |
 |---|---|---|---|
 | 2 | NMOS-gate loads 0.5/5.5 um, about 18 kohm (loop_pm attempt 5) | 4.54 % / 3.60 % (code 43) | 47.3 % / 6.50 % (code 25) |
-| 3 (kept) | driver B doubled on the 18 kohm load, 26 kohm between X1P and X1N, new rows (loop_pm attempt 12) | 1.74 % / 2.64 % (code 43) | - |
+| 3 (kept) | driver B doubled on the 18 kohm load, 26 kohm between X1P and X1N, new rows (loop_pm attempt 12) | 1.74 % / 2.64 % (code 43) | 4.80 % / 6.92 % (code 19) |
 
 Attempt 2 failed by slewing: transfer 2 at ff reached -239.5 mV at the sampling instant against
 -439.9 mV. With a single driver on 18 kohm the NMOS gate rises at most to the driver's current
@@ -46,5 +46,9 @@ transfer 5 (-FS after -FS) is again the worst, 356.4 mV at the sampling instant 
 The margin from 52.7 to 65.1 deg took a third of that error and half the overshoot, so what is
 left is not ringing of the small-signal loop: the frames that start with the ADC capacitors holding
 a same-sign value kick the outputs past their final value as the sampler closes, and the core
-pulls them back through its quiescent-biased stage 3. The row stays missed at ss; ff with attempt
-3 ran out of the time given to this pass.
+pulls them back through its quiescent-biased stage 3. The row stays missed at ss. At ff (`--corner
+ff_1p32V_85C --out build/signoff/settle_ff2`) transfers 2-5 read 2.27, 0.81, 4.80 and 0.99 %:
+the frames after an opposite full scale are still short at the sampling instant (420.8 mV against
+442.0 mV), the slow settling of a crossover that the stage-1 resistor moved from 21.4 to 14.8 MHz at
+ff. The next attempt should lower the slow corner's crossover without the fast corner's, or
+give stage 3 more drive than its quiescent bias, not lower A1 at every corner.
