@@ -23,3 +23,53 @@ PMOS and per-side deadzone trims gives, from the schematic with
 72.2 deg at 40.4 MHz (tt), 61.6 deg at 59.2 MHz (ss), 80.3 deg at 25.8 MHz (ff). The row is met.
 A 2 um stage-3 PMOS (for the slow corner's settling) gave 58.5 deg at 64.9 MHz at ss and was not
 kept (doc/attempts/settling.md).
+
+## The drawn core
+
+With the extraction's wiring as bench loads (benches/stab.sp, block "wiring of the drawn core"),
+the trimmed core gave 52.7 deg at 43.9 MHz at ss_1p08V_m20C (65.9 deg at tt, 77.4 deg at ff),
+from `signoff sim signoff/readout.toml stab --corner ss_1p08V_m20C,tt_1p20V_27C -j 2 --samples 0`
+(schematic core, extracted wiring). A private copy of the stab deck read the phase of each stage's
+transfer at the crossover at ss: stage 1 lags 22 deg, the PMOS-gate path of stage 2 25 deg and the
+NMOS-gate path 50 deg, a pole near 37 MHz: the 38 kohm NMOS-gate load against the stage-3 NMOS
+gate, the coarse source's drain, the trim mirror and 23-27 fF of wiring. That path also carries
+most of the loop gain (A2 of 3 into the 4/0.6 um NMOS at gm/ID 25, against 4 into the 1/0.45 um
+PMOS at gm/ID 13).
+
+| Attempt | Change | ss_1p08V_m20C | tt_1p20V_27C | ff_1p32V_85C |
+|---|---|---|---|---|
+| 4 | NMOS-gate loads (and the replica's two units) 0.5/11.7 um -> 0.5/7.8 um, about 25 kohm | 60.3 deg at 39.5 MHz | 71.3 deg at 28.3 MHz | - |
+| 5 | the same, 0.5/5.5 um, about 18 kohm | 65.7 deg at 35.2 MHz | 74.6 deg at 25.1 MHz | 81.5 deg at 16.9 MHz |
+| 5, new extraction | attempt 5 drawn and extracted again (stage-2 wiring GPP/GPN 40/43 fF, GNP/GNN 25/24 fF) | 64.3 deg at 34.4 MHz | 73.3 deg at 24.9 MHz | - |
+
+Attempts 4 and 5 ran `signoff sim signoff/readout.toml stab --corner ss_1p08V_m20C,tt_1p20V_27C -j 2
+--samples 0` (ff with `--corner ff_1p32V_85C`); the wiring loads of the last row come from
+`signoff run signoff/ra_core.toml --only drc,lvs,pex --out build/signoff/ra_core` after `make
+layout`. The lower load lowers the NMOS-gate path's gain (A2 from 10.9 to 5.7 dB at ss), so the
+crossover falls with the pole rising; the coarse source carries 0.3 V / 18 kohm instead of
+0.3 V / 38 kohm more, about 9 uA a side.
+
+Attempt 5 was not kept: it also lowers the highest voltage the NMOS gate reaches when driver B
+lets go (the driver's current times the load, plus VGNREF), and the extracted core's settling
+failed at ss and ff (doc/attempts/settling.md). The attempts below keep that voltage.
+
+| Attempt | Change | ss_1p08V_m20C | tt_1p20V_27C | ff_1p32V_85C |
+|---|---|---|---|---|
+| 6 | layout rows only (trim units in 1 um fingers, each side's stage-2 devices in one column): GPP/GPN wiring 40/43 -> 26/24 fF; loads back at 0.5/11.7 um | 53.6 deg at 44.3 MHz | - | - |
+| 7 | 6 with the loads 0.5/8.5 um | 59.6 deg at 41.0 MHz | - | - |
+| 8 | 6 with driver B doubled (28/0.13 um, 1.6 kohm, 0.78 pF bypass, coarse source 32/0.5 um, replica likewise) on 0.5/5.5 um: drive and A2 as in 6, the NMOS-gate pole doubled | 57.1 deg at 45.9 MHz | - | - |
+| 9 | 8 with driver A doubled likewise on 0.5/5.8 um | 57.5 deg at 47.2 MHz, reg_p_pm not measured | - | - |
+| 10 | 6 with 13 kohm (rhigh 1/9.2 um) between X1P and X1N: A1 26.2 -> 21.4 dB at ss | 66.9 deg at 31.6 MHz | - | - |
+| 11 | 10 with the stage-3 PMOS and its copy 2/0.45 um | 64.7 deg at 34.7 MHz (cm_pm 49.9) | 75.6 deg at 23.4 MHz | 84.6 deg at 12.9 MHz |
+| 12 (kept) | 8 with 26 kohm (rhigh 1/18.4 um) between X1P and X1N, drawn beside the tail; stab wiring from its extraction | 65.1 deg at 38.1 MHz | 75.4 deg at 25.5 MHz | 83.7 deg at 14.8 MHz |
+
+Attempts 6 to 11 ran `signoff sim signoff/readout.toml stab --corner ss_1p08V_m20C --samples 0`
+on the wiring of attempt 6's extraction; attempt 12 ran `signoff sim signoff/readout.toml stab
+--corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 2 --samples 0 --out build/signoff/stab` after
+`make layout` and `signoff run signoff/ra_core.toml --only drc,lvs,pex --out build/signoff/ra_core`
+(DRC, LVS and extraction pass), with cm_pm 56.5/65.4/75.7 deg and reg_pm 72.8/71.6/80.5 deg at
+ss/tt/ff (trim loops 73.0/87.8/90.3 deg). Doubling a driver on half the load doubles its node's
+pole at the same gain but adds its gate to stage 1's output, so alone it gains 3.5 deg. The
+resistor between the stage-1 outputs lowers the differential gain only (cm_pm keeps its common-mode
+loop), and the crossover with it; it lowers A1 more at ff (23.1 -> 19.1 dB) than at ss (26.2 ->
+23.4 dB), so ff's crossover falls from 21.4 to 14.8 MHz, which the settling at ff has to bear.
