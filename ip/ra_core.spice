@@ -22,7 +22,6 @@
 XMT1   TAIL VBP VDD VDD     sg13_lv_pmos w=48u l=0.5u ng=8   as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; 24 units of 5 uA
 XMT2   TAIL CMC VDD VDD     sg13_lv_pmos w=8u l=0.5u ng=2    as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; 4 units at CMC, the CM control
 
-XRX1   X1P X1N VSS          rhigh        w=1u l=18.4u                                                   ; 26 kohm across stage 1: A1 down 2.8 dB at ss, the crossover from 44 to 38 MHz
 
 * ---- side P ------------------------------------------------------------------
 XMP1P  X1P INP TAIL TAIL    sg13_lv_pmos w=96u l=0.13u ng=16 as=18.24p ad=18.24p ps=102.08u pd=102.08u  ; gm/ID 20 at 70 uA by the tables (21.9 simulated), bulk on the tail for headroom

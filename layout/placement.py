@@ -27,7 +27,7 @@ ROWS = [
     [S + "AZNP", "ABBA:" + S + "MN1P", S + "AZNN", R + "RN1"],
     [S + "AZPP", "ABBA:" + S + "MP1P", S + "AZPN", R + "RP1"],
     # stage 2's bypass capacitors beside the tail, under their drivers' sources
-    [S + "CDGAP", S + "CDGBP", S + "MT1", S + "RX1", S + "MT2", R + "RT1", R + "RT2", R + "RKA", R + "RKB",
+    [S + "CDGAP", S + "CDGBP", S + "MT1", S + "MT2", R + "RT1", R + "RT2", R + "RKA", R + "RKB",
      S + "CDGBN", S + "CDGAN"],
     [S + "RLDAP", S + "RDGAP", S + "DRVAP", S + "DRVBP", S + "RDGBP", S + "RLDBP",
      R + "RDA", R + "RDB",

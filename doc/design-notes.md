@@ -464,20 +464,19 @@ coarse source, the trim mirror and 23-27 fF of wiring. The core now has:
   on half the load (rhigh 0.5/5.5 um, about 18 kohm), its coarse source 32/0.5 um and the replica's
   half-scale copy likewise: A2 and the highest NMOS-gate voltage (driver current times load plus
   VGNREF) stay, and the NMOS-gate pole doubles;
-- 26 kohm (rhigh 1/18.4 um) between X1P and X1N, which lowers stage 1's differential gain only:
-  A1 23.4/21.6/19.1 dB at ss/tt/ff (26.2/24.5/23.1 before);
 - trim units in 1 um fingers (2/4 um, ng = 2; the replica's half unit 1/4 um, one finger), so that
   the placement keeps them as one device, and layout rows (layout/placement.py) that hold each
   side's stage-2 devices in one column: stage-2 bypass capacitors beside the tail, the trim units
   over the drivers, the coarse sources and mirrors next, stage 3 with the trims' sampling switches
   on its gates. GPP/GPN wiring 40/43 fF -> 23/26 fF, GNP/GNN 25/24 -> 27/26 fF, X1P/X1N 55/58 fF.
 
-stab (`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 2
---samples 0`, schematic core with the extraction's wiring): loop_pm 75.4/65.1/83.7 deg at
-25.5/38.1/14.8 MHz at tt/ss/ff, cm_pm 65.4/56.5/75.7 deg, reg_pm 71.6/72.8/80.5 deg. The
-attempts are in doc/attempts/loop_pm.md and doc/attempts/settling.md.
+stab (`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 3
+--samples 0`, schematic core with the extraction's wiring) on the design kept: loop_pm
+68.8/56.9/78.5 deg at 32.6/45.9/21.3 MHz at tt/ss/ff, cm_pm 56.8 deg at ss, reg_pm at least 71.6
+deg. With the resistor between the stage-1 outputs (not kept) it read 75.4/65.1/83.7 deg at
+25.5/38.1/14.8 MHz. The attempts are in doc/attempts/loop_pm.md and doc/attempts/settling.md.
 
-iq on the extracted core (`signoff sim signoff/readout.toml iq --corner
+iq on the extracted core with the resistor between the stage-1 outputs (`signoff sim signoff/readout.toml iq --corner
 tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 1 --samples 0 --out build/signoff/iq`): Iq 1.726/1.703/
 1.777 uA, +0.36/-0.97/+3.31 % at tt/ss/ff, trims -0.7/-9.1/-8.6 mV from mid-range; the front end
 draws 318.1/253.8/352.0 uA from VDD in the hold (280.0 uA at tt before), 382 uW at tt, which the
@@ -542,8 +541,63 @@ The trimmed core:
   kohm against about 110 fF) near 37 MHz, under a 44 MHz crossover. A load of 18 kohm alone gave
   66.7 deg but failed settling (4.54 % at ss, 47.3 % at ff, extracted): the NMOS gate then rises
   to only about 0.4 V at ff when driver B lets go, and stage 3 barely pulls down. Fix: driver B
-  doubled on the halved load, which keeps that voltage, and 26 kohm between the stage-1 outputs
-  (65.1 deg at ss).
+  doubled on the halved load, which keeps that voltage (57.1 deg at ss); 26 kohm between the
+  stage-1 outputs then gave 65.1 deg but moved the fast corner's crossover from 21.4 to 14.8 MHz
+  and settling at ff to 4.80 %, so it was taken out again: loop_pm at ss stays at 56.9 deg
+  (doc/attempts/loop_pm.md, attempts 12 and 13; doc/attempts/settling.md, attempt 4).
+
+## ra_core layout
+
+The core is drawn by layout/ra_core.py (gdstk) from ip/ra_core.spice: the script flattens the
+netlist to its leaf devices, has KLayout's Python make each distinct PCell of the kit's SG13_dev
+library once (layout/devices.py, one PCell at a time), places the devices in the rows of
+layout/placement.py and routes every pin. `make layout` writes build/gds/ra_core.gds;
+layout/plot.py draws doc/ra_core_layout.png from it.
+
+- Devices. Each MOS gets a poly bar under its fingers with one contact a finger and three Metal2
+  buses: the gate's below the active area, the source's low in it, the drain's high in it. A
+  device whose fingers are narrower than 0.9 um is drawn as one-finger parts, which LVS merges
+  back. rhigh resistors stand upright with a Metal2 pad at each end.
+- Rows, bottom to top: stage 1's NMOS (XMN1P and XMN1N interleaved A B B A, the auto-zero switches
+  at the ends, the replica's stage-1 NMOS beside), stage 1's PMOS in the TAIL well (A B B A), the
+  tail sources with stage 2's bypass capacitors, stage 2's drivers and loads, the trim units, the
+  coarse sources, stage 3 with the trims' sampling switches on its gates. Each row is symmetric,
+  side P on the left, so that each side's stage-2 devices stand in one column. The rest (trim
+  amplifiers, replica, references, bias) follows in rows of at most 100 um of devices, resistors
+  longest first, PMOS in wells of their own bulk net.
+- Taps. Each run of devices on one tap net gets a tap at both ends and at least every 12 um, so
+  that no diffusion is more than 20 um from a tap (LU.a, LU.b); ntaps span the row's PMOS height,
+  so that their buried-n layer joins the one that the rules derive from the well (NBL.c, NBL.d).
+- Routing. Each pin bus rises on Metal3 to its net's Metal4 track in the channel next to it (the
+  channel below for gate and source buses, above for drains); a net with tracks in several
+  channels gets one Metal5 strap that joins them. Risers are allocated most constrained first and
+  keep 0.41 um from another net's. The summing nodes, stage 1's outputs and tail, the stage-2 nodes
+  and the outputs keep an empty track place on either side and twice the strap pitch.
+- Ports are labelled on their Metal4 tracks in the top cell.
+
+Figures (`signoff run signoff/ra_core.toml`, extracted): 212.9 x 356.9 um (ra_core.area_um2
+75937), DRC clean in the kit's deck, LVS matched; wiring of the sensitive nets (the total
+capacitance of each net in the extraction, coupling counted to ground): summing nodes 45/41 fF,
+stage 1's outputs 55/55 fF, its tail 64 fF, the stage-2 nodes GPP/GPN 23/24 fF and GNP/GNN 27/27
+fF, the outputs 5.5/6.2 fF. stab carries these as bench loads.
+
+Design failures met while drawing:
+- One Metal4 track a net, in the channel nearest its pins, left no room for the Metal3 risers:
+  a summing node's risers crossed every row ("no room for the riser"). Fix: a track in the channel
+  next to each pin and a Metal5 strap between a net's tracks, so that a riser crosses no row.
+- The first drawn core, with all NMOS rows below the resistors and all PMOS rows above, put 110 fF
+  on INP (15 fF of it to stage 1's own output, a Miller load) and 83-104 fF on the stage-2 nodes,
+  with 22-30 fF to trim and replica nets along parallel straps. Fix: stage 1's NMOS and PMOS rows
+  face each other, each side's stage-2 and stage-3 devices stack in one column, and the sensitive
+  nets get an empty track place on either side and twice the strap pitch: INP 45 fF, GPP 23 fF.
+- The extracted wiring of the stage-2 nodes (23-27 fF against the 3 fF that the schematic
+  estimated) cost 5.4 deg of loop_pm at ss, and all the wiring together 9 deg (61.6 -> 52.7 deg):
+  section ra_core, "The drawn core's loop".
+- Benches probed the core's inner nets by their hierarchical names (xfe.xcore.xamp.x1p); the
+  extracted core is flat (xfe.xcore.xamp_x1p), so their starting guesses were dropped and the iq
+  bench lost a measure. Fix: every bench probes the extracted names.
+- The noise bench's operating point did not converge on the extracted core (gmin and source
+  stepping failed). Fix: a 1 Tohm leak from every node (`.options rshunt=1e12` in that bench).
 
 ## Sequencer
 
@@ -827,10 +881,10 @@ same-sign value (section Benches).
   again once the output common mode is held. convert ran at tt only with the dummies.
 - ra_core: four nodes of dzreg (NB0, NIRP, NIRD, QNT) have no driven path while the core is off;
   the start-up bench gives them starting guesses. Pull-downs on EN would define them.
-- ra_core: settling on the extracted core is 1.74 % at ss (transfer 5, -FS after -FS) and 4.80 %
-  at ff, whose crossover fell from 21.4 to 14.8 MHz with the stage-1 resistor; tt is not yet run
-  (doc/attempts/settling.md). power, core, iq_mismatch, noise and startup are to be run
-  again on it.
+- ra_core: settling on the extracted core is 0.427 % at ss and 1.08 % at ff (doc/attempts/
+  settling.md, attempt 4), and loop_pm at ss 56.9 deg: the loop's crossover spans 21 to 46 MHz
+  over the corners, and no design tried holds both ends; a corner-tracking deadzone bias or a
+  stage 3 that drives more than its quiescent current is the next step.
 - ra_core: the Iq sigma under mismatch is 8.4 % (side P) in ten seeds against a 6 % target;
   larger stage-3 devices and reference copies and longer trim summing devices come next. The trim
   range is estimated, not yet swept.

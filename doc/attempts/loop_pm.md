@@ -61,7 +61,8 @@ failed at ss and ff (doc/attempts/settling.md). The attempts below keep that vol
 | 9 | 8 with driver A doubled likewise on 0.5/5.8 um | 57.5 deg at 47.2 MHz, reg_p_pm not measured | - | - |
 | 10 | 6 with 13 kohm (rhigh 1/9.2 um) between X1P and X1N: A1 26.2 -> 21.4 dB at ss | 66.9 deg at 31.6 MHz | - | - |
 | 11 | 10 with the stage-3 PMOS and its copy 2/0.45 um | 64.7 deg at 34.7 MHz (cm_pm 49.9) | 75.6 deg at 23.4 MHz | 84.6 deg at 12.9 MHz |
-| 12 (kept) | 8 with 26 kohm (rhigh 1/18.4 um) between X1P and X1N, drawn beside the tail; stab wiring from its extraction | 65.1 deg at 38.1 MHz | 75.4 deg at 25.5 MHz | 83.7 deg at 14.8 MHz |
+| 12 | 8 with 26 kohm (rhigh 1/18.4 um) between X1P and X1N, drawn beside the tail; stab wiring from its extraction | 65.1 deg at 38.1 MHz | 75.4 deg at 25.5 MHz | 83.7 deg at 14.8 MHz |
+| 13 (kept) | 12 without the resistor between X1P and X1N; stab wiring from its extraction | 56.9 deg at 45.9 MHz | 68.8 deg at 32.6 MHz | 78.5 deg at 21.3 MHz |
 
 Attempts 6 to 11 ran `signoff sim signoff/readout.toml stab --corner ss_1p08V_m20C --samples 0`
 on the wiring of attempt 6's extraction; attempt 12 ran `signoff sim signoff/readout.toml stab
@@ -73,3 +74,10 @@ pole at the same gain but adds its gate to stage 1's output, so alone it gains 3
 resistor between the stage-1 outputs lowers the differential gain only (cm_pm keeps its common-mode
 loop), and the crossover with it; it lowers A1 more at ff (23.1 -> 19.1 dB) than at ss (26.2 ->
 23.4 dB), so ff's crossover falls from 21.4 to 14.8 MHz, which the settling at ff has to bear.
+
+Attempt 13 (`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C
+-j 3 --samples 0`, after `make layout` and the extraction; cm_pm 56.8 deg at ss, reg_pm at least
+71.6 deg) is kept for settling (doc/attempts/settling.md, attempt 4): with the resistor the fast
+corner's crossover fell to 14.8 MHz and settling at ff to 4.80 %. The row stays missed at ss with
+56.9 deg, the best figure of the design kept; attempt 12 (65.1 deg) shows the margin is reachable
+at the cost of the fast corner.

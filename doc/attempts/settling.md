@@ -33,7 +33,8 @@ capacitors holding the previous same-sign value): 352.8 mV at the sampling insta
 | Attempt | Change | ss error / overshoot | ff error / overshoot |
 |---|---|---|---|
 | 2 | NMOS-gate loads 0.5/5.5 um, about 18 kohm (loop_pm attempt 5) | 4.54 % / 3.60 % (code 43) | 47.3 % / 6.50 % (code 25) |
-| 3 (kept) | driver B doubled on the 18 kohm load, 26 kohm between X1P and X1N, new rows (loop_pm attempt 12) | 1.74 % / 2.64 % (code 43) | 4.80 % / 6.92 % (code 19) |
+| 3 | driver B doubled on the 18 kohm load, 26 kohm between X1P and X1N, new rows (loop_pm attempt 12) | 1.74 % / 2.64 % (code 43) | 4.80 % / 6.92 % (code 19) |
+| 4 (kept) | attempt 3 without the resistor between X1P and X1N (loop_pm attempt 13) | 0.427 % / 2.82 % | 1.08 % / 6.90 % |
 
 Attempt 2 failed by slewing: transfer 2 at ff reached -239.5 mV at the sampling instant against
 -439.9 mV. With a single driver on 18 kohm the NMOS gate rises at most to the driver's current
@@ -52,3 +53,17 @@ the frames after an opposite full scale are still short at the sampling instant 
 442.0 mV), the slow settling of a crossover that the stage-1 resistor moved from 21.4 to 14.8 MHz at
 ff. The next attempt should lower the slow corner's crossover without the fast corner's, or
 give stage 3 more drive than its quiescent bias, not lower A1 at every corner.
+
+Attempt 4 drops the resistor between the stage-1 outputs, so that the fast corner keeps its
+crossover (21.3 MHz at ff against 14.8 MHz with it). It ran on a copy of this design with that
+one device removed, drawn and extracted again (`make layout`, then `signoff sim
+signoff/readout.toml settle --corner ff_1p32V_85C,ss_1p08V_m20C -j 2 --samples 0`): 0.427 %
+(overshoot 2.82 %, output common mode -4.2 mV) at ss and 1.08 % (6.90 %, +1.9 mV) at ff. The
+trimmed core as first drawn read 2.82 % at ss and 0.167 % at ff (overshoot 6.93 %, `signoff sim
+signoff/readout.toml settle --corner ff_1p32V_85C --samples 0`, extracted). Attempt 4 is kept as
+the best worst corner of the four designs (1.08 % against 2.82 %, 4.80 % and 47.3 %); the row
+stays missed at ss and ff, with loop_pm at ss also missed (56.9 deg). Each attempt traded the
+slow corner against the fast one: the loop's crossover spans 21 to 46 MHz over the corners, and a
+design that holds 60 deg at ss (crossover under about 40 MHz) leaves ff too slow for 40 ns, and
+one fast enough at ff rings at ss. A corner-tracking bias of the deadzone, or a stage 3 that
+drives more than its quiescent current, is the next step; it is not built.
