@@ -875,20 +875,21 @@ same-sign value (section Benches).
 
 ## Open items
 
-- The sampler's charge injection is 0.27-0.35 % of the held value on its bench and 0.14 % at tt
-  in the front end, but 2.2 % at ff in the front end while the output common mode sits 189 mV
-  below VCM there, and inl at ff rose from 0.072 % to 0.130 % with it; both are to be measured
-  again once the output common mode is held. convert ran at tt only with the dummies.
+- The sampler's charge injection is 0.27-0.35 % of the held value on its bench (CI run of commit
+  373df16); in the front end it was 2.2 % at ff while the output common mode sat 189 mV below VCM,
+  and has not been measured in the front end again now that the balance holds the common mode.
 - ra_core: four nodes of dzreg (NB0, NIRP, NIRD, QNT) have no driven path while the core is off;
   the start-up bench gives them starting guesses. Pull-downs on EN would define them.
+- inl at ss reads 0.440 % on the extracted core (CI run of commit 373df16; tt 0.034 %, ff
+  0.062 %): each sweep point is a 40 ns transfer and carries the settling error at ss.
 - ra_core: settling on the extracted core is 0.427 % at ss and 1.08 % at ff (doc/attempts/
   settling.md, attempt 4), and loop_pm at ss 56.9 deg: the loop's crossover spans 21 to 46 MHz
   over the corners, and no design tried holds both ends; a corner-tracking deadzone bias or a
   stage 3 that drives more than its quiescent current is the next step.
-- ra_core: the Iq sigma under mismatch is 8.4 % (side P) in ten seeds against a 6 % target;
-  larger stage-3 devices and reference copies and longer trim summing devices come next. The trim
+- ra_core: the Iq sigma under mismatch was 8.4 % (side P) in ten seeds of an earlier trimmed
+  core against a 6 % target; the kept core's ten CI seeds at tt spread -17.9 to +13.2 %. The trim
   range is estimated, not yet swept.
-- ra_core: convert, inl and power are not yet run on the trimmed core; the front end draws 280 uA
-  from VDD in the hold at tt (iq, idd_ua), 336 uW at 1.2 V.
+- The CI run takes far longer than the 30-minute aim: convert (35-46 minutes of one core a
+  corner on the extracted core) and power (one run at tt, started after the converts) set it.
 - The overshoot row (stretch) is missed at tt and ss, from the ADC capacitors' same-sign value at
   the start of a transfer (section Corner and baseline runs).

@@ -44,3 +44,16 @@ The same design meets the row at the other corners: 0.0019 % at tt_1p20V_27C
 (`signoff sim signoff/readout.toml convert --corner tt_1p20V_27C --samples 0 --out
 build/signoff/convert_tt4`) and 0.065 % at ff_1p32V_85C (`--corner ff_1p32V_85C --out
 build/signoff/convert_ff`), where the +FS frame after -FS is 0.32 mV short of the reference.
+
+## The drawn core (extracted)
+
+Every run below simulates the extracted core in both the readout and its reference front end.
+
+| Attempt | Design | Command | ss_1p08V_m20C | tt_1p20V_27C | ff_1p32V_85C |
+|---|---|---|---|---|---|
+| 4 | the trimmed core as first drawn (auto-zero switches NMOS 8 um / PMOS 4 um) | `signoff sim signoff/readout.toml convert --corner ss_1p08V_m20C --samples 0`; tt from a private copy of the convert deck with `.options klu` | 0.625 % (output CM -3.1 mV) | 0.329 % | - |
+| 5 | the kept core: driver B doubled on half its load, new rows (doc/attempts/settling.md, attempt 4) | `bash .ci/run` on a clean clone (`signoff run signoff/readout.toml`) | 0.159 % (output CM -2.4 mV) | 0.055 % | 0.264 % (output CM -14.5 mV) |
+
+With the larger auto-zero switches the frame memory of attempt 1 is gone; what is left at ss
+and ff follows the settling row (0.427 % and 1.08 % on the settle bench, attempt 5), from the
+loop's speed at the two ends of the corners. The row stays missed at ss and ff.

@@ -67,3 +67,8 @@ slow corner against the fast one: the loop's crossover spans 21 to 46 MHz over t
 design that holds 60 deg at ss (crossover under about 40 MHz) leaves ff too slow for 40 ns, and
 one fast enough at ff rings at ss. A corner-tracking bias of the deadzone, or a stage 3 that
 drives more than its quiescent current, is the next step; it is not built.
+
+The CI run on a clean clone (`bash .ci/run`, `signoff run signoff/readout.toml`) repeats attempt 4
+on the committed design: 0.069 % at tt_1p20V_27C, 0.427 % at ss_1p08V_m20C, 1.08 % at
+ff_1p32V_85C, and 0.039 to 0.149 % over the ten mismatch seeds at tt (the settling_mismatch row,
+missed by seed 1).
