@@ -5,7 +5,8 @@ Design review
 The plan was reviewed by reading, against the specification and its locked limits, before any
 design work, and reviewed again later from the plan and the specification alone. Each finding is a
 failing case worked through the plan. The table gives the case, its severity, the fix or the
-reason for none, and the test or run that covers it. The last column gives the figure that the covering run gave, with the run that made it.
+reason for none, the test or run that covers it, and the figure that run gave, with the run that
+made it.
 
 .. list-table::
    :header-rows: 1
