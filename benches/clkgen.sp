@@ -67,7 +67,7 @@ VKP kp 0 1
 XEXC vexc phx_gate phxb_gate exc excb vdd 0 excite
 XSENS exc inp inn kp sensor
 XCAP inp inn excb outp outn caps
-XBAL inp inn exc excb 0 0 0 0 0 vdd 0 vexc vdd 0 cmbal
+XBAL inp inn exc excb 0 0 0 0 0 vdd 0 vexc vdd 0 cmbal  ; code 32, mid-range: a load on EXC and EXCB
 
 * ---- amplifier, common mode, output reset, sampler -------------------------
 XCORE inp inn outp outn cmc cmcref ibias en en az_gate azb_gate hold vdd 0 vdd vdd 0 ra_core

@@ -22,7 +22,6 @@
 XMT1   TAIL VBP VDD VDD     sg13_lv_pmos w=48u l=0.5u ng=8   as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; 24 units of 5 uA
 XMT2   TAIL CMC VDD VDD     sg13_lv_pmos w=8u l=0.5u ng=2    as=1.52p ad=1.52p ps=8.76u pd=8.76u        ; 4 units at CMC, the CM control
 
-
 * ---- side P ------------------------------------------------------------------
 XMP1P  X1P INP TAIL TAIL    sg13_lv_pmos w=96u l=0.13u ng=16 as=18.24p ad=18.24p ps=102.08u pd=102.08u  ; gm/ID 20 at 70 uA by the tables (21.9 simulated), bulk on the tail for headroom
 XMN1P  X1P INP VSS VSS      sg13_lv_nmos w=48u l=0.13u ng=8  as=9.12p ad=9.12p ps=51.04u pd=51.04u      ; gm/ID 20 at 70 uA by the tables (21.6 simulated), A1 about 17
@@ -37,7 +36,7 @@ XKAP   GPP VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p p
 XDRVBP GNP X1P SDRVBP VSS   sg13_lv_nmos w=28u l=0.13u ng=4  as=5.32p ad=5.32p ps=29.52u pd=29.52u      ; twice driver A on half its load: the NMOS-gate pole doubles, the drive and A2 stay
 XRDGBP SDRVBP VSS VSS       rhigh        w=2u l=2.1u                                                    ; 1.6 kohm, driver A's ratio
 XCDGBP VDD SDRVBP VDD VDD   sg13_lv_pmos w=16u l=4u ng=2     as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; 0.78 pF bypass: the same zero
-XRLDBP GNP VSS VSS          rhigh        w=0.5u l=5.5u                                                  ; 18 kohm: the NMOS-gate pole near 2 f_u at ss
+XRLDBP GNP VSS VSS          rhigh        w=0.5u l=5.5u                                                  ; 18 kohm, half driver A's: with the doubled driver the gain stays, the pole doubles
 XKBP   GNP VCTRLN VDD VDD   sg13_lv_pmos w=32u l=0.5u ng=4   as=6.08p ad=6.08p ps=33.52u pd=33.52u      ; coarse source: the driver's current plus the load's
 
 XTAP   GPP VHP STAP VSS     sg13_lv_nmos w=2u l=4u ng=2      as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; trim, four units in two 1 um fingers: sinks from the PMOS gate as VH rises
@@ -250,12 +249,11 @@ XAMPENN EN_AMPB EN_AMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 XSMPP1  SMPM AZ VDD VDD        sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NOR of AZ, HOLD and disable:
 XSMPP2  SMPM2 HOLD SMPM VDD    sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; disabled, the trims track their
 XSMPP0  SAMPLEB EN_AMPB SMPM2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inputs, which sit at the rails
-XSMPN1  SAMPLEB AZ VSS VSS     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSMPN2  SAMPLEB HOLD VSS VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSMPN0  SAMPLEB EN_AMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSMPIP  SAMPLE SAMPLEB VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSMPIN  SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
+XSMPN1  SAMPLEB AZ VSS VSS     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, AZ
+XSMPN2  SAMPLEB HOLD VSS VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, HOLD
+XSMPN0  SAMPLEB EN_AMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, disable
+XSMPIP  SAMPLE SAMPLEB VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; SAMPLE inverter
+XSMPIN  SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; SAMPLE inverter
 * ---- blocks ----------------------------------------------------------------
 XAMP INP INN OUTP OUTN CMC CMCREF VCTRLP VCTRLN VHP VHN GPP GNP GPN GNN
 + AZ AZB EN_AMP EN_AMPB VDD VSS VDDOP VDDON VSSO ringamp

@@ -4,8 +4,10 @@
 # rows(devices) turns the flattened schematic into the rows that ra_core.py
 # draws, bottom to top. The signal path comes first and close together:
 # stage 1's NMOS and PMOS rows face each other, so that the summing nodes and
-# stage 1's outputs stay short; stage 2 with its loads follows, then stage 3,
-# then the trims and the replica with its references. Matched devices are
+# stage 1's outputs stay short; stage 2 with its loads and the trim units
+# follows, then the coarse sources, then stage 3 with the trims' sampling
+# switches; the trim amplifiers, the replica and its references come last,
+# by kind. Matched devices are
 # split into parts and interleaved (stage 1 as ABBA). Every row gets a tap at
 # least every TAP_EVERY um, so that no diffusion is 20 um from one (latch-up
 # rules LU.a, LU.b).
