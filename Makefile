@@ -57,15 +57,24 @@ crossings: logic
 
 # ---- tests and sign-off ----------------------------------------------------
 # signoff runs whole on every configuration; the target fails if any run
-# fails. The pending list and the wall times are printed after the verdicts.
+# fails. The configurations run side by side (the drawn core's takes minutes,
+# the front end's most of the time), each into its own log, which is printed
+# whole when its run ends; the pending list and the wall times follow.
 test: tables logic layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) logic-sim
-	@status=0; \
+	@mkdir -p build/test; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$config || status=$$?; \
-	  echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s"; \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); rc=0; \
+	    $(SIGNOFF) run $$config > build/test/$$name.log 2>&1 || rc=$$?; \
+	    echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s" >> build/test/$$name.log; \
+	    exit $$rc ) & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  wait $$pid || status=1; \
+	  echo "==== signoff run signoff/$$name.toml"; cat build/test/$$name.log; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -63,6 +63,22 @@ XREF PHRR PHTR PHSR HOLDR ENR ENR CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE
 IBIAS2 VDD IBIAS2 5u
 RIBIAS2 VDD IBIAS2 10meg
 
+* ---- time step ----------------------------------------------------------------
+* The sequencer's kit cells switch femtofarad charges, which under the default
+* charge floor of the truncation-error test (chgtol 1e-14) set most of the time
+* points. A floor of 1e-13 C leaves every charge above 0.1 pC (the sensor, Cf,
+* the ADC's 1 pF) under reltol alone and halves the time points of this run.
+* The 1 ns ceiling misreads the ringing of a transfer's first 40 ns at the slow
+* corner, so breakpoints every 0.3 ns cover each of the readout's three measured
+* transfers; their sources drive a bench resistor and nothing else
+* (doc/design-notes.md, section Benches).
+.options chgtol=1e-13
+VBK1 BK1 0 PULSE(0 1 1518n 0.3n 0.3n 0.3n 1.2n 40)
+RBK1 BK1 0 1k
+VBK2 BK2 0 PULSE(0 1 1618n 0.3n 0.3n 0.3n 1.2n 40)
+RBK2 BK2 0 1k
+VBK3 BK3 0 PULSE(0 1 1718n 0.3n 0.3n 0.3n 1.2n 40)
+RBK3 BK3 0 1k
 
 .control
 save v(adcp) v(adcn) v(adcpr) v(adcnr) v(ready) v(valid) v(xdut.xfe.outp) v(xdut.xfe.outn)

@@ -35,6 +35,13 @@ XADC ADCP ADCN adcload
 XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY
 + CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5 CMHALF VDD 0 readout
 
+* ---- time step ----------------------------------------------------------------
+* The sequencer's kit cells switch femtofarad charges, which under the default
+* charge floor of the truncation-error test (chgtol 1e-14) set most of the time
+* points. A floor of 1e-13 C leaves every charge above 0.1 pC (the sensor, Cf,
+* the ADC's 1 pF) under reltol alone and halves the time points of this run
+* (doc/design-notes.md, section Benches).
+.options chgtol=1e-13
 
 .control
 save i(vdd) i(vexcs) v(ready) v(vhalf) v(vdd) v(vexc)

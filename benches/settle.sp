@@ -65,6 +65,24 @@ XADC ADCP ADCN adcload
 XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5
 + CMHALF CMCLK CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN VDD 0 VDDOP VDDON VSSO frontend
 
+* ---- time step ----------------------------------------------------------------
+* A 1 ns step ceiling, with breakpoints every 0.3 ns over the first 45 ns of
+* each measured transfer, where the sampled value is read. The breakpoint
+* sources drive a bench resistor and nothing else. A charge floor of 1e-13 C in
+* the truncation-error test leaves the sensor's, Cf's and the ADC's charges
+* under reltol alone. At ss_1p08V_m20C this reads the converged sampled values
+* (a 0.05 ns ceiling throughout) within 34 uV, where a 1 ns ceiling alone
+* misses by 0.6 mV (doc/design-notes.md, section Benches).
+.options chgtol=1e-13
+VBK1 BK1 0 PULSE(0 1 160n 0.3n 0.3n 0.3n 1.2n 38)
+RBK1 BK1 0 1k
+VBK2 BK2 0 PULSE(0 1 620n 0.3n 0.3n 0.3n 1.2n 38)
+RBK2 BK2 0 1k
+VBK3 BK3 0 PULSE(0 1 1080n 0.3n 0.3n 0.3n 1.2n 38)
+RBK3 BK3 0 1k
+VBK4 BK4 0 PULSE(0 1 1540n 0.3n 0.3n 0.3n 1.2n 38)
+RBK4 BK4 0 1k
+
 .control
 * ---- balance code: successive approximation, one 40 ns frame a bit ----
 * A bit stays set when the held common mode of frame 0 is still above VCM;
@@ -86,7 +104,7 @@ foreach weight 32 16 8 4 2 1
   alterparam code1 = $&b1
   alterparam code0 = $&b0
   reset
-  tran 0.1n 104n
+  tran 1n 104n
   let cmv = (v(adcp)+v(adcn))/2 - v(vcmi)
   meas tran cmheld find cmv at=103n
   let got = 0
@@ -119,7 +137,7 @@ reset
 
 * ---- the measured run ----
 save v(adcp) v(adcn) v(xfe.phx) v(xfe.phs) v(inp) v(inn) v(vhalf) v(vcmi)
-tran 0.1n 1945n
+tran 1n 1945n
 let vd = v(adcp)-v(adcn)
 let cmv = (v(adcp)+v(adcn))/2 - v(vcmi)
 let vcmin = (v(inp)+v(inn))/2

@@ -113,7 +113,7 @@ Two commands do everything on a fresh machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (calibration from EN, then three full-scale frames at 10 MS/s, logic in the loop) and writes doc/frame.png |
-| `make test` | builds the sizing tables, the logic and the core's layout from source, runs the Python tests and the sequencer's Icarus bench, then `signoff run` whole on each configuration in signoff/ (readout.toml, the whole front end with the extracted core; ra_core.toml, the drawn ring-amplifier core alone), prints signoff/pending and the wall times, and exits non-zero if any run fails |
+| `make test` | builds the sizing tables, the logic and the core's layout from source, runs the Python tests and the sequencer's Icarus bench, then `signoff run` whole on each configuration in signoff/, side by side (readout.toml, the whole front end with the extracted core; ra_core.toml, the drawn ring-amplifier core alone), prints each run's output when it ends, then signoff/pending and the wall times, and exits non-zero if any run fails |
 
 `make tables` alone writes the gm/ID and inverter tables to build/tables; `make layout` writes
 build/gds/ra_core.gds (both `make` and `make test` build it first). A single bench at one

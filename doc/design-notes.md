@@ -872,6 +872,33 @@ same-sign value (section Benches).
   reference finishes, 2.525 us simulated: 48.8 min at tt; with a 1 ns step ceiling (the held
   values moved by less than 4 uV) 32.6 min.
 - power prints p_vexc_uw, the power drawn at the VEXC pin, beside p_uw (VDD only).
+- settle's sampled values depend on the step ceiling at the slow corner. Runs of the settle deck
+  on the extracted core at ss_1p08V_m20C (`signoff sim` on private copies of the deck, one
+  ceiling each) read transfer 4 (+FS after +FS) at its sampling instant as 362.194 mV with a
+  0.05 ns ceiling, 362.189 mV with 0.1 ns, 362.147 mV with 0.3 ns and 361.602 mV with 1 ns
+  (settling error 0.425, 0.427, 0.439 and 0.588 %); the values 2 ns before each 400 ns
+  transfer ends agree within 10 uV at every ceiling, and at tt_1p20V_27C the sampled values
+  move by 25 uV from 0.1 to 1 ns. The ringing of the first 40 ns of a transfer at ss needs the
+  fine step, the rest of the run does not. Kept: a 1 ns ceiling, breakpoints every 0.3 ns over
+  the first 45 ns of each measured transfer (pulse sources into bench resistors, connected to
+  nothing else), and a charge floor (chgtol) of 1e-13 C. It reads 0.429 % at ss (transfers
+  within 34 uV of the 0.05 ns run), 0.0700 % at tt (0.0695 % with 0.1 ns throughout) and
+  1.073 % at ff (1.079 %), in 273 s at tt against 612 s (wall times with four to six other runs
+  on the eight cores). The search frames run at the 1 ns ceiling and found the same codes (32,
+  43, 19). Placing an .options line inside .control after a run has no effect on the runs that
+  follow (a first trial of the charge floor changed nothing), so the line stands in the netlist.
+- convert and power: with the charge floor of 1e-13 C the convert run at tt takes 7016 time points
+  against 13482 (the sequencer's cells set most of them) and about 25 minutes of one core against
+  40. Private runs of the convert deck (`signoff sim` on copies, extracted core): ss_1p08V_m20C
+  0.157 % (code 43) and ff_1p32V_85C 0.257 % (code 20) against 0.159 % and 0.264 % without it
+  (CI run of commit 373df16, same codes); with breakpoints every 0.3 ns over the three measured
+  transfers as well (kept) 0.155 % at ss, where the second held value moved from -361.28 to
+  -361.42 mV. At tt the calibration ended on code 33 instead of 32: the search's last decision
+  there is taken on about -5 mV of common mode, within reach of the comparator's offset and of
+  any numerical change, and both codes hold the output common mode inside +/-30 mV (-12.5 mV
+  and +1.2 mV); the function figure read 0.0557 % with code 33 against 0.0549 % with code 32.
+  power read 463.1 uW with the floor against 465.6 uW without it; which of the two codes that
+  run reached was not printed.
 
 ## Open items
 
