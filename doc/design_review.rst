@@ -159,6 +159,8 @@ made it.
      - convert (project row output_cm, function); runs with C0 = 0.9 and 1.1 pF
      - CI run of commit 373df16, convert from EN with calibration: codes 43 (ss), 32 (tt), 20 (ff),
        output_cm -2.4/+1.2/-14.5 mV; function 0.055 % (tt), 0.159 % (ss), 0.264 % (ff), listed.
+       CI run of commit 765ba4e (convert with 0.3 ns breakpoints over the measured transfers):
+       codes 43/33/20, output_cm -2.4/-12.5/-14.4 mV, function 0.155/0.056/0.302 %, listed.
        Settle runs with C0 = 0.76/1.24 pF (codes 61/2, the ends of the range) and 0.9/1.1 pF at
        every corner held the output CM within -4.1 to +11.2 mV (schematic core;
        doc/design-notes.md, Corner and baseline runs).
@@ -200,14 +202,14 @@ made it.
      - convert (function), settle with both predecessors
      - Auto-zero switches NMOS 8 um / PMOS 4 um leave 1.6 to 7 uV at the end of a 60 ns reset at ss
        (private deck); CI run of commit 373df16: function 0.159 % at ss (was 2.31 % with the small
-       switches), what is left following settling (listed).
+       switches), what is left following settling (listed); 0.155 % in the CI run of 765ba4e.
    * - M6
      - The excitation muxes draw 63-69 uW from VEXC, which the README counted nowhere.
      - low
      - The power row stays on VDD; VEXC's power is printed apart.
      - power (p_vexc_uw)
      - power prints p_vexc_uw beside p_uw; CI run of commit 373df16: p_uw 465.6 uW on VDD (limit
-       500), p_vexc_uw 73.3 uW from VEXC at tt.
+       500), p_vexc_uw 73.3 uW from VEXC at tt; CI run of commit 765ba4e: 463.1 and 72.7 uW.
    * - M7
      - Phase gaps were measured on stand-in loads of a third of the real switch gates.
      - medium

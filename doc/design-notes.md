@@ -893,7 +893,10 @@ same-sign value (section Benches).
   0.157 % (code 43) and ff_1p32V_85C 0.257 % (code 20) against 0.159 % and 0.264 % without it
   (CI run of commit 373df16, same codes); with breakpoints every 0.3 ns over the three measured
   transfers as well (kept) 0.155 % at ss, where the second held value moved from -361.28 to
-  -361.42 mV. At tt the calibration ended on code 33 instead of 32: the search's last decision
+  -361.42 mV. With breakpoints every 0.1 ns instead the same run read 0.137 % at ss (held
+  values 60 to 80 uV smaller, the third -361.94 against -362.01 mV) in 1951 s against 1578 s, so the
+  function figure at ss carries about 0.02 % of step error in the kept deck; the row is missed
+  either way. The finer windows were not kept, for CI time. At tt the calibration ended on code 33 instead of 32: the search's last decision
   there is taken on about -5 mV of common mode, within reach of the comparator's offset and of
   any numerical change, and both codes hold the output common mode inside +/-30 mV (-12.5 mV
   and +1.2 mV); the function figure read 0.0557 % with code 33 against 0.0549 % with code 32.
@@ -907,16 +910,24 @@ same-sign value (section Benches).
   and has not been measured in the front end again now that the balance holds the common mode.
 - ra_core: four nodes of dzreg (NB0, NIRP, NIRD, QNT) have no driven path while the core is off;
   the start-up bench gives them starting guesses. Pull-downs on EN would define them.
-- inl at ss reads 0.440 % on the extracted core (CI run of commit 373df16; tt 0.034 %, ff
-  0.062 %): each sweep point is a 40 ns transfer and carries the settling error at ss.
-- ra_core: settling on the extracted core is 0.427 % at ss and 1.08 % at ff (doc/attempts/
-  settling.md, attempt 4), and loop_pm at ss 56.9 deg: the loop's crossover spans 21 to 46 MHz
+- inl at ss reads 0.440 % on the extracted core (CI runs of commits 373df16 and 765ba4e; tt
+  0.034 %, ff 0.062 %): each sweep point is a 40 ns transfer and carries the settling error at
+  ss.
+- ra_core: settling on the extracted core is 0.429 % at ss and 1.073 % at ff (CI run of commit
+  765ba4e; doc/attempts/settling.md, attempt 4), and loop_pm at ss 56.9 deg: the loop's crossover spans 21 to 46 MHz
   over the corners, and no design tried holds both ends; a corner-tracking deadzone bias or a
   stage 3 that drives more than its quiescent current is the next step.
 - ra_core: the Iq sigma under mismatch was 8.4 % (side P) in ten seeds of an earlier trimmed
   core against a 6 % target; the kept core's ten CI seeds at tt spread -17.9 to +13.2 %. The trim
   range is estimated, not yet swept.
-- The CI run takes far longer than the 30-minute aim: convert (35-46 minutes of one core a
-  corner on the extracted core) and power (one run at tt, started after the converts) set it.
+- The CI run takes 2728 s (commit 765ba4e), 15 minutes over the 30-minute aim: convert (29-33
+  minutes of one core a corner), then power (16 minutes at tt, started at 29 minutes, once every
+  row before it had its runs started) and inl at ss (30 minutes: 23 runs, each from its own
+  operating point) set it. Next: inl's sweep from one operating point, and power started
+  earlier or shortened.
+- The sampled values of settle and convert depend on the step within the first 40 ns of a
+  transfer at ss and ff; the kept decks use 0.3 ns breakpoint windows there, and convert at ss
+  reads 0.155 % with them against 0.137 % with 0.1 ns windows (section Benches). inl runs at a
+  0.1 ns ceiling throughout and was not studied.
 - The overshoot row (stretch) is missed at tt and ss, from the ADC capacitors' same-sign value at
   the start of a transfer (section Corner and baseline runs).

@@ -57,3 +57,12 @@ Every run below simulates the extracted core in both the readout and its referen
 With the larger auto-zero switches the frame memory of attempt 1 is gone; what is left at ss
 and ff follows the settling row (0.427 % and 1.08 % on the settle bench, attempt 5), from the
 loop's speed at the two ends of the corners. The row stays missed at ss and ff.
+
+The same design read again in the CI run of commit 765ba4e (`bash .ci/run` on a clean clone),
+whose convert deck takes a 1e-13 C charge floor and breakpoints every 0.3 ns over the three
+measured transfers (doc/design-notes.md, section Benches): 0.155 % at ss_1p08V_m20C (code 43),
+0.056 % at tt_1p20V_27C (code 33 where the earlier run found 32) and 0.302 % at ff_1p32V_85C
+(code 20; the second held value -442.22 mV against -443.56 mV). The 0.264 % of attempt 5 at ff
+was read with a 1 ns step ceiling throughout, which misreads the first 40 ns of a transfer; this
+is not a new attempt, the design did not change. With breakpoints every 0.1 ns a private run read
+0.137 % at ss, so the figure carries about 0.02 % of step error at ss.

@@ -71,4 +71,7 @@ drives more than its quiescent current, is the next step; it is not built.
 The CI run on a clean clone (`bash .ci/run`, `signoff run signoff/readout.toml`) repeats attempt 4
 on the committed design: 0.069 % at tt_1p20V_27C, 0.427 % at ss_1p08V_m20C, 1.08 % at
 ff_1p32V_85C, and 0.039 to 0.149 % over the ten mismatch seeds at tt (the settling_mismatch row,
-missed by seed 1).
+missed by seed 1). The CI run of commit 765ba4e, whose settle deck runs a 1 ns step ceiling with
+breakpoints every 0.3 ns over the first 45 ns of each measured transfer (doc/design-notes.md,
+section Benches), reads 0.070 %, 0.429 % and 1.073 %, and 0.040 to 0.150 % over the ten seeds;
+the design did not change.
