@@ -66,8 +66,11 @@ RIBIAS2 VDD IBIAS2 10meg
 * ---- time step ----------------------------------------------------------------
 * The sequencer's kit cells switch femtofarad charges, which under the default
 * charge floor of the truncation-error test (chgtol 1e-14) set most of the time
-* points. A floor of 1e-13 C leaves every charge above 0.1 pC (the sensor, Cf,
-* the ADC's 1 pF) under reltol alone and halves the time points of this run.
+* points. With a floor of 1e-13 C a charge below 0.1 pC is held to 1e-17 C a
+* step instead of 1e-18 C: every device charge, cmbal's 4.1 fF units and the
+* 200 fF units of Cf and Cref at low voltage; the ADC's 1 pF and the sensor stay
+* under reltol alone. The floor alone took this run at tt from 13482 to 7016
+* time points; the windows below add about 2000 back.
 * The 1 ns ceiling misreads the ringing of a transfer's first 40 ns at the slow
 * corner, so breakpoints every 0.3 ns cover each of the readout's three measured
 * transfers; their sources drive a bench resistor and nothing else

@@ -38,9 +38,11 @@ XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY
 * ---- time step ----------------------------------------------------------------
 * The sequencer's kit cells switch femtofarad charges, which under the default
 * charge floor of the truncation-error test (chgtol 1e-14) set most of the time
-* points. A floor of 1e-13 C leaves every charge above 0.1 pC (the sensor, Cf,
-* the ADC's 1 pF) under reltol alone and halves the time points of this run
-* (doc/design-notes.md, section Benches).
+* points. With a floor of 1e-13 C a charge below 0.1 pC is held to 1e-17 C a
+* step instead of 1e-18 C (every device charge, cmbal's units, Cf's and Cref's
+* 200 fF units at low voltage). It halved the time points of convert at tt;
+* this run read 463.1 uW with it, 465.6 uW without, the two runs' calibration
+* codes not printed (doc/design-notes.md, section Benches).
 .options chgtol=1e-13
 
 .control

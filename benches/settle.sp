@@ -69,8 +69,9 @@ XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 C
 * A 1 ns step ceiling, with breakpoints every 0.3 ns over the first 45 ns of
 * each measured transfer, where the sampled value is read. The breakpoint
 * sources drive a bench resistor and nothing else. A charge floor of 1e-13 C in
-* the truncation-error test leaves the sensor's, Cf's and the ADC's charges
-* under reltol alone. At ss_1p08V_m20C this reads the converged sampled values
+* the truncation-error test holds charges below 0.1 pC (device charges, the
+* small capacitor units) to 1e-17 C a step instead of 1e-18 C. At ss_1p08V_m20C
+* this reads the converged sampled values
 * (a 0.05 ns ceiling throughout) within 34 uV, where a 1 ns ceiling alone
 * misses by 0.6 mV (doc/design-notes.md, section Benches).
 .options chgtol=1e-13

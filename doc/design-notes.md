@@ -883,25 +883,29 @@ same-sign value (section Benches).
   the first 45 ns of each measured transfer (pulse sources into bench resistors, connected to
   nothing else), and a charge floor (chgtol) of 1e-13 C. It reads 0.429 % at ss (transfers
   within 34 uV of the 0.05 ns run), 0.0700 % at tt (0.0695 % with 0.1 ns throughout) and
-  1.073 % at ff (1.079 %), in 273 s at tt against 612 s (wall times with four to six other runs
-  on the eight cores). The search frames run at the 1 ns ceiling and found the same codes (32,
+  1.073 % at ff (1.079 %), in 273 s at tt (a private run beside four to six others) against 612 s
+  (the CI run of commit 373df16, beside seven others). The search frames run at the 1 ns ceiling and found the same codes (32,
   43, 19). Placing an .options line inside .control after a run has no effect on the runs that
   follow (a first trial of the charge floor changed nothing), so the line stands in the netlist.
 - convert and power: with the charge floor of 1e-13 C the convert run at tt takes 7016 time points
-  against 13482 (the sequencer's cells set most of them) and about 25 minutes of one core against
-  40. Private runs of the convert deck (`signoff sim` on copies, extracted core): ss_1p08V_m20C
-  0.157 % (code 43) and ff_1p32V_85C 0.257 % (code 20) against 0.159 % and 0.264 % without it
-  (CI run of commit 373df16, same codes); with breakpoints every 0.3 ns over the three measured
-  transfers as well (kept) 0.155 % at ss, where the second held value moved from -361.28 to
-  -361.42 mV. With breakpoints every 0.1 ns instead the same run read 0.137 % at ss (held
-  values 60 to 80 uV smaller, the third -361.94 against -362.01 mV) in 1951 s against 1578 s, so the
-  function figure at ss carries about 0.02 % of step error in the kept deck; the row is missed
-  either way. The finer windows were not kept, for CI time. At tt the calibration ended on code 33 instead of 32: the search's last decision
-  there is taken on about -5 mV of common mode, within reach of the comparator's offset and of
-  any numerical change, and both codes hold the output common mode inside +/-30 mV (-12.5 mV
-  and +1.2 mV); the function figure read 0.0557 % with code 33 against 0.0549 % with code 32.
-  power read 463.1 uW with the floor against 465.6 uW without it; which of the two codes that
-  run reached was not printed.
+  against 13482 (the sequencer's cells set most of them) and about 25 minutes of one core
+  against 40. The floor holds a charge below 0.1 pC (every device charge, cmbal's 4.1 fF units,
+  the 200 fF units of Cf and Cref at low voltage) to 1e-17 C a step instead of 1e-18 C. Private
+  runs of the convert deck (`signoff sim` on copies, extracted core): ss_1p08V_m20C 0.157 %
+  (code 43) and ff_1p32V_85C 0.257 % (code 20) against 0.159 % and 0.264 % without it (CI run of
+  commit 373df16, same codes); with breakpoints every 0.3 ns over the three measured transfers
+  as well (kept) 0.155 % at ss, where the second held value moved from -361.28 to -361.42 mV.
+  With breakpoints every 0.1 ns instead the same run read 0.137 % at ss (held values 60 to 80 uV
+  smaller, the third -361.94 against -362.01 mV) in 1951 s against 1578 s, so the function
+  figure at ss carries about 0.02 % of step error in the kept deck; the row is missed either
+  way. The finer windows were not kept, for CI time. The kept deck took 8730 to 9106 time points
+  and 1728 to 1975 s a corner in the CI run of commit 765ba4e. At tt the calibration ended on
+  code 33 instead of 32: the search's last decision there is taken on an estimated -5 mV of
+  common mode (between the two codes' -12.5 and +1.2 mV, less the half step), near enough to the
+  comparator's threshold that a numerical change moved it, and both codes hold the output common
+  mode inside +/-30 mV (-12.5 mV and +1.2 mV); the function figure read 0.0557 % with code 33
+  against 0.0549 % with code 32. power read 463.1 uW with the floor against 465.6 uW without it;
+  which of the two codes that run reached was not printed.
 
 ## Open items
 
