@@ -47,7 +47,7 @@ XTBDP  TBP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p p
 XTBOP  GNP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; into the NMOS gate as VH rises
 
 XMP3P  OUTP GPP VDDOP VDDOP sg13_lv_pmos w=1u l=0.45u        as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; gm/ID 13 at Iq: narrow, for the stage-2 pole
-XMN3P  OUTP GNP VSSO VSS    sg13_lv_nmos w=4u l=0.6u         as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; gm/ID 25 at Iq, wide for the pull-down drive
+XMN3P  OUTP GNP VSSO VSS    sg13_lv_nmos w=6u l=0.4u         as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; 4/0.6 um in gate area, shorter: 1.5x the pull-down at a given gate voltage
 XOEPP  GPP EN_AMP VDD VDD   sg13_lv_pmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; stage 3 off when disabled
 XOENP  GNP EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; stage 3 off when disabled
 
@@ -76,7 +76,7 @@ XTBDN  TBN TBN VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p p
 XTBON  GNN TBN VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; as side P
 
 XMP3N  OUTN GPN VDDON VDDON sg13_lv_pmos w=1u l=0.45u        as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; as side P
-XMN3N  OUTN GNN VSSO VSS    sg13_lv_nmos w=4u l=0.6u         as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; as side P
+XMN3N  OUTN GNN VSSO VSS    sg13_lv_nmos w=6u l=0.4u         as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; as side P
 XOEPN  GPN EN_AMP VDD VDD   sg13_lv_pmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; as side P
 XOENN  GNN EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; as side P
 
@@ -119,9 +119,11 @@ XMA   MIRA MIRA SMA VSS       sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p p
 XRMA  SMA VSS VSS             rhigh        w=0.5u l=40.5u                                           ; a trim unit's degeneration
 
 * ---- output into the hold capacitor -----------------------------------------
-XOB   VH SUMB VDD VDD         sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; B sources into VH
-XMAC  VH MIRA SMAC VSS        sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; A sinks from VH
+XOB   VHI SUMB VDD VDD        sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; B sources into VH
+XMAC  VHI MIRA SMAC VSS       sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; A sinks from VH
 XRMAC SMAC VSS VSS            rhigh        w=0.5u l=40.5u
+XHSN  VHI SAMPLE VH VSS       sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; hold switch: the integrator leaves VH
+XHSP  VHI SAMPLEB VH VDD      sg13_lv_pmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; outside sampling, so the held error is not integrated
 XCH   VDD VH VDD VDD          sg13_lv_pmos w=20u l=6.5u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u    ; hold, 1.5 pF: trim loops cross at 0.7-3.6 MHz
 
 * ---- off state: wide deadzone ----------------------------------------------
@@ -169,13 +171,13 @@ XOFB2 VPREF EN_BIAS VDD VDD  sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p p
 
 * ---- references: stage-3 copies at 1.67 uA, drains where stage 3's sit -----
 XQP   VGPREF VGPREF VDD VDD  sg13_lv_pmos w=1u l=0.45u       as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; stage-3 PMOS copy, diode
-XQN   QND VGNREF VSS VSS     sg13_lv_nmos w=4u l=0.6u        as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; stage-3 NMOS copy, drain held at VT
+XQN   QND VGNREF VSS VSS     sg13_lv_nmos w=6u l=0.4u        as=2.04p ad=2.04p ps=12.68u pd=12.68u        ; stage-3 NMOS copy, drain held at VT
 XQA1  QNM QND QNT VSS        sg13_lv_nmos w=4u l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; pair holding QND at VT
 XQA2  VDD VT QNT VSS         sg13_lv_nmos w=4u l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XQAT  QNT IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; unit tail
 XQM1  QNM QNM VDD VDD        sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQM2  VGNREF QNM VDD VDD     sg13_lv_pmos w=2u l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XQD   VGNREF VGNREF VSS VSS  sg13_lv_nmos w=2.6667u l=0.6u   as=0.9067p ad=0.9067p ps=6.0133u pd=6.0133u  ; two thirds of a copy: half the tail at VT
+XQD   VGNREF VGNREF VSS VSS  sg13_lv_nmos w=4u l=0.4u        as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; two thirds of a copy: half the tail at VT
 XQC   VSS QND VSS VSS        sg13_lv_nmos w=10u l=6.5u       as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; 0.76 pF, the loop's dominant pole
 XOFQ1 VGNREF ENB VSS VSS     sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XOFQ2 QND ENB VSS VSS        sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
