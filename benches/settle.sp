@@ -38,9 +38,9 @@ RCH CHI CMHALF 1k
 VCMCLK CMCLK 0 0
 
 * ---- phases ----------------------------------------------------------------
-* frame 0: -FS, 40 ns (also the search's frame)
-* frame 1: +FS, 400 ns, after -FS (measured)   frame 2: +FS, 400 ns, after +FS (measured)
-* frame 3: -FS, 400 ns, after +FS (measured)   frame 4: -FS, 400 ns, after -FS (measured)
+* transfer 1: -FS, 40 ns (also the search's frame)
+* transfer 2: +FS, 400 ns, after -FS (measured)   transfer 3: +FS, 400 ns, after +FS (measured)
+* transfer 4: -FS, 400 ns, after +FS (measured)   transfer 5: -FS, 400 ns, after -FS (measured)
 VHOLD HOLDI 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 RHOLD HOLDI HOLD 100
 VPR PRI 0 PWL(0 {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd} 160n {vdd} 160.1n 0
@@ -86,7 +86,7 @@ RBK4 BK4 0 1k
 
 .control
 * ---- balance code: successive approximation, one 40 ns frame a bit ----
-* A bit stays set when the held common mode of frame 0 is still above VCM;
+* A bit stays set when the held common mode of transfer 1 is still above VCM;
 * the half step is added once the six bits are found, as the sequencer does.
 save v(adcp) v(adcn) v(vcmi)
 set code = 0
@@ -137,48 +137,92 @@ alterparam half = 1
 reset
 
 * ---- the measured run ----
-save v(adcp) v(adcn) v(xfe.phx) v(xfe.phs) v(inp) v(inn) v(vhalf) v(vcmi)
+save v(adcp) v(adcn) v(xfe.phx) v(xfe.phs) v(inp) v(inn) v(vhalf) v(vcmi) v(xfe.xcore.vhp) v(xfe.xcore.vhn)
 tran 1n 1945n
 let vd = v(adcp)-v(adcn)
 let cmv = (v(adcp)+v(adcn))/2 - v(vcmi)
 let vcmin = (v(inp)+v(inn))/2
-* sampling instant of a normal frame, from frame 0
+* sampling instant of a normal frame, from transfer 1
 meas tran tx0 when v(xfe.phx)=v(vhalf) rise=1
 meas tran ts0 when v(xfe.phs)=v(vhalf) fall=1
 let dsample = ts0-tx0
 * each measured frame: value at the sampling instant against the value 2 ns
-* before its 400 ns transfer ends, while the sampler is still closed;
-* overshoot is the furthest excursion past that value
+* before its 400 ns transfer ends, while the sampler is still closed.
+* Overshoot is the furthest excursion past that value once the sampler has
+* closed, so the connection's own edge is not counted. Slewing ends when the
+* output first comes within 2 % of that value. The trims' hold nodes must not
+* move over a transfer.
 let error_pct = 0
 let overshoot_pct = 0
+let slew_max_ns = 0
+let hold_move_mv = 0
 let cm_mv = 0
+let v400s = vector(4)
+let k = 0
 foreach rise 2 3 4 5
   meas tran txf when v(xfe.phx)=v(vhalf) rise=$rise
+  let tlook = txf - 5e-9
+  meas tran tcl when v(xfe.phs)=v(vhalf) rise=1 td=$&tlook
   let tm = txf + dsample
   let tend = 460e-9*($rise - 1) + 98e-9
   meas tran v40 find vd at=$&tm
   meas tran v400 find vd at=$&tend
-  meas tran vmax max vd from=$&txf to=$&tend
-  meas tran vmin min vd from=$&txf to=$&tend
+  meas tran vmax max vd from=$&tcl to=$&tend
+  meas tran vmin min vd from=$&tcl to=$&tend
   meas tran cm40 find cmv at=$&tm
+  let near = 0.98*v400
+  if v400 > 0
+    meas tran tslew when vd=$&near rise=1 td=$&txf
+  else
+    meas tran tslew when vd=$&near fall=1 td=$&txf
+  end
+  meas tran vhp0 find v(xfe.xcore.vhp) at=$&txf
+  meas tran vhp1 find v(xfe.xcore.vhp) at=$&tend
+  meas tran vhn0 find v(xfe.xcore.vhn) at=$&txf
+  meas tran vhn1 find v(xfe.xcore.vhn) at=$&tend
   let err = 100*abs(v40-v400)/abs(v400)
   let os = 100*(vmax-v400)/abs(v400)
   if v400 < 0
     let os = 100*(v400-vmin)/abs(v400)
   end
+  let slew_ns = 1e9*(tslew-txf)
+  let dvhp_mv = 1000*(vhp1-vhp0)
+  let dvhn_mv = 1000*(vhn1-vhn0)
   let v40_mv = 1000*v40
   let v400_mv = 1000*v400
   let cm40_mv = 1000*cm40
-  echo "transfer $rise: $&v40_mv mV at the sampling instant, $&v400_mv mV at 400 ns, error $&err %, overshoot $&os %, common mode $&cm40_mv mV"
+  let v400s[k] = v400_mv
+  let k = k + 1
+  echo "transfer $rise: $&v40_mv mV at the sampling instant, $&v400_mv mV at 400 ns, error $&err %, overshoot $&os %, slewing $&slew_ns ns, hold nodes $&dvhp_mv / $&dvhn_mv mV, common mode $&cm40_mv mV"
   if err > error_pct
     let error_pct = err
   end
   if os > overshoot_pct
     let overshoot_pct = os
   end
+  if slew_ns > slew_max_ns
+    let slew_max_ns = slew_ns
+  end
+  if abs(dvhp_mv) > abs(hold_move_mv)
+    let hold_move_mv = dvhp_mv
+  end
+  if abs(dvhn_mv) > abs(hold_move_mv)
+    let hold_move_mv = dvhn_mv
+  end
   if abs(cm40_mv) > abs(cm_mv)
     let cm_mv = cm40_mv
   end
+end
+
+* transfers 2 and 3 (equal input) end at the same value when nothing drifts
+* through a long transfer, as do transfers 4 and 5
+let settled2_mv = v400s[0]
+let settled3_mv = v400s[1]
+let settled4_mv = v400s[2]
+let settled5_mv = v400s[3]
+let ref_drift_uv = 1000*abs(v400s[0]-v400s[1])
+if 1000*abs(v400s[2]-v400s[3]) > ref_drift_uv
+  let ref_drift_uv = 1000*abs(v400s[2]-v400s[3])
 end
 * summing-node common mode around the first measured transfer edge
 meas tran cmpk1 max vcmin from=155n to=200n
@@ -187,6 +231,13 @@ let sample_ns = dsample*1e9
 let cm_swing_mv = 1000*(cmpk1-cmlo1)
 echo "error_pct = $&error_pct"
 echo "overshoot_pct = $&overshoot_pct"
+echo "slew_max_ns = $&slew_max_ns"
+echo "hold_move_mv = $&hold_move_mv"
+echo "settled2_mv = $&settled2_mv"
+echo "settled3_mv = $&settled3_mv"
+echo "settled4_mv = $&settled4_mv"
+echo "settled5_mv = $&settled5_mv"
+echo "ref_drift_uv = $&ref_drift_uv"
 echo "cm_mv = $&cm_mv"
 echo "sample_ns = $&sample_ns"
 echo "sum_cm_swing_mv = $&cm_swing_mv"
