@@ -6,11 +6,12 @@
 # stage 1's NMOS and PMOS rows face each other, so that the summing nodes and
 # stage 1's outputs stay short; stage 2 with its loads and the trim units
 # follows, then the coarse sources, then stage 3 with the trims' sampling
-# switches; the trim amplifiers, the replica and its references come last,
-# by kind. Matched devices are
-# split into parts and interleaved (stage 1 as ABBA). Every row gets a tap at
-# least every TAP_EVERY um, so that no diffusion is 20 um from one (latch-up
-# rules LU.a, LU.b).
+# switches, then each trim's integrator output with its hold switch and hold
+# capacitor; the rest of the trim amplifiers, the replica and its references
+# come last, by kind. Matched devices are split into parts and interleaved
+# (stage 1 as ABBA). Every row gets a tap at least every TAP_EVERY um, so that
+# no diffusion is 20 um from one (latch-up rules LU.a, LU.b); a TAP in a row
+# puts one where the mirror image of the row needs it.
 
 ROW_WIDTH = 100.0    # um of devices in a row before a new row starts
 TAP_EVERY = 12.0     # um of devices between taps
@@ -21,8 +22,18 @@ ABBA = {
     "XAMP/XMP1P": ("XAMP/XMP1N", 2),
 }
 
+TAP = "TAP"      # in a row: a tap before the next device, so that side N's taps mirror side P's
+
 S = "XAMP/X"     # the two halves of the ring amplifier
 R = "XREG/X"     # the replica, its references and error amplifiers
+P = "XTRIMP/X"   # side P's trim
+N = "XTRIMN/X"   # side N's trim
+
+# A trim's integrator output, side P's order: the return mirror and its copy
+# (MIRA), the hold switch's two halves side by side between the integrator's
+# output (VHI) and the hold node (VH), the hold capacitor last; NMOS and
+# resistors on one substrate tap run, PMOS in one well
+TRIM_OUT = ["RMA", "MA", "RMAC", TAP, "MAC", "OFH", TAP, "HSN", "HSP", "OB", "CH"]
 
 # Rows from the bottom, each a list of devices; "ABBA:name" interleaves a pair
 ROWS = [
@@ -39,11 +50,16 @@ ROWS = [
      S + "RTBN", S + "TBN", S + "TAN", S + "RTAN"],
     [S + "TBDP", S + "KAP", S + "OEPP", S + "KBP", S + "TBOP",
      S + "TBON", S + "KBN", S + "OEPN", S + "KAN", S + "TBDN"],
-    # stage 3 with the trims' sampling switches on its gates
+    # stage 3 with the trims' sampling switches on its gates; the TAP puts side
+    # N's tap where side P's is
     ["XTRIMP/XSRPP", "XTRIMP/XSGPP", S + "MP3P", R + "QP", S + "MP3N", "XTRIMN/XSGPP", "XTRIMN/XSRPP"],
     ["XTRIMP/XSRPN", "XTRIMP/XSGPN", "XTRIMP/XSRN", "XTRIMP/XSGN", S + "OENP", S + "MN3P",
-     R + "QN", R + "QD", S + "MN3N", S + "OENN",
+     R + "QN", R + "QD", S + "MN3N", S + "OENN", TAP,
      "XTRIMN/XSGN", "XTRIMN/XSRN", "XTRIMN/XSGPN", "XTRIMN/XSRPN"],
+    # each trim's integrator output above its sampling switches, side P on
+    # the left, the two hold capacitors back to back in the middle
+    [d if d == TAP else P + d for d in TRIM_OUT] +
+    [d if d == TAP else N + d for d in reversed(TRIM_OUT)],
 ]
 
 
@@ -83,8 +99,11 @@ def tap_for(item, by_name):
 def pack(items, by_name):
     """Items into rows at most ROW_WIDTH wide; a tap at both ends of each run
     of items with the same tap, and at least every TAP_EVERY um in it."""
-    rows, row, width, since, current = [], [], 0.0, 0.0, None
+    rows, row, width, since, current, force = [], [], 0.0, 0.0, None, False
     for item in items:
+        if item == TAP:
+            force = True
+            continue
         w = item_width(item, by_name)
         tap = tap_for(item, by_name)
         if row and width + w > ROW_WIDTH:
@@ -95,9 +114,10 @@ def pack(items, by_name):
                 row.append(current)
             row.append(tap)
             current, since = tap, 0.0
-        elif since + w > TAP_EVERY:
+        elif force or since + w > TAP_EVERY:
             row.append(tap)
             since = 0.0
+        force = False
         row.append(item)
         width += w
         since += w
@@ -109,7 +129,9 @@ def pack(items, by_name):
 def expand(names, by_name, placed):
     items = []
     for name in names:
-        if name.startswith("ABBA:"):
+        if name == TAP:
+            items.append(TAP)
+        elif name.startswith("ABBA:"):
             a = name[5:]
             b, n = ABBA[a]
             fa = int(by_name[a][3].get("ng", 1)) // (2 * n)
