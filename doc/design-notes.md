@@ -561,10 +561,23 @@ layout/plot.py draws doc/ra_core_layout.png from it.
 - Rows, bottom to top: stage 1's NMOS (XMN1P and XMN1N interleaved A B B A, the auto-zero switches
   at the ends, the replica's stage-1 NMOS beside), stage 1's PMOS in the TAIL well (A B B A), the
   tail sources with stage 2's bypass capacitors, stage 2's drivers and loads, the trim units, the
-  coarse sources, stage 3 with the trims' sampling switches on its gates. Each row is symmetric,
-  side P on the left, so that each side's stage-2 devices stand in one column. The rest (trim
-  amplifiers, replica, references, bias) follows in rows of at most 100 um of devices, resistors
-  longest first, PMOS in wells of their own bulk net.
+  coarse sources, stage 3 with the trims' sampling switches on its gates (the stage-3 NMOS
+  XMN3P/XMN3N at 6/0.4 um with the references' copies XQN 6/0.4 um and XQD 4/0.4 um between them),
+  then each trim's integrator output. Each row is symmetric, side P on the left, so that each
+  side's stage-2 devices stand in one column; a TAP entry in a row places a tap where the mirror
+  image needs it, so that side N's taps stand where side P's do (stage 3's NMOS row and the
+  integrator-output row are mirror images to 0.01 um). The rest (trim amplifiers, replica,
+  references, bias) follows in rows of at most 100 um of devices, resistors longest first, PMOS in
+  wells of their own bulk net.
+- Integrator output and hold switch: the row above stage 3's NMOS holds XTRIMP's group on the left
+  and XTRIMN's mirrored on the right, each in the order XRMA, XMA, XRMAC, XMAC, XOFH, XHSN | XHSP,
+  XOB, XCH (NMOS and resistors on substrate taps, PMOS in one VDD well). The hold switch's two
+  halves XHSN and XHSP stand side by side on either side of the well edge, with the integrator's
+  output devices XMAC and XOB beside them on VHI and the off switch XOFH and the hold capacitor XCH
+  beside them on VH; the two hold capacitors stand back to back in the middle, and each side's hold
+  switch stands one row above its own sampling switches. XMA and XRMA, the return mirror that XMAC
+  copies, sit beside their copy. The row is 41.9 um tall for the 40.5 um degeneration resistors
+  XRMA and XRMAC, and 183 um wide.
 - Taps. Each run of devices on one tap net gets a tap at both ends and at least every 12 um, so
   that no diffusion is more than 20 um from a tap (LU.a, LU.b); ntaps span the row's PMOS height,
   so that their buried-n layer joins the one that the rules derive from the well (NBL.c, NBL.d).
@@ -575,11 +588,18 @@ layout/plot.py draws doc/ra_core_layout.png from it.
   and the outputs keep an empty track place on either side and twice the strap pitch.
 - Ports are labelled on their Metal4 tracks in the top cell.
 
-Figures (`signoff run signoff/ra_core.toml`, extracted): 212.9 x 356.9 um (ra_core.area_um2
-75937), DRC clean in the kit's deck, LVS matched; wiring of the sensitive nets (the total
-capacitance of each net in the extraction, coupling counted to ground): summing nodes 45/41 fF,
-stage 1's outputs 55/55 fF, its tail 64 fF, the stage-2 nodes GPP/GPN 23/24 fF and GNP/GNN 27/27
-fF, the outputs 5.5/6.2 fF. stab carries these as bench loads.
+Figures (`signoff run signoff/ra_core.toml -j 3` on the schematic of commit 21009e7 with these
+rows, SIGNOFF PASS, 314 s): 210.4 x 390.9 um (ra_core.area_um2 82243; the cell before the hold
+switches was 212.9 x 356.9 um, 75937 um2), DRC clean in the kit's deck (signoff's DRC of this cell
+does not run the antenna rules and skips the density rules), LVS matched (200 devices and 17
+ports), 3258 fF of wiring in the extraction; core_iq on the extracted core +0.54 % at
+tt_1p20V_27C, -0.79 % at ss_1p08V_m20C, -5.10 % at ff_1p32V_85C (limits ±25 %); both planted
+faults caught (layout_drain_row by LVS, iq_reference_unit by core_iq at +55 to +74 %). Wiring of
+the sensitive nets (the total capacitance of each net in the extraction, coupling counted to
+ground): summing nodes 44/41 fF, stage 1's outputs 56/56 fF, its tail 64 fF, the stage-2 nodes
+GPP/GPN 24/25 fF and GNP/GNN 25/28 fF, the outputs 7.0/8.2 fF; the hold nodes VHP/VHN 82/71 fF
+(on 1.5 pF) and the integrator outputs VHI 21.3/24.5 fF. stab's bench loads are still the previous
+extraction's (GPP/GPN 23/24 fF, GNP/GNN 27/27 fF, outputs 5.5/6.2 fF).
 
 Design failures met while drawing:
 - One Metal4 track a net, in the channel nearest its pins, left no room for the Metal3 risers:
@@ -596,6 +616,10 @@ Design failures met while drawing:
 - Benches probed the core's inner nets by their hierarchical names (xfe.xcore.xamp.x1p); the
   extracted core is flat (xfe.xcore.xamp_x1p), so their starting guesses were dropped and the iq
   bench lost a measure. Fix: every bench probes the extracted names.
+- Taps placed left to right every 12 um of devices broke the mirror image of stage 3's NMOS row:
+  XTRIMN/XSGN stood 4.1 um nearer the middle than XTRIMP/XSGN, and the first integrator-output
+  row had the same fault at XOFH and XRMAC. Fix: a TAP entry in ROWS places a tap where the
+  mirror image needs it.
 - The noise bench's operating point did not converge on the extracted core (gmin and source
   stepping failed). Fix: a 1 Tohm leak from every node (`.options rshunt=1e12` in that bench).
 
