@@ -150,12 +150,13 @@ let dsample = ts0-tx0
 * before its 400 ns transfer ends, while the sampler is still closed.
 * Overshoot is the furthest excursion past that value once the sampler has
 * closed, so the connection's own edge is not counted. Slewing ends when the
-* output first comes within 2 % of that value. The trims' hold nodes must not
-* move over a transfer.
+* output first comes within 2 % of that value. The trims' hold nodes take a
+* step while stage 2 slews, and must not move from the sampling instant on.
 let error_pct = 0
 let overshoot_pct = 0
 let slew_max_ns = 0
 let hold_move_mv = 0
+let hold_drift_mv = 0
 let cm_mv = 0
 let v400s = vector(4)
 let k = 0
@@ -177,8 +178,10 @@ foreach rise 2 3 4 5
     meas tran tslew when vd=$&near fall=1 td=$&txf
   end
   meas tran vhp0 find v(xfe.xcore.vhp) at=$&txf
+  meas tran vhpm find v(xfe.xcore.vhp) at=$&tm
   meas tran vhp1 find v(xfe.xcore.vhp) at=$&tend
   meas tran vhn0 find v(xfe.xcore.vhn) at=$&txf
+  meas tran vhnm find v(xfe.xcore.vhn) at=$&tm
   meas tran vhn1 find v(xfe.xcore.vhn) at=$&tend
   let err = 100*abs(v40-v400)/abs(v400)
   let os = 100*(vmax-v400)/abs(v400)
@@ -188,12 +191,14 @@ foreach rise 2 3 4 5
   let slew_ns = 1e9*(tslew-txf)
   let dvhp_mv = 1000*(vhp1-vhp0)
   let dvhn_mv = 1000*(vhn1-vhn0)
+  let drift_p_mv = 1000*(vhp1-vhpm)
+  let drift_n_mv = 1000*(vhn1-vhnm)
   let v40_mv = 1000*v40
   let v400_mv = 1000*v400
   let cm40_mv = 1000*cm40
   let v400s[k] = v400_mv
   let k = k + 1
-  echo "transfer $rise: $&v40_mv mV at the sampling instant, $&v400_mv mV at 400 ns, error $&err %, overshoot $&os %, slewing $&slew_ns ns, hold nodes $&dvhp_mv / $&dvhn_mv mV, common mode $&cm40_mv mV"
+  echo "transfer $rise: $&v40_mv mV at the sampling instant, $&v400_mv mV at 400 ns, error $&err %, overshoot $&os %, slewing $&slew_ns ns, hold nodes $&dvhp_mv / $&dvhn_mv mV over the transfer and $&drift_p_mv / $&drift_n_mv mV after the sampling instant, common mode $&cm40_mv mV"
   if err > error_pct
     let error_pct = err
   end
@@ -208,6 +213,12 @@ foreach rise 2 3 4 5
   end
   if abs(dvhn_mv) > abs(hold_move_mv)
     let hold_move_mv = dvhn_mv
+  end
+  if abs(drift_p_mv) > abs(hold_drift_mv)
+    let hold_drift_mv = drift_p_mv
+  end
+  if abs(drift_n_mv) > abs(hold_drift_mv)
+    let hold_drift_mv = drift_n_mv
   end
   if abs(cm40_mv) > abs(cm_mv)
     let cm_mv = cm40_mv
@@ -233,6 +244,7 @@ echo "error_pct = $&error_pct"
 echo "overshoot_pct = $&overshoot_pct"
 echo "slew_max_ns = $&slew_max_ns"
 echo "hold_move_mv = $&hold_move_mv"
+echo "hold_drift_mv = $&hold_drift_mv"
 echo "settled2_mv = $&settled2_mv"
 echo "settled3_mv = $&settled3_mv"
 echo "settled4_mv = $&settled4_mv"
