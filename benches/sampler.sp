@@ -16,7 +16,8 @@
 * runs, share of the value.  gain_err_*_pct: slope of the held value against the
 * level, less one.  bow_pct: largest residual from that line, share of the
 * 800 mV span.  phs_load_ff, phsb_load_ff: gate charge taken by the sampler
-* over a full clock swing, divided by VDD.
+* over a full clock swing, divided by VDD.  PHR_RAW is tied low, so the clear
+* TG stays open (PHC low) and its junctions load ADCP and ADCN as in the hold.
 
 .param rsrc = 50
 
@@ -39,12 +40,12 @@ COUTN outn 0 0.7p
 * ---- clock: PHS_RAW high 2-27 ns of each frame -----------------------------
 VS s_src 0 pulse(0 {vdd} 2n 0.1n 0.1n 24.9n 30n)
 RS s_src s 100
-XCLK 0 0 s az azb phr phrb phx phxb phs phsb vdd 0 clkgen
+XCLK 0 0 s az azb phr phrb phx phxb phs phsb phc phcb vdd 0 clkgen
 
 * ---- sampler and ADC; zero-volt sources read the gate currents -------------
 VIPHS phs phs_gate 0
 VIPHSB phsb phsb_gate 0
-XSMP outp outn adcp adcn phs_gate phsb_gate vdd 0 sampler
+XSMP outp outn adcp adcn phs_gate phsb_gate phc phcb vdd 0 sampler
 CADCP adcp 0 1p
 CADCN adcn 0 1p
 XWADCP adcp 0 cparasitic c=15f

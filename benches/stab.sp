@@ -35,7 +35,7 @@ VHOLD HOLD 0 0
 * ---- front end, as frontend.spice, with probes -------------------------------
 XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
-XCLK PHR_RAW PHT_RAW PHS_RAW AZ AZB PHR PHRB PHX PHXB PHS PHSB VDD 0 clkgen
+XCLK PHR_RAW PHT_RAW PHS_RAW AZ AZB PHR PHRB PHX PHXB PHS PHSB PHC PHCB VDD 0 clkgen
 XEXC VEXC PHX PHXB EXC EXCB VDD 0 excite
 XCAP INP INN EXCB OUTP OUTN caps
 XBAL INP INN EXC EXCB 0 0 0 0 0 0 0 VEXC VDD 0 cmbal
@@ -47,7 +47,7 @@ XREG IBIAS EN CMCREF XREF VGPREF VGNREF EAP EAN VCTRLP VCTRLN VDD 0 dzreg
 XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD EN VDD 0 cmfb
 XCMP OUTP OUTN VCM CMCREF PHRB HOLD EN 0 CMDEC VDD 0 cmcmp
 XRST OUTP OUTN VCM PHR PHRB VDD 0 resetsw
-XSMP OUTP OUTN ADCP ADCN PHS PHSB VDD 0 sampler
+XSMP OUTP OUTN ADCP ADCN PHS PHSB PHC PHCB VDD 0 sampler
 XWINP INP 0 cparasitic c=10f
 XWINN INN 0 cparasitic c=10f
 XWOUTP OUTP 0 cparasitic c=20f

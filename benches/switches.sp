@@ -29,7 +29,7 @@ XRESET reset_p reset_n reset_in vdd 0 vdd 0 resetsw
 VSAMPLE sample_in 0 {vcm}
 VSAMPLEP sample_p sample_in 1m
 VSAMPLEN sample_n sample_in 1m
-XSAMPLE sample_in sample_in sample_p sample_n vdd 0 vdd 0 sampler
+XSAMPLE sample_in sample_in sample_p sample_n vdd 0 0 vdd vdd 0 sampler
 
 * excitation in transfer (EXC up, EXCB down) and in reset (EXC down, EXCB up)
 XEXCTRANSFER vexcdc vdd 0 exc_transfer excb_transfer vdd 0 excite

@@ -6,10 +6,15 @@
 * Break-before-make from the driven outputs, each through a long-L delay:
 *   AZ    = PHR_RAW & !PHS'                  opens first, closes after PHS opened
 *   PHR   = (PHR_RAW | AZ') & !PHS'          opens after AZ, closes after PHS opened
-*   PHS   = PHS_RAW & !AZ' & !PHR'           opens first, closes after AZ and PHR opened
+*   PHS   = PHS_RAW & !AZ' & !PHR' & !C'     opens first, closes after AZ, PHR and C opened
+*   C     = !PHR_RAW & PHR_RAW''             clear: a pulse of about 2.5 ns from the fall of
+*         PHR_RAW (the end of reset); PHR_RAW'' is PHR_RAW through a long delay line
 *   PHX   set by PHT_RAW & !AZ' & !PHR', reset by AZ' & PHR' (latch), or by
 *         idle = !PHT_RAW' & !PHR_RAW (hold, off), so that it starts defined
-* (X' = X through its delay line.) Each output pair leaves one split node:
+* (X' = X through its delay line.) C only delays the rise of PHS: AZ, PHR,
+* PHX and the fall of PHS keep their timing. C is open in every static state
+* of the raw inputs and does not pulse on the edges into reset (PHR_RAW
+* rising). Each output pair leaves one split node:
 * an inverter to the true driver, an always-on TG to the complement driver.
 
 * ============================================================================
@@ -39,6 +44,17 @@ XNB mid B VSS VSS sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p
 XPA Y A VDD VDD sg13_lv_pmos w={wp*1u} l=0.13u ng=1 as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u} ; width from instance
 XPB Y B VDD VDD sg13_lv_pmos w={wp*1u} l=0.13u ng=1 as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u} ; width from instance
 .ends clkgen_nand2
+
+* Y = !(A & B & C); A nearest the output; wn per series device, wp per parallel
+* device, wpa for A's PMOS (the output's fastest pull-up)
+.subckt clkgen_nand3 A B C Y VDD VSS wn=1 wp=1 wpa=1
+XNA Y A mid1 VSS sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u} ; series, width from instance
+XNB mid1 B mid2 VSS sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u} ; series, width from instance
+XNC mid2 C VSS VSS sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p} ps={2*(wn+0.34)*1u} pd={2*(wn+0.34)*1u} ; series, width from instance
+XPA Y A VDD VDD sg13_lv_pmos w={wpa*1u} l=0.13u ng=1 as={wpa*0.34p} ad={wpa*0.34p} ps={2*(wpa+0.34)*1u} pd={2*(wpa+0.34)*1u} ; width from instance
+XPB Y B VDD VDD sg13_lv_pmos w={wp*1u} l=0.13u ng=1 as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u} ; width from instance
+XPC Y C VDD VDD sg13_lv_pmos w={wp*1u} l=0.13u ng=1 as={wp*0.34p} ad={wp*0.34p} ps={2*(wp+0.34)*1u} pd={2*(wp+0.34)*1u} ; width from instance
+.ends clkgen_nand3
 
 * Y = !(A | B); wn per parallel device, wp per series device
 .subckt clkgen_nor2 A B Y VDD VSS wn=0.5 wp=2
@@ -71,7 +87,7 @@ XPB Y B top VDD sg13_lv_pmos w={wp*1u} l=0.13u ng=1 as={wp*0.34p} ad={wp*0.34p} 
 * ============================================================================
 * clkgen
 * ============================================================================
-.subckt clkgen PHR_RAW PHT_RAW PHS_RAW AZ AZB PHR PHRB PHX PHXB PHS PHSB VDD VSS
+.subckt clkgen PHR_RAW PHT_RAW PHS_RAW AZ AZB PHR PHRB PHX PHXB PHS PHSB PHC PHCB VDD VSS
 
 * ---- raw input wires ----
 XWR PHR_RAW VSS cparasitic c=5f
@@ -87,12 +103,23 @@ XDS1 PHSB phsb_delay1 VDD VSS clkgen_inv wn=0.4 wp=1 l=0.75               ; long
 XDS2 phsb_delay1 phsb_delayed VDD VSS clkgen_inv wn=0.4 wp=1 l=0.75       ; sets the PHS to AZ and PHR gaps
 XDT1 PHT_RAW pht_delay1 VDD VSS clkgen_inv wn=0.3 wp=0.6 l=0.3            ; 0.13 ns: PHT_RAW may fall before PHR_RAW rises
 XDT2 pht_delay1 pht_delayed VDD VSS clkgen_inv wn=0.3 wp=0.6 l=0.3        ; second stage, same polarity
+XDC1 PHCB phcb_delay1 VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65               ; as AZ: sets the C to PHS gap
+XDC2 phcb_delay1 phcb_delayed VDD VSS clkgen_inv wn=0.4 wp=1 l=0.65       ; !C', into the PHS gate
+
+* ---- clear pulse: PHR_RAW through 2.5 ns of long-L inverters ----
+XCI PHR_RAW phr_raw_n VDD VSS clkgen_inv wn=0.5 wp=1                       ; short L: C starts with PHR_RAW's fall
+XCL1 phr_raw_n phr_late1 VDD VSS clkgen_inv wn=0.4 wp=1 l=1.05               ; odd count: phr_late follows PHR_RAW
+XCL2 phr_late1 phr_late2 VDD VSS clkgen_inv wn=0.4 wp=1 l=1.05               ; long L: flat over corners
+XCL3 phr_late2 phr_late3 VDD VSS clkgen_inv wn=0.4 wp=1 l=1.05               ; as XCL2
+XCL4 phr_late3 phr_late4 VDD VSS clkgen_inv wn=0.4 wp=1 l=1.05               ; as XCL2
+XCL5 phr_late4 phr_late VDD VSS clkgen_inv wn=0.4 wp=1 l=1.05                ; sets the width of C: 2.46 ns at tt, 2.72 ss, 2.43 ff
 
 * ---- phase logic ----
 XGA PHR_RAW phsb_delayed az_n VDD VSS clkgen_nand2 wn=1 wp=1                    ; AZ = PHR_RAW & !PHS'; fan-out 3
 XGR PHR_RAW az_delayed phsb_delayed phr_n VDD VSS clkgen_oai21 wn=1 wp=1.5      ; PHR = (PHR_RAW | AZ') & !PHS'; fan-out 3
 XGO az_delayed phr_delayed open_delayed VDD VSS clkgen_nor2 wn=0.5 wp=1.5       ; both reset switches open; small, delay-line load
-XGS PHS_RAW open_delayed phs_n VDD VSS clkgen_nand2 wn=1.2 wp=1.2               ; PHS = PHS_RAW & open; fastest path, 0.26 ns raw to PHS off
+XGS PHS_RAW phcb_delayed open_delayed phs_n VDD VSS clkgen_nand3 wn=1.2 wp=1.2 wpa=1.33 ; PHS = PHS_RAW & !C' & open; PHS_RAW nearest the output, its PMOS 1.33 um: PHS's fall as with the NAND2 (0.26 ns raw to PHS off); open_delayed at the bottom, so PHX keeps its timing
+XGK phr_raw_n phr_late c_n VDD VSS clkgen_nand2 wn=1 wp=1                      ; c_n = !C, C = !PHR_RAW & PHR_RAW''; C open in every static state
 XGI pht_delayed PHR_RAW idle VDD VSS clkgen_nor2 wn=0.3 wp=0.8                   ; hold or off; static, minimum
 XGX PHT_RAW open_delayed set_n VDD VSS clkgen_nand2 wn=0.8 wp=0.6                ; transfer request; pulls the latch low
 XGC az_delayed phr_delayed idle reset_n VDD VSS clkgen_aoi21 wn=0.8 wp=1.2       ; reset switches closed, or idle
@@ -129,6 +156,13 @@ XXP phx_split phx_pass VDD VSS clkgen_pass wn=1.6 wp=3.6    ; as the inverter be
 XXT phx_drive PHX VDD VSS clkgen_drv wn=4 wp=10 ng=2        ; 200 fF, room for larger muxes: 0.2 ns 10-90 % at tt
 XXC phx_pass PHXB VDD VSS clkgen_drv wn=4 wp=10 ng=2        ; equal to the true driver
 
+* ---- PHC, PHCB drivers: 62-74 fF of clear TG gates + 20 fF wire, as PHX's ----
+XCS c_n c_split VDD VSS clkgen_inv wn=1.2 wp=2.8            ; split: fan-out 4 over both sides
+XCD c_split c_drive VDD VSS clkgen_inv wn=1.6 wp=3.8        ; fan-out 2.5 into the final gate
+XCP c_split c_pass VDD VSS clkgen_pass wn=1.6 wp=3.6        ; as the inverter beside it; PMOS 2.25x
+XCT c_drive PHC VDD VSS clkgen_drv wn=4 wp=10 ng=2          ; as PHX
+XCC c_pass PHCB VDD VSS clkgen_drv wn=4 wp=10 ng=2          ; equal to the true driver
+
 * ---- phase-net wire loads ----
 * Each phase runs about 200 um from here across the block (about 120 um on a
 * side) to both halves of the cells it drives: Metal2 over substrate at about
@@ -141,5 +175,7 @@ XWPHX PHX VSS cparasitic c=20f
 XWPHXB PHXB VSS cparasitic c=20f
 XWPHS PHS VSS cparasitic c=20f
 XWPHSB PHSB VSS cparasitic c=20f
+XWPHC PHC VSS cparasitic c=20f
+XWPHCB PHCB VSS cparasitic c=20f
 
 .ends clkgen

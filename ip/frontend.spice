@@ -6,7 +6,7 @@
 + EXC INP INN ADCP ADCN VDD VSS VDDOP VDDON VSSO
 
 * ---- phases ----------------------------------------------------------------
-XCLK PHR_RAW PHT_RAW PHS_RAW AZ AZB PHR PHRB PHX PHXB PHS PHSB VDD VSS clkgen
+XCLK PHR_RAW PHT_RAW PHS_RAW AZ AZB PHR PHRB PHX PHXB PHS PHSB PHC PHCB VDD VSS clkgen
 
 * ---- excitation and capacitors ---------------------------------------------
 XEXC VEXC PHX PHXB EXC EXCB VDD VSS excite
@@ -20,7 +20,7 @@ XCMP OUTP OUTN VCM CMCREF PHRB HOLD EN_BIAS CMCLK CMDEC VDD VSS cmcmp
 XRST OUTP OUTN VCM PHR PHRB VDD VSS resetsw
 
 * ---- output sampler --------------------------------------------------------
-XSMP OUTP OUTN ADCP ADCN PHS PHSB VDD VSS sampler
+XSMP OUTP OUTN ADCP ADCN PHS PHSB PHC PHCB VDD VSS sampler
 
 * ---- wire loads ------------------------------------------------------------
 XWINP INP VSS cparasitic c=10f  ; summing-node route to the pad, about 100 um

@@ -184,6 +184,53 @@ Failures met:
   sized for the dummies (below) it gives -0.34 % and -0.12 %. The bench therefore takes its clock
   from clkgen itself.
 
+### Clear (phase C)
+
+The sampler closed with the transfer onto the ADC's 1 pF, which still held the previous sample
+(architecture, revision 3). A clear TG between ADCP and ADCN, closed on phase C for the last
+2.5 ns of reset, now discards the differential charge of the last sample before PHS closes. It is
+an NMOS of 70 um (7 fingers of 10 um) on PHC and a PMOS of 75 um (15 fingers of 5 um) on PHCB.
+Odd finger counts put as many diffusions, and as much junction, on ADCP as on ADCN, so the TG is
+symmetric between the two nodes; they stand at the same voltage when it opens, so its channel
+charge splits equally and lands as common mode (1.6 mV at tt, 0.4 mV at ss, 2.1 mV at ff below
+VCM), which the sampler then overwrites.
+
+Sizing: 400 mV differential on 1 pF + 15 fF of wire + the sampler's junctions a side, at
+ss_1p08V_m20C (the TG weakest where the two sides meet, near 0.6 V), ideal gate pulses with
+0.25 ns edges (a private deck). Left after 2.0 / 2.5 ns: NMOS 30 um with PMOS 35 um 7.6 / 4.6 %,
+50/55 um 2.7 / 1.2 %, 70/75 um 1.0 / 0.34 %, 90/95 um 0.38 / 0.10 %. At equal total width a
+larger PMOS share is slightly better (70/95 um 0.60 % against 90/75 um 0.69 % at 2.0 ns). The
+70/75 um TG leaves 0.40 % after 2.43 ns, C's width at ff, its shortest corner, and 0.21 % after
+2.72 ns, its width at ss; 1.0 % after 2.0 ns and 3.0 % after 1.5 ns.
+
+`bash tools/clear_check.sh` (run by hand, not a bench; it writes build/clear_check) drives
+clkgen into the sampler and the ADC's 1 pF, loads +/-200 mV through PHS, holds 57 ns with C open
+and then pulses C from the fall of PHR_RAW, PHS_RAW staying low:
+
+| Corner | Held (mV) | Droop over 57 ns, C open (mV) | Left 1 ns after C (% of held) | C width (ns) |
+|---|---|---|---|---|
+| tt_1p20V_27C | 399.19 | -0.024 | 0.0000 | 2.46 |
+| ss_1p08V_m20C | 398.74 | -0.004 | 0.19 | 2.72 |
+| ff_1p32V_85C | 399.39 | -0.222 | 0.0000 | 2.43 |
+
+The open TG's leakage adds 0.004 mV to the droop at ff (-0.2185 mV without it, on the same
+deck with the previous sampler). The same script solves the eight static states of the raw
+phases by .op: PHC stays below 0.01 mV in all of them.
+
+The clear TG's junctions load ADCP and ADCN in every phase, which moves the charge split at
+the sampling instant a little. The sampler bench (C open there: PHR_RAW is tied low), `signoff
+sim signoff/readout.toml sampler --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 2
+--samples 0 --out build/signoff/sampler_c`:
+
+| Corner | inj_err_pct (before) | Gain error, 50 ohm / 2 kohm (%) | Bow (% of span) | phs_load_ff / phsb_load_ff |
+|---|---|---|---|---|
+| tt_1p20V_27C | 0.201 (0.270) | -0.058 / -0.049 | 0.078 | 403 / 414 |
+| ss_1p08V_m20C | 0.316 (0.355) | -0.31 / -0.23 | 0.040 | 364 / 406 |
+| ff_1p32V_85C | 0.282 (0.267) | -0.015 / +0.29 | 0.070 | 486 / 389 |
+
+Costs: 62-74 fF of gate charge on each of PHC and PHCB (clkgen bench), and the sampler now
+closes 1.39-1.55 ns later in the transfer (it waits for C to open; section Clock generator).
+
 ## cmfb
 
 Cs and Cr are one cap_cmim unit each, 5.72 x 5.72 um (49.99 fF at typical), so each output
@@ -653,9 +700,10 @@ Failures met:
 
 ## Clock generator
 
-ip/clkgen.spice turns the three raw phases into AZ, PHR, PHX, PHS and their complements.
+ip/clkgen.spice turns the three raw phases into AZ, PHR, PHX, PHS, the clear phase C and their
+complements (C: subsection Clear phase C).
 Break-before-make comes from the driven outputs, each through a two-inverter delay line:
-AZ = PHR_RAW & !PHS'; PHR = (PHR_RAW | AZ') & !PHS'; PHS = PHS_RAW & !AZ' & !PHR'; PHX is a NAND
+AZ = PHR_RAW & !PHS'; PHR = (PHR_RAW | AZ') & !PHS'; PHS = PHS_RAW & !AZ' & !PHR' & !C'; PHX is a NAND
 latch set by PHT_RAW & !AZ' & !PHR' and reset by AZ' & PHR' or by idle = !PHT_RAW' & !PHR_RAW
 (X' is X delayed). Each pair leaves one split node: an inverter to the true driver and an
 always-on TG to the complement driver, both final inverters equal.
@@ -733,6 +781,70 @@ Failures met:
   lands on Cf. Stage 1 is auto-zeroed every frame, so no control of its tail can hold the output
   common mode. Fix: the charge is cancelled where it arrives, by the balance units of cmbal on a
   code that the sequencer searches before READY (sections cmbal, cmcmp and Sequencer).
+
+### Clear phase C
+
+C closes the sampler's clear TG (section sampler) for about 2.5 ns from the fall of PHR_RAW,
+the end of reset. The sequencer runs at 50 MHz and has no edge before the end of reset, so C
+cannot lie inside R without shortening the transfer; it takes the first 2.5 ns of the transfer
+instead, and only the sampler waits for it:
+
+- C = !PHR_RAW & PHR_RAW'': PHR_RAW through a short-L inverter (0.5/1 um, so that C starts
+  with PHR_RAW's fall) into a NAND2 (1/1 um) with the same node through five long-L inverters
+  (0.4/1 um, L = 1.05 um; an odd count, so the far end follows PHR_RAW). The NAND's output is
+  the split node's input; PHC, PHCB are driven as the other phases (split inverter 1.2/2.8 um,
+  inverter and always-on TG 1.6/3.8 and 1.6/3.6 um, equal final drivers 4/10 um, 20 fF of wire
+  each). In every static state both NAND inputs are complementary, so C is open (.op of the
+  eight states in tools/clear_check.sh); on the edges into reset (PHR_RAW rising) the
+  short-L side goes low first, so C does not pulse (the bench's c_idle_mv, 1.1-2.4 mV).
+- PHS = PHS_RAW & !AZ' & !PHR' & !C', a NAND3 (1.2 um devices); C' comes from PHCB through two
+  inverters as AZ's (0.4/1 um, L = 0.65 um). PHS_RAW sits nearest the output, with its PMOS at
+  1.33 um, and open_delayed on the bottom device (source on VSS, as in the NAND2 before), so that
+  neither PHS's fall nor the load on open_delayed (which sets PHX) changes.
+- AZ, PHR and PHX are untouched. At the start-up -> hold edge (PHR_RAW falls as PHS_RAW rises)
+  C pulses as at R -> T and PHS closes after it.
+
+Figures from the schematic, `signoff sim signoff/readout.toml clkgen --corner
+tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 2 --samples 0 --out build/signoff/clkgen_c`, ns; in
+brackets the same bench on the previous clkgen (this branch's parent, same extracted core):
+
+| corner | gap_min | gap_max | phs_off | c_width | c_start | c_phs_gap | c_edge | c_skew | phc/phcb load (fF) | clkgen_uw |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.753 (0.860) | 0.911 (0.911) | 0.3551 (0.3553) | 2.460 | 0.337 | 0.753 | 0.115 | 0.009 | 67 / 68 | 36.0 (29.7) |
+| ss_1p08V_m20C | 1.042 (1.152) | 1.262 (1.262) | 0.5302 (0.5303) | 2.723 | 0.516 | 1.042 | 0.162 | 0.016 | 63 / 66 | 27.9 (23.1) |
+| ff_1p32V_85C | 0.614 (0.723) | 0.757 (0.757) | 0.2788 (0.2791) | 2.428 | 0.244 | 0.614 | 0.094 | 0.011 | 74 / 71 | 47.6 (39.2) |
+
+c_start is PHR_RAW's fall to C closing, c_phs_gap PHS closing after C has opened (the least
+of the three edges, and the least gap of all: gap_min is now this gap). edge_max_ns and
+skew_max_ns are as before (0.278 / 0.071 at tt, 0.396 / 0.097 at ss, 0.228 / 0.061 at ff), as
+are every other load. (The first table of this section predates the drawn core: on its AZ load,
+106 fF against the 50 fF that AZ's drivers were sized for, the widest skew is AZ's at R -> T,
+71 ps at tt, and gap_min was 0.860 / 1.152 / 0.723 ns before C.) In a private deck of clkgen with lumped loads, AZ's and PHR's edges moved
+by at most 0.8 ps, PHX's rise by at most 2.1 ps and PHS's fall by at most 0.3 ps. PHS now closes
+3.60 ns (ss 4.33, ff 3.33) after the raw phases' R -> T edge, 1.46 ns (1.39, 1.55) later than
+before, which is what the transfer onto the ADC loses. clkgen draws 6-8 uW more, more than C's
+own load (about 2.5 uW at tt): the long delay line's slow edges and drivers sized as PHX's for
+200 fF, about twice C's 88-94 fF with wire; smaller final drivers (as PHR's) would return part
+of it.
+
+Failures met:
+- The clkgen bench's operating point at ss_1p08V_m20C failed once clkgen carried C (dynamic and
+  true gmin stepping and source stepping failed, the transient op ended with NaN on every node);
+  tt and ff converged, and so did the previous clkgen at ss. Cause: the bench's operating point
+  at ss is marginal: the previous clkgen with only two tie-off inverters for PHC, PHCB and the
+  clear TG also failed gmin stepping (its transient op then converged), and neither nodesets on
+  the floating ADC nodes and stack nodes, itl1 = 500, rshunt = 1e15 nor gminfactor = 3 helped.
+  Fix: a .nodeset of the phase outputs to the state the start-up reset leaves them in (AZ, PHR
+  closed, PHX, PHS, C open); dynamic gmin stepping then completes at every corner.
+- With the NAND3 at equal PMOS widths PHS fell 4.8 ps (tt), 8.1 ps (ss) and 3.2 ps (ff) later
+  after PHS_RAW. Cause: the third PMOS's drain on phs_n. Fix: PHS_RAW's PMOS 1.33 um (from a
+  sweep of 1.2, 1.4 and 1.6 um), within 0.3 ps at every corner.
+- With open_delayed on the NAND3's middle device, PHX rose 9 ps (tt) to 13 ps (ss) earlier.
+  Cause: the middle device's source is not on VSS, so open_delayed saw a different gate load.
+  Fix: open_delayed on the bottom device, !C' in the middle; within 2.1 ps.
+- gap_max_ns jumped to 2.35 ns. Cause: at the start-up -> hold edge PHS on - PHR off was a timed
+  gap, and PHS now waits for C. Fix: it is an order, like PHS on - AZ off; the timed gap there is
+  PHS on - C off.
 
 ## Corner crossings
 
