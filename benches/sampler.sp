@@ -16,8 +16,12 @@
 * runs, share of the value.  gain_err_*_pct: slope of the held value against the
 * level, less one.  bow_pct: largest residual from that line, share of the
 * 800 mV span.  phs_load_ff, phsb_load_ff: gate charge taken by the sampler
-* over a full clock swing, divided by VDD.  PHR_RAW is tied low, so the clear
-* TG stays open (PHC low) and its junctions load ADCP and ADCN as in the hold.
+* over a full clock swing, divided by VDD.  PHR_RAW is high for the 4.5 ns
+* before each frame's PHS_RAW rises and falls with it, as a reset ends, so the
+* clear (phase C) runs before the sampler closes in every frame after the
+* first.  clear_left_pct: what the clear leaves of the previous held value,
+* read as PHS rises, worst over the frames that follow a held value of at
+* least 200 mV, share of that value.
 
 .param rsrc = 50
 
@@ -40,7 +44,9 @@ COUTN outn 0 0.7p
 * ---- clock: PHS_RAW high 2-27 ns of each frame -----------------------------
 VS s_src 0 pulse(0 {vdd} 2n 0.1n 0.1n 24.9n 30n)
 RS s_src s 100
-XCLK 0 0 s az azb phr phrb phx phxb phs phsb phc phcb vdd 0 clkgen
+VR r_src 0 pulse(0 {vdd} 27.5n 0.1n 0.1n 4.4n 30n)
+RR r_src r 100
+XCLK r 0 s az azb phr phrb phx phxb phs phsb phc phcb vdd 0 clkgen
 
 * ---- sampler and ADC; zero-volt sources read the gate currents -------------
 VIPHS phs phs_gate 0
@@ -56,6 +62,7 @@ XWADCN adcn 0 cparasitic c=15f
 .control
 let worst = 0
 let bow_worst = 0
+let clear_worst = 0
 foreach source 50 2000
   alterparam rsrc = $source
   reset
@@ -74,6 +81,22 @@ foreach source 50 2000
     meas tran on find v(outn) at=$&tout
     let level[k] = op - on
     let held[k] = hp - hn
+    let k = k + 1
+  end
+
+  * ---- what the clear leaves of each held value, as PHS closes again ----
+  let k = 0
+  repeat 8
+    let tnext = 62e-9 + 30e-9*k
+    meas tran tclose when v(phs)=0.5*v(vdd) rise=1 td=$&tnext
+    meas tran lp find v(adcp) at=$&tclose
+    meas tran ln find v(adcn) at=$&tclose
+    if abs(held[k]) >= 0.2
+      let left = 100*abs(lp-ln)/abs(held[k])
+      if left > clear_worst
+        let clear_worst = left
+      end
+    end
     let k = k + 1
   end
 
@@ -115,6 +138,7 @@ foreach source 50 2000
 end
 echo "inj_err_pct = $&worst"
 echo "bow_pct = $&bow_worst"
+echo "clear_left_pct = $&clear_worst"
 echo "phs_load_ff = $phs_load_text"
 echo "phsb_load_ff = $phsb_load_text"
 .endc
