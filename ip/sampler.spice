@@ -14,10 +14,10 @@
 * on ADCx, clocked in opposite phase: they take up the charge the switch
 * leaves on the ADC side, so the held value no longer moves with the signal.
 *
-* A clear TG between ADCP and ADCN, on phase C (the last 2.5 ns of reset,
-* before PHS closes), discards the differential charge of the last sample, so
-* that the transfer starts from zero on the ADC side and no held value depends
-* on its predecessor.
+* A clear TG between ADCP and ADCN, on phase C (about 2.5 ns from the end of
+* reset, before PHS closes), discards the differential charge of the last
+* sample, so that the transfer starts from zero on the ADC side and no held
+* value depends on its predecessor.
 
 .subckt sampler OUTP OUTN ADCP ADCN PHS PHSB PHC PHCB VDD VSS
 
@@ -40,14 +40,12 @@ XDPN ADCN PHS  ADCN VDD sg13_lv_pmos w=80u  l=0.13u ng=16 as=16.7p ad=15.2p ps=9
 * ============================================================================
 * Clear, ADCP to ADCN, on PHC
 * ============================================================================
-* 400 mV differential on 1 pF + 15 fF of wire + the junctions above a side,
-* at ss, 1.08 V, -20 C (the TG weakest where both sides meet, near 0.6 V):
-* 0.40 % left after an ideal 2.43 ns pulse (C's width at ff, its shortest),
-* 1.0 % after 2.0 ns, 0.2 % after C at ss (2.72 ns).  Odd finger counts put as many
-* diffusions, and as much junction, on ADCP as on ADCN.  The TG is symmetric
-* between the two nodes, which stand at the same voltage when it opens, so its
-* channel charge splits equally and lands as common mode, which the sampler
-* then overwrites; the held differential does not see it.
+* Sized for about 1 % left of a 400 mV sample after 2 ns at ss, 1.08 V, -20 C,
+* where the TG is weakest (both nodes near 0.6 V).  Odd finger counts put as
+* many diffusions, and as much junction, on ADCP as on ADCN.  The TG is
+* symmetric between the two nodes, which stand at the same voltage when it
+* opens, so its channel charge splits equally and lands as common mode, which
+* the sampler then overwrites.
 XCN  ADCP PHC  ADCN VSS sg13_lv_nmos w=70u  l=0.13u ng=7  as=14.8p ad=14.8p ps=82.96u pd=82.96u ; clear, 10 um fingers, symmetric
 XCP  ADCP PHCB ADCN VDD sg13_lv_pmos w=75u  l=0.13u ng=15 as=15.0p ad=15.0p ps=86.0u pd=86.0u ; clear, 5 um fingers, symmetric
 

@@ -187,35 +187,29 @@ Failures met:
 ### Clear (phase C)
 
 The sampler closed with the transfer onto the ADC's 1 pF, which still held the previous sample
-(architecture, revision 3). A clear TG between ADCP and ADCN, closed on phase C for the last
-2.5 ns of reset, now discards the differential charge of the last sample before PHS closes. It is
+(architecture, revision 3). A clear TG between ADCP and ADCN, closed on phase C for about
+2.5 ns from the end of reset, now discards the differential charge of the last sample before PHS
+closes. It is
 an NMOS of 70 um (7 fingers of 10 um) on PHC and a PMOS of 75 um (15 fingers of 5 um) on PHCB.
 Odd finger counts put as many diffusions, and as much junction, on ADCP as on ADCN, so the TG is
 symmetric between the two nodes; they stand at the same voltage when it opens, so its channel
 charge splits equally and lands as common mode (1.6 mV at tt, 0.4 mV at ss, 2.1 mV at ff below
-VCM), which the sampler then overwrites.
+VCM, in the deck not kept that is described below), which the sampler then overwrites.
 
 Sizing: 400 mV differential on 1 pF + 15 fF of wire + the sampler's junctions a side, at
 ss_1p08V_m20C (the TG weakest where the two sides meet, near 0.6 V), ideal gate pulses with
-0.25 ns edges (a private deck). Left after 2.0 / 2.5 ns: NMOS 30 um with PMOS 35 um 7.6 / 4.6 %,
+0.25 ns edges (a deck not kept). Left after 2.0 / 2.5 ns: NMOS 30 um with PMOS 35 um 7.6 / 4.6 %,
 50/55 um 2.7 / 1.2 %, 70/75 um 1.0 / 0.34 %, 90/95 um 0.38 / 0.10 %. At equal total width a
 larger PMOS share is slightly better (70/95 um 0.60 % against 90/75 um 0.69 % at 2.0 ns). The
 70/75 um TG leaves 0.40 % after 2.43 ns, C's width at ff, its shortest corner, and 0.21 % after
 2.72 ns, its width at ss; 1.0 % after 2.0 ns and 3.0 % after 1.5 ns.
 
-`bash tools/clear_check.sh` (run by hand, not a bench; it writes build/clear_check) drives
-clkgen into the sampler and the ADC's 1 pF, loads +/-200 mV through PHS, holds 57 ns with C open
-and then pulses C from the fall of PHR_RAW, PHS_RAW staying low:
-
-| Corner | Held (mV) | Droop over 57 ns, C open (mV) | Left 1 ns after C (% of held) | C width (ns) |
-|---|---|---|---|---|
-| tt_1p20V_27C | 399.19 | -0.024 | 0.0000 | 2.46 |
-| ss_1p08V_m20C | 398.74 | -0.004 | 0.19 | 2.72 |
-| ff_1p32V_85C | 399.39 | -0.222 | 0.0000 | 2.43 |
-
-The open TG's leakage adds 0.004 mV to the droop at ff (-0.2185 mV without it, on the same
-deck with the previous sampler). The same script solves the eight static states of the raw
-phases by .op: PHC stays below 0.01 mV in all of them.
+The sampler bench ends a reset before each of its frames, so that C runs before the sampler
+closes, and prints clear_left_pct, what the clear leaves of the previous held value as PHS
+closes (section sampler's table below). A deck not kept, driving clkgen into the sampler and the
+ADC's 1 pF with +/-200 mV held for 57 ns with C open, gave a droop of -0.024/-0.004/-0.222 mV
+at tt/ss/ff (0.004 mV of it at ff from the open clear TG) and C widths of 2.46/2.72/2.43 ns; its
+.op of the eight static states of the raw phases left PHC below 0.01 mV in all of them.
 
 The clear TG's junctions load ADCP and ADCN in every phase, which moves the charge split at
 the sampling instant a little. The sampler bench (C open there: PHR_RAW is tied low), `signoff
@@ -535,6 +529,61 @@ settle on the extracted core at ss (`signoff sim signoff/readout.toml settle --c
 before), set by transfer 5 (-FS after -FS); at ff (`--corner ff_1p32V_85C --out
 build/signoff/settle_ff2`) 4.80 % and 6.92 %, the frames after an opposite full scale still short
 at 40 ns with the crossover at 14.8 MHz. The row stays missed (doc/attempts/settling.md).
+That design was superseded by the next subsection's. Its worst transfer is 4 (-FS after +FS) at
+both ss and ff, not 5: the settle deck of this revision, run on the core of commit eda46a8, reads
+transfers 2-5 at 0.088/0.042/0.429/0.144 % at ss and 0.240/0.057/1.073/0.124 % at ff, with 24 and
+34 ns of slewing in transfer 4 (`signoff sim signoff/readout.toml settle --corner
+ss_1p08V_m20C,ff_1p32V_85C -j 2 --samples 0` in a work tree at eda46a8 with this revision's
+benches/settle.sp).
+
+### Settling at every corner: pull-down, trim hold, clear
+
+Three large-signal causes kept the drawn core from settling at ss and ff (design review, C3-C5).
+The core now has:
+
+- A shorter stage-3 NMOS: 6/0.4 um instead of 4/0.6 um, the same gate area, with its reference
+  copies XQN (6/0.4 um) and XQD (4/0.4 um, two thirds of a copy). At the NMOS-gate ceiling that
+  driver B sets (its current times its load, about 0.37 V at ff) the device pulls down about 1.5
+  times the current of the longer one. The stage-3 PMOS stays at 1/0.45 um, since a stronger PMOS
+  rang at ss.
+- A hold switch in each trim (dztrim): the integrator's two output devices, XOB sourcing into the
+  hold node VH and XMAC sinking from it, reach their supplies only while the trim samples. XHSP
+  (0.5/0.13 um) sits in XOB's source and XHSN (0.5/0.13 um) in XMAC's, between XMAC and its
+  degeneration, so that outside sampling no switched node touches VH. Always-on copies (XHRP in
+  the sum diode's source, XHRN in the return mirror's) keep both mirrors at 1:1. The deadzone found
+  in reset then holds through a transfer of any length.
+- The sampler's clear (section sampler, Clear; section Clock generator), so that a transfer starts
+  from zero on the ADC side instead of from the previous sample.
+
+settle on the extracted core (`signoff sim signoff/readout.toml settle --corner
+tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 3 --samples 0`, commit 4279eb2 merged with the
+clear); each figure the worst of transfers 2-5:
+
+| Figure | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C |
+|---|---|---|---|
+| Settling error at the sampling instant (%) | 0.028 | 0.042 | 0.027 |
+| Slewing, phase X to within 2 % of the final value (ns) | 12.0 | 18.0 | 19.2 |
+| Overshoot after the sampler has closed (%) | 1.39 | 2.70 | 0.025 |
+| Hold nodes' move over a 400 ns transfer (mV) | -2.2 | -6.9 | -0.58 |
+| ... of it after the sampling instant (mV) | +0.33 | -1.45 | +1.90 |
+| Settled values of equal input, largest difference (uV) | 6.0 | 72.5 | 27.7 |
+| Balance code | 32 | 43 | 18 |
+
+The same deck on the core of commit eda46a8 read 0.429 % (ss) and 1.073 % (ff), 24 and 34 ns of
+slewing, hold nodes moving up to 590 mV over a 400 ns transfer and settled values of equal input
+768 and 177 uV apart. The hold nodes now step by a few mV while stage 2 slews, through the trim
+units' gates (their drains, the stage-2 nodes, swing to the rails and take the units into
+triode), and then stay within 2 mV to the end of a 400 ns transfer. Slewing ends in 18-19 ns at ss
+and ff, against a target of about 15 ns: the stage-3 PMOS (1/0.45 um) slews the rising side at ss,
+and the sampler closes 1.4-1.6 ns later in the transfer than before, because it waits for the
+clear. The overshoot stretch row is read after the sampler has closed; what it reads at ss is the
+loop's own ringing at 56 deg of margin, which is the next revision's.
+
+iq and stab on the same core (`signoff sim signoff/readout.toml iq stab --corner
+tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 4 --samples 0`): Iq +0.32/-0.98/+3.51 % at tt/ss/ff;
+loop_pm 68.4/56.4/78.8 deg at 33.2/47.2/20.8 MHz, cm_pm 65.3/56.6/76.3 deg, reg_pm at least
+70.5 deg (the trim loops 72.4 deg at ss). The shorter NMOS and the hold switches leave the loop's
+crossover and margin within 0.5 deg and 1.3 MHz of the previous core's.
 
 ### Design failures met
 
@@ -592,6 +641,28 @@ The trimmed core:
   stage-1 outputs then gave 65.1 deg but moved the fast corner's crossover from 21.4 to 14.8 MHz
   and settling at ff to 4.80 %, so it was taken out again: loop_pm at ss stays at 56.9 deg
   (doc/attempts/loop_pm.md, attempts 12 and 13; doc/attempts/settling.md, attempt 4).
+
+The drawn core, revision 3 (design review, C3-C6):
+- Transfers after an opposite full scale started 61-63 % of full scale on the wrong side (C3).
+  Cause: the sampler closed onto the ADC's 1 pF still holding the previous sample, so the
+  amplifier slewed 1.6 steps; in 10 MS/s frames the held value followed its predecessor. Fix: the
+  clear phase C shorts ADCP to ADCN before the sampler closes (section sampler).
+- Slewing took 24 ns at ss and 34 ns at ff (C4; settle on the core of commit eda46a8, above).
+  Cause: one stage-3 device a corner, the
+  1/0.45 um PMOS at ss (31 uA, gate at the rail) and the 4/0.6 um NMOS at ff (33 uA at a gate
+  ceiling of 0.37 V). Fix: the NMOS 6/0.4 um with its copies; with the clear, 18-19 ns.
+- A 400 ns transfer moved a trim's hold node by up to 0.59 V and its side's Iq fourfold, so the
+  settle bench's reference drifted by 0.55-0.77 mV at ss (C5). Cause: the trims held their inputs
+  but kept integrating the held error into VH. Fix: hold switches at the output devices' sources.
+  A first hold switch, a TG between the output devices' drains and VH, left the drains to rail
+  during the transfer and put 13-15 mV back on VH when it closed (a copy of the settle deck with
+  more probes, not kept); a second, under XMAC's 110 kohm degeneration, let XMAC charge the
+  resistor's node from VH, -11 to -14 mV over 400 ns at tt (settle). Fix: the switch between XMAC and its
+  degeneration.
+- The overshoot row read 4.9 % at tt and 6.7 % at ff (C6). Cause: the 0.1 ns edge of the
+  sampler's connection onto the previous sample. Fix: the clear removes it, and settle reads the
+  overshoot only after the sampler has closed.
+
 
 ## ra_core layout
 
@@ -819,7 +890,7 @@ instead, and only the sampler waits for it:
   the split node's input; PHC, PHCB are driven as the other phases (split inverter 1.2/2.8 um,
   inverter and always-on TG 1.6/3.8 and 1.6/3.6 um, equal final drivers 4/10 um, 20 fF of wire
   each). In every static state both NAND inputs are complementary, so C is open (.op of the
-  eight states in tools/clear_check.sh); on the edges into reset (PHR_RAW rising) the
+  eight states in a deck not kept, section sampler); on the edges into reset (PHR_RAW rising) the
   short-L side goes low first, so C does not pulse (the bench's c_idle_mv, 1.1-2.4 mV).
 - PHS = PHS_RAW & !AZ' & !PHR' & !C', a NAND3 (1.2 um devices); C' comes from PHCB through two
   inverters as AZ's (0.4/1 um, L = 0.65 um). PHS_RAW sits nearest the output, with its PMOS at
@@ -830,7 +901,7 @@ instead, and only the sampler waits for it:
 
 Figures from the schematic, `signoff sim signoff/readout.toml clkgen --corner
 tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 2 --samples 0 --out build/signoff/clkgen_c`, ns; in
-brackets the same bench on the previous clkgen (this branch's parent, same extracted core):
+brackets the same bench on the previous clkgen (commit 21009e7, same extracted core):
 
 | corner | gap_min | gap_max | phs_off | c_width | c_start | c_phs_gap | c_edge | c_skew | phc/phcb load (fF) | clkgen_uw |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -843,7 +914,7 @@ of the three edges, and the least gap of all: gap_min is now this gap). edge_max
 skew_max_ns are as before (0.278 / 0.071 at tt, 0.396 / 0.097 at ss, 0.228 / 0.061 at ff), as
 are every other load. (The first table of this section predates the drawn core: on its AZ load,
 106 fF against the 50 fF that AZ's drivers were sized for, the widest skew is AZ's at R -> T,
-71 ps at tt, and gap_min was 0.860 / 1.152 / 0.723 ns before C.) In a private deck of clkgen with lumped loads, AZ's and PHR's edges moved
+71 ps at tt, and gap_min was 0.860 / 1.152 / 0.723 ns before C.) In a deck of clkgen with lumped loads (not kept), AZ's and PHR's edges moved
 by at most 0.8 ps, PHX's rise by at most 2.1 ps and PHS's fall by at most 0.3 ps. PHS now closes
 3.60 ns (ss 4.33, ff 3.33) after the raw phases' R -> T edge, 1.46 ns (1.39, 1.55) later than
 before, which is what the transfer onto the ADC loses. clkgen draws 6-8 uW more, more than C's
