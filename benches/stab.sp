@@ -60,27 +60,27 @@ XWEXC EXC 0 cparasitic c=10f
 * stab builds the core from its subcircuits, so it can't take the extracted
 * netlist. Each net of the core carries instead the total wiring capacitance
 * that the extraction gives it (signoff run signoff/ra_core.toml, pex netlist
-* of the drawn core, 212.9 x 356.9 um), to ground.
+* of the drawn core, 213.8 x 393.0 um), to ground.
 XXINP  INP        0 cparasitic c=45f
 XXINN  INN        0 cparasitic c=41f
-XXOUTP OUTP       0 cparasitic c=5.5f
-XXOUTN OUTN       0 cparasitic c=6.2f
+XXOUTP OUTP       0 cparasitic c=7.5f
+XXOUTN OUTN       0 cparasitic c=7.8f
 XXTAIL XAMP.TAIL  0 cparasitic c=64f
 XXX1P  XAMP.X1P   0 cparasitic c=55f
 XXX1N  XAMP.X1N   0 cparasitic c=55f
-XXGPP  GPP        0 cparasitic c=23f
-XXGPN  GPN        0 cparasitic c=24f
-XXGNP  GNP        0 cparasitic c=27f
-XXGNN  GNN        0 cparasitic c=27f
+XXGPP  GPP        0 cparasitic c=24f
+XXGPN  GPN        0 cparasitic c=25f
+XXGNP  GNP        0 cparasitic c=26f
+XXGNN  GNN        0 cparasitic c=28f
 XXCMC  CMC        0 cparasitic c=3.8f
-XXCP   VCTRLP     0 cparasitic c=119f
-XXCN   VCTRLN     0 cparasitic c=93f
-XXBP   CMCREF     0 cparasitic c=233f
-XXGP   VGPREF     0 cparasitic c=94f
-XXGN   VGNREF     0 cparasitic c=115f
-XXXR   XREF       0 cparasitic c=40f
-XXHP   THP        0 cparasitic c=92f
-XXHN   THN        0 cparasitic c=89f
+XXCP   VCTRLP     0 cparasitic c=121f
+XXCN   VCTRLN     0 cparasitic c=116f
+XXBP   CMCREF     0 cparasitic c=164f
+XXGP   VGPREF     0 cparasitic c=119f
+XXGN   VGNREF     0 cparasitic c=108f
+XXXR   XREF       0 cparasitic c=36f
+XXHP   THP        0 cparasitic c=82f
+XXHN   THN        0 cparasitic c=74f
 
 * ---- trim sampling: on for the first operating point, then held -------------
 VSMP SAMPLE 0 {vdd}

@@ -262,3 +262,56 @@ made it.
      - power at tt
      - CI run of commit 373df16: power 465.6 uW on VDD at tt (limit 500 uW); the stage-2 pole was
        raised by a doubled driver B on half its load, not by a lower PMOS-gate load.
+   * - C3
+     - The sampler closes with the transfer onto the ADC's 1 pF, which still holds the previous
+       sample: transfers after an opposite full scale start 61-63 % of full scale on the wrong
+       side, and in 10 MS/s frames a held value depends on its predecessor by 0.16-0.19 % at ss.
+     - high
+     - A clear TG between ADCP and ADCN in the sampler on phase C, made by clkgen for about
+       2.5 ns from the end of reset; the sampler closes only after C has opened. The sequencer
+       has no edge before the end of reset, so C follows it rather than ending it, and the
+       transfer keeps its length.
+     - settle after both predecessors at every corner; frame_memory (convert, four frames) at
+       every corner; phase_gaps includes PHS on against C off; the sampler bench's
+       clear_left_pct
+     - settle on the extracted core, commit 9383b94 (``signoff sim signoff/readout.toml settle
+       --corner C --samples 0``): 0.028/0.042/0.027 % at tt/ss/ff, against 0.070/0.429/1.073 %
+       before (CI run of 765ba4e); clkgen: PHS closes 0.61-1.04 ns after C opens, C 2.43-2.72 ns
+       wide.
+   * - C4
+     - Slewing is limited by one stage-3 device a corner: the 1/0.45 um PMOS at ss, the 4/0.6 um
+       NMOS at ff (a gate ceiling of 0.37 V); slewing lasts 24 ns at ss and 34 ns at ff.
+     - high
+     - Stage-3 NMOS and its reference copies 6/0.4 um, the same gate area; the PMOS kept small.
+     - settle prints the slewing time of each transfer
+     - settle, commit 9383b94: slewing 12.0/18.0/19.2 ns at tt/ss/ff; Iq +0.32/-0.98/+3.51 %
+       (iq).
+   * - C5
+     - The trims keep integrating their held error through the transfer: over a 400 ns transfer a
+       hold node moves up to 0.59 V and the settle bench's reference drifts by 0.77 mV at ss.
+     - high
+     - Each trim's output devices reach their supplies through hold switches at their sources,
+       closed only while the trim samples.
+     - settle prints the hold nodes' move and the settled values of its equal-input transfers
+     - settle, commit 9383b94: hold nodes within 2 mV from the sampling instant to 400 ns;
+       settled values of equal input within 6/73/28 uV at tt/ss/ff (768/177 uV at ss/ff on the
+       core of eda46a8).
+   * - C6
+     - The overshoot row reads the 0.1 ns edge of the sampler's connection (4.9 % at tt, 6.7 %
+       at ff), not the amplifier's step.
+     - low
+     - The clear removes the edge; settle reads the overshoot only after the sampler has closed.
+     - overshoot (stretch) at every corner
+     - settle, commit 9383b94: 1.39/2.70/0.025 % at tt/ss/ff; the 2.7 % at ss is the loop's
+       ringing at 56.4 deg of margin.
+   * - V3
+     - A top-plate-sampling SAR ends its conversion with its top plates near each other, so a
+       clear then discards nothing, and its bottom-plate reset at the next acquisition puts the
+       previous sample back.
+     - medium
+     - The interface is stated: the ADC samples at PHS's fall and has returned its array to the
+       sampling state before C begins, about 60 ns after the sampling instant and 40 ns after
+       VALID (later than the 55 and 37 ns first planned, because C follows the end of reset).
+     - the README's ports section; settle and convert hold the last sample on the testbench's
+       1 pF a side, which stands for that state
+     - Stated in the README, section Ports.

@@ -33,7 +33,7 @@ N = "XTRIMN/X"   # side N's trim
 # always-on switch, its copy XMAC with the hold switch at its source, the off
 # switch on VH, then XOB with its hold switch and the hold capacitor; NMOS
 # and resistors on one substrate tap run, PMOS in one well
-TRIM_OUT = ["RMA", "HRN", "MA", "RMAC", TAP, "HSN", "MAC", "OFH", TAP, "OB", "HSP", "CH"]
+TRIM_OUT = ["RMA", "HRN", "MA", "RMAC", TAP, "HSN", "MAC", TAP, "OFH", "OB", "HSP", "CH"]
 
 # Rows from the bottom, each a list of devices; "ABBA:name" interleaves a pair
 ROWS = [

@@ -18,14 +18,14 @@ sequencer complete the IP.
                                                                     │
                 ┌─────────────── caps: Cf 600 fF ─────────────────┐ │
    INP, INN ──► ra_core: stage 1 ─ stage 2 ─ stage 3 ─► OUTP, OUTN ─┴─► sampler ─► ADCP, ADCN
-                  │  (auto-zero)   (drivers)  (VDDOP, VDDON, VSSO)      (1 pF ADC each)
+                  │  (auto-zero)   (drivers)  (VDDOP, VDDON, VSSO)   (clear on C) (1 pF ADC each)
                   │       ▲ VCTRLP, VCTRLN                  │
                   │   dzreg: replica, two error amplifiers ◄─ IBIAS
                   └── CMC ◄── cmfb (SC) ◄── OUTP, OUTN, VCM; resetsw: OUTP, OUTN to VCM
                      cmcmp: sign of the output common mode ◄── OUTP, OUTN, VCM
    CLK, RSTN, EN ─► seq (SystemVerilog, kit cells) ─► raw phases, HOLD, EN_BIAS, EN_AMP
                      │  calibration: CMCLK ─► cmcmp ─► CMDEC ─► CMCODE, CMHALF ─► cmbal
-                     ─► clkgen ─► AZ, PHR, PHX, PHS and complements; READY, VALID
+                     ─► clkgen ─► AZ, PHR, PHX, PHS, C and complements; READY, VALID
 ```
 
 The blocks are hand-written SPICE subcircuits in ip/, one a file; `frontend` holds every analog
@@ -121,7 +121,7 @@ Two commands do everything on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (calibration from EN, then three full-scale frames at 10 MS/s, logic in the loop) and writes doc/frame.png |
+| `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (calibration from EN, then four full-scale frames at 10 MS/s, logic in the loop) and writes doc/frame.png |
 | `make test` | builds the sizing tables, the logic and the core's layout from source, runs the Python tests and the sequencer's Icarus bench, then `signoff run` whole on each configuration in signoff/, side by side (readout.toml, the whole front end with the extracted core; ra_core.toml, the drawn ring-amplifier core alone), prints each run's output when it ends, then signoff/pending and the wall times, and exits non-zero if any run fails |
 
 `make tables` alone writes the gm/ID and inverter tables to build/tables; `make layout` writes
@@ -153,3 +153,12 @@ The top level (`readout`) has these ports.
 | CMCODE0-CMCODE5, CMHALF | output | common-mode balance code found in calibration, and its half step; for test |
 
 A positive ΔC (the P arm larger) gives a negative ADCP − ADCN, about −4.0 mV/fF at tt.
+
+The ADC samples ADCP − ADCN at the fall of the sampler phase PHS, 0.3 to 0.7 ns after the clock
+edge that ends a frame. Before phase C of the next frame it must have converted and returned its
+capacitor array to the sampling state: C begins when that frame's reset ends, about 60 ns after
+the sampling instant and about 40 ns after VALID rises. C then shorts ADCP to ADCN for 2.4 to
+2.7 ns, which discards the differential charge that the array holds in that state, and the
+sampler closes 0.6 to 1.0 ns after C has opened. The testbenches' 1 pF per side, holding the
+last sample, stands for that state. A top-plate-sampling SAR whose array returns to the sampling
+state after C begins would put the previous sample back and undo the clear.

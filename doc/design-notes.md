@@ -687,15 +687,16 @@ layout/plot.py draws doc/ra_core_layout.png from it.
   integrator-output row are mirror images to 0.01 um). The rest (trim amplifiers, replica,
   references, bias) follows in rows of at most 100 um of devices, resistors longest first, PMOS in
   wells of their own bulk net.
-- Integrator output and hold switch: the row above stage 3's NMOS holds XTRIMP's group on the left
-  and XTRIMN's mirrored on the right, each in the order XRMA, XMA, XRMAC, XMAC, XOFH, XHSN | XHSP,
-  XOB, XCH (NMOS and resistors on substrate taps, PMOS in one VDD well). The hold switch's two
-  halves XHSN and XHSP stand side by side on either side of the well edge, with the integrator's
-  output devices XMAC and XOB beside them on VHI and the off switch XOFH and the hold capacitor XCH
-  beside them on VH; the two hold capacitors stand back to back in the middle, and each side's hold
-  switch stands one row above its own sampling switches. XMA and XRMA, the return mirror that XMAC
-  copies, sit beside their copy. The row is 41.9 um tall for the 40.5 um degeneration resistors
-  XRMA and XRMAC, and 183 um wide.
+- Integrator output and hold switches: the row above stage 3's NMOS holds XTRIMP's group on the
+  left and XTRIMN's mirrored on the right, each in the order XRMA, XHRN, XMA, XRMAC, XHSN, XMAC,
+  XOFH | XOB, XHSP, XCH (NMOS and resistors on substrate taps, PMOS in one VDD well). Each hold
+  switch stands beside the output device whose source it switches (XHSN beside XMAC and its
+  degeneration XRMAC, XHSP beside XOB), the return mirror XMA with its always-on switch XHRN and
+  degeneration XRMA beside their copy, the off switch XOFH and the hold capacitor XCH on VH; the
+  two hold capacitors stand back to back in the middle, and each side's group stands one row
+  above its own sampling switches. The sum diode XLB and its always-on switch XHRP, which keep
+  the row within 100 um, stand with the rest of the trim amplifier. The row is 41.9 um tall for
+  the 40.5 um degeneration resistors.
 - Taps. Each run of devices on one tap net gets a tap at both ends and at least every 12 um, so
   that no diffusion is more than 20 um from a tap (LU.a, LU.b); ntaps span the row's PMOS height,
   so that their buried-n layer joins the one that the rules derive from the well (NBL.c, NBL.d).
@@ -1024,8 +1025,9 @@ at tt; C0 = 0.9 pF at ss and 1.1 pF at ff are the largest needs over the capacit
 within 17 mV of VCM in every run, against +/-30 mV. settle's common mode runs 2-6 mV above the
 sequencer's (section Benches: its search frame starts from the hold's operating point), which is
 why settle finds a code one step below convert's at each corner. The overshoot row, a stretch row,
-is missed at tt and ss; it is set by the frames that begin with the ADC capacitors holding a
-same-sign value (section Benches).
+was missed at tt and ss in these runs. It read the 0.1 ns edge of the sampler's connection onto
+the previous sample (design review, C6), not the amplifier's step; settle now reads it after the
+sampler has closed onto the cleared ADC capacitors (section ra_core, settling at every corner).
 
 ## Benches
 
@@ -1081,7 +1083,7 @@ same-sign value (section Benches).
 - power prints p_vexc_uw, the power drawn at the VEXC pin, beside p_uw (VDD only).
 - settle's sampled values depend on the step ceiling at the slow corner. Runs of the settle deck
   on the extracted core at ss_1p08V_m20C (`signoff sim` on private copies of the deck, one
-  ceiling each) read transfer 4 (+FS after +FS) at its sampling instant as 362.194 mV with a
+  ceiling each) read transfer 4 (-FS after +FS) at its sampling instant as 362.194 mV with a
   0.05 ns ceiling, 362.189 mV with 0.1 ns, 362.147 mV with 0.3 ns and 361.602 mV with 1 ns
   (settling error 0.425, 0.427, 0.439 and 0.588 %); the values 2 ns before each 400 ns
   transfer ends agree within 10 uV at every ceiling, and at tt_1p20V_27C the sampled values

@@ -54,6 +54,13 @@ the frames after an opposite full scale are still short at the sampling instant 
 ff. The next attempt should lower the slow corner's crossover without the fast corner's, or
 give stage 3 more drive than its quiescent bias, not lower A1 at every corner.
 
+The cause given above for transfer 5 was not the whole story. The trims kept integrating their
+held error through each 400 ns transfer, so the settle bench's reference values moved with the
+transfer's history (design review, C5), and the transfers after an opposite full scale started
+on the wrong side, because the sampler closed onto the ADC capacitors that still held the
+previous sample (C3). On the kept design of attempt 4 the worst transfer is 4 (-FS after +FS) at
+both ss and ff (section Revision 3 below).
+
 Attempt 4 drops the resistor between the stage-1 outputs, so that the fast corner keeps its
 crossover (21.3 MHz at ff against 14.8 MHz with it). It ran on a copy of this design with that
 one device removed, drawn and extracted again (`make layout`, then `signoff sim
@@ -75,3 +82,39 @@ missed by seed 1). The CI run of commit 765ba4e, whose settle deck runs a 1 ns s
 breakpoints every 0.3 ns over the first 45 ns of each measured transfer (doc/design-notes.md,
 section Benches), reads 0.070 %, 0.429 % and 1.073 %, and 0.040 to 0.150 % over the ten seeds;
 the design did not change.
+
+## Revision 3: pull-down, trim hold, clear
+
+The review of the corners (design review, C3-C5) decomposed the settle bench's transfers on the
+design of attempt 4. This revision's settle deck, which also prints the slewing time and the
+trims' hold nodes, reads that design (commit eda46a8, in a separate work tree, `signoff sim
+signoff/readout.toml settle --corner ss_1p08V_m20C,ff_1p32V_85C -j 2 --samples 0`) as follows.
+
+| Transfer | ss error / slewing | ff error / slewing |
+|---|---|---|
+| 2, +FS after -FS | 0.088 % / 24.0 ns | 0.240 % / 28.2 ns |
+| 3, +FS after +FS | 0.042 % / 9.2 ns | 0.057 % / 16.5 ns |
+| 4, -FS after +FS | 0.429 % / 23.7 ns | 1.073 % / 33.9 ns |
+| 5, -FS after -FS | 0.144 % / 10.7 ns | 0.124 % / 17.8 ns |
+
+The hold nodes moved by up to 590 mV over a 400 ns transfer at ss, and the settled values of
+equal input differed by 768 uV at ss and 177 uV at ff. Each attempt below ran `signoff sim
+signoff/readout.toml settle --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 3 --samples 0` on
+the extracted core (`make layout` first).
+
+| Attempt | Change | tt | ss | ff | Slewing, worst (ns) |
+|---|---|---|---|---|---|
+| 5 | stage-3 NMOS 6/0.4 um with its copies; a TG between the trim integrator's output and VH (commit 21009e7) | 0.018 % | 0.292 % | 0.074 % | 21.5 (ff) to 24.0 (ss) |
+| 6 | the hold switch at the output devices' sources, above XMAC's degeneration (commit 4279eb2) | 0.029 % | 0.282 % | 0.079 % | 23.2 (ff) to 23.9 (ss) |
+| 7 (kept) | attempt 6 with the sampler's clear, phase C (commit 9383b94) | 0.028 % | 0.042 % | 0.027 % | 12.0 (tt) to 19.2 (ff) |
+
+Attempts 5 and 6 bring ff under the limit: the shorter NMOS pulls down faster at the NMOS-gate
+ceiling, and slewing at ff falls from 34 to 22-23 ns. At ss the transfers after an opposite full
+scale still slew 24 ns and miss. The hold switch of attempt 5 left the integrator's output node
+to rail during the transfer and put 13-15 mV back on VH when it closed again; attempt 6 moves the
+switch to the output devices' sources (design notes, section ra_core). Attempt 7 clears the ADC
+capacitors before the sampler closes, so that every transfer starts from zero on the ADC side:
+all four transfers then slew in 12 ns at tt, 18 ns at ss and 18-19 ns at ff, and the row is met
+at the three corners. The overshoot stretch row, read after the sampler has closed, is 2.7 % at
+ss (the loop's ringing at 56.4 deg of margin) and 1.4 % at tt.
+
