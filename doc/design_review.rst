@@ -201,7 +201,7 @@ made it.
        long resets.
      - convert (function), settle with both predecessors
      - Auto-zero switches NMOS 8 um / PMOS 4 um leave 1.6 to 7 uV at the end of a 60 ns reset at ss
-       (private deck); CI run of commit 373df16: function 0.159 % at ss (was 2.31 % with the small
+       (a deck not kept); CI run of commit 373df16: function 0.159 % at ss (was 2.31 % with the small
        switches), what is left following settling (listed); 0.155 % in the CI run of 765ba4e.
    * - M6
      - The excitation muxes draw 63-69 uW from VEXC, which the README counted nowhere.

@@ -149,7 +149,7 @@ of the 800 mV span). Figures from the schematic, `signoff sim signoff/readout.to
 | ss_1p08V_m20C | 0.35 | -0.34 / -0.26 | 0.036 | 4.53 / 0.084 |
 | ff_1p32V_85C | 0.27 | -0.12 / +0.21 | 0.075 | 9.52 / 0.125 |
 
-In the front end the same figure comes from a private copy of the settle deck (not committed)
+In the front end the same figure comes from a copy of the settle deck (not kept)
 that reads OUTP - OUTN 0.3 ns before PHS falls and ADCP - ADCN 5 ns after, at +/-400 mV: +0.14 %
 at tt (7.41 % without dummies), -0.008 % at ss (5.10 %) and +2.2 % at ff (9.5 %). At ff the output
 common mode is 189 mV below VCM (the row output_cm), so one side swings down to 0.2 V, where the
@@ -162,12 +162,12 @@ the held values are +399.56, -399.56 and -399.56 mV (+/-428.5 mV before) for out
 --corner C --samples 0`) gives 0.037 % at tt (0.076 % before) with a gain of -3.99 mV/fF, 0.016 %
 at ss and 0.130 % at ff (0.072 % before). At ff the outputs swing about a common mode 189 mV below
 VCM, where the front end's injection is 2.2 % (above); with the capacitor corner at typical (a
-private configuration) ff gives 0.049 %.
+configuration not kept) ff gives 0.049 %.
 
 Costs. The sampler's gate charge over a full swing is 400-410 fF on PHS and 405-415 fF on PHSB at
 tt (about 250 fF before the dummies), and the clock generator's drivers grew to match. The closed
-sampler with the ADC's 1 pF presents 1.61-1.66 pF to each output (0.4, 0.6 and 0.8 V, tt, a
-private .ac deck), against 1.42-1.47 pF before, so the output load in transfer grows by about
+sampler with the ADC's 1 pF presents 1.61-1.66 pF to each output (0.4, 0.6 and 0.8 V, tt, an
+.ac deck not kept), against 1.42-1.47 pF before, so the output load in transfer grows by about
 0.19 pF. With the present common-mode offset at ff, the settle bench's error there rose from
 0.36 % to 0.99 %; with the capacitor corner at typical it is 0.0022 % (0.0008 % before).
 
@@ -335,7 +335,7 @@ steering), `dztrim` (the deadzone trim of one side), `dzreg` (bias, references, 
 amplifiers) and `ra_core`, which joins them and makes the trims' sampling signal. Figures below are
 from the schematic; each names the command that printed it. "iq", "core", "stab", "startup", "noise"
 and "settle" stand for `signoff sim signoff/readout.toml BENCH --corner C --samples 0`
-(`signoff/ra_core.toml` for core) at the corners named; "private" marks a copy of a bench under
+(`signoff/ra_core.toml` for core) at the corners named; "not kept" marks a copy of a bench under
 build/ with extra measures, never committed.
 
 ### Sizing
@@ -345,7 +345,7 @@ of the units on CMC). At 70 uA a side, the tables give gm/ID 20 at 2.04 uA/um fo
 uA/um for the PMOS at L = 0.13 um, so the NMOS is 48 um (1.5 uA/um) and the PMOS 96 um (0.73 uA/um),
 in fingers of 6 um. The PMOS bulks sit on the tail for about 40 mV of headroom. A1 is 24.5 dB at tt,
 26.2 dB at ss and 23.1 dB at ff (stab), and stage 1's pole sits at 118/104/123 MHz at tt/ss/ff
-(private copy of the stab deck).
+(a copy of the stab deck, not kept).
 
 Stage 2 drives each stage-3 gate from stage 1's output through an NMOS of stage 1's length (14/0.13
 um, ng = 2), so that its current follows stage 1's, which IBIAS fixes. Each driver has a rhigh
@@ -356,7 +356,7 @@ VDD; driver B loads the NMOS gate with 0.5/11.7 um (38 kohm) to VSS and is fed b
 (16/0.5 um) that carries its input's current plus the load's quiescent current. A2 is 12.5/12.6/12.1
 dB for the PMOS gate and 9.4/10.9/6.9 dB for the NMOS gate at tt/ss/ff (stab).
 
-The stage-2 poles are the loads against the stage-3 gate nodes. A private copy of the stab deck
+The stage-2 poles are the loads against the stage-3 gate nodes. A copy of the stab deck (not kept)
 reads, at tt, the phase of the stage-2 transfer against its DC inversion: the PMOS-gate path lags
 7.9 deg at 40 MHz and 11.4 deg at 60 MHz, because the source bypass's zero (125 MHz) offsets most of
 its pole; the NMOS-gate path, with the 4/0.6 um stage-3 NMOS on its 38 kohm load, lags 38.2 deg at
@@ -370,7 +370,7 @@ Stage 3 is a 1/0.45 um PMOS and a 4/0.6 um NMOS on VDDOP/VDDON and VSSO. At the 
 = 1.67 uA (1.725 uA simulated) the PMOS runs at 1.7 uA/um, gm/ID 13 by the L = 0.45 um table, and
 the NMOS at 0.43 uA/um, gm/ID 21-22 between the 0.45 and 0.7 um tables; the operating point gives
 gm/ID 12.7 (PMOS) and 24.9 (NMOS), Gm3 = 22 + 43 uS a side at tt; 13.9 and 29.2 at ss, 11.5 and 21.0
-at ff (private copy of the stab deck). The NMOS is wide and long for its pull-down drive at a low
+at ff (a copy of the stab deck, not kept). The NMOS is wide and long for its pull-down drive at a low
 gate voltage; the PMOS is short and narrow for the stage-2 pole.
 
 The replica (dzreg) carries a quarter of one stage-1 side, never switched, whose trip point XREF
@@ -409,7 +409,7 @@ run.
 
 The auto-zero switch of each side is an 8/0.13 um NMOS with a 4/0.13 um PMOS. At ss_1p08V_m20C the
 summing node sits at 0.48 V, where the PMOS barely conducts and the NMOS has 0.6 V of gate drive, so
-the NMOS sets the time constant C_in (R_on + 1/gm1). A private deck (the settle deck's phases with
+the NMOS sets the time constant C_in (R_on + 1/gm1). A deck not kept (the settle deck's phases with
 four 60 ns resets after alternating full-scale transfers, reading X1 - IN 1 ns before AZ falls)
 gives at ss_1p08V_m20C:
 
@@ -421,7 +421,7 @@ gives at ss_1p08V_m20C:
 | 8 / 4 (kept) | 1.6, 1.9, 7.0, 5.7 |
 
 The alternating part of the held summing-node voltage is common mode (95 uV on each side, 0.5 uV
-differential) and the same for every size. Gate capacitance, from a private AC deck on the core
+differential) and the same for every size. Gate capacitance, from an AC deck (not kept) on the core
 bench in reset: AZ 124 fF at tt and 93 fF at ss (both sides' NMOS switches and the sampling NOR),
 AZB 89 fF at tt and 81 fF at ss.
 
@@ -440,7 +440,7 @@ transient operating point failed), so that run printed no row figure.
 
 Each device's threshold (MOS, sigma = 3.9 or 2.2 mV um / sqrt(W L)) or resistance (rhigh, 5 % um /
 sqrt(W L)) was moved by one sigma alone in the stab bench's hold configuration (trims sampling,
-every loop closed), and side P's Iq read from the operating point at tt_1p20V_27C (private deck,
+every loop closed), and side P's Iq read from the operating point at tt_1p20V_27C (a deck not kept,
 schematic; 43 devices: side P, its trim and the shared regulation). The linear sum gives sigma(Iq) =
 5.9 % for side P against the 6 % target; the ten-seed runs above read 8.4 % and 7.0 %, which also
 hold mobility, width and length variation and the spread of ten samples.
@@ -470,7 +470,7 @@ which the stage-2 pole limits on the PMOS side, and longer summing devices in th
 
 ### Off state
 
-With EN_BIAS and EN_AMP low (private operating point of the core bench, AZ and HOLD low, at tt and
+With EN_BIAS and EN_AMP low (an operating point of the core bench, not kept, AZ and HOLD low, at tt and
 ss): IBIAS, VT, VHMID, VGNREF, the stage-3 NMOS gates and VH sit at VSS; VBP (CMCREF), VPREF,
 VGPREF, VCTRLP, VCTRLN and the stage-3 PMOS gates at VDD; the trims' held inputs follow their gates
 and references to the rails. The cascode sources below the off mirrors (NB0, NIRP, NIRD) and the
@@ -496,7 +496,7 @@ the 5 uA the bench's IBIAS source pushes into the grounded IBIAS node.
 ### The drawn core's loop
 
 With the extraction's wiring as stab's bench loads, the core lost 9 deg at ss (52.7 deg at 43.9
-MHz). A private copy of the stab deck reads the phase of each stage at the crossover at ss: stage
+MHz). A copy of the stab deck (not kept) reads the phase of each stage at the crossover at ss: stage
 1 lags 22 deg, the PMOS-gate path 25 deg and the NMOS-gate path 50 deg. The NMOS-gate path carries
 most of the loop gain and the slowest pole: its 38 kohm load against the stage-3 NMOS gate, the
 coarse source, the trim mirror and 23-27 fF of wiring. The core now has:
@@ -765,7 +765,7 @@ against 2.6 us allowed).
 The static hold is 8 cycles. The start-up bench shows why that is enough: the Iq loop settles
 while stage 3 is off in the start-up reset (VCTRLP and VCTRLN reach their final values before
 600 ns), and Iq is within 0.1 % of its final value 150 ns after the hold begins, at tt and at ss
-(private deck of the start-up bench, 3 us). A short hold also keeps convert, which simulates
+(a copy of the start-up bench, not kept, 3 us). A short hold also keeps convert, which simulates
 everything from EN with the logic on transistors, near 2.5 us of simulated time.
 
 VALID is loaded with CMHALF at the edge that ends c0 and cleared at c3. It therefore rises 20 ns
@@ -792,7 +792,7 @@ Failures met:
 - Yosys names such as `_000_` became bare numbers, and a net named 0 is ground in SPICE. Fix:
   names not starting with a letter get an `n` prefix.
 - Icarus rejects the specify blocks of the kit's cell Verilog ("ifnone with an edge-sensitive
-  path"). The private gate-level run strips them and ties each delayed_ net to its pin.
+  path"). The gate-level run (not kept) strips them and ties each delayed_ net to its pin.
 
 ## Clock generator
 
@@ -948,7 +948,7 @@ The switches, clkgen and sampler benches ran once at the crossings that the spec
 ranges allow, from the schematic: slow and cold at 1.32 V (`signoff sim signoff/readout.toml
 switches clkgen sampler --corner ss_1p08V_m20C --at vdd=1.32 --samples 0`), fast and hot at 1.08 V
 (`--corner ff_1p32V_85C --at vdd=1.08`), and the passives against the transistors, ss with bcs
-capacitors and resistors and ff with wcs, from a private configuration that adds those two
+capacitors and resistors and ff with wcs, from a configuration (not kept) that adds those two
 corners to a copy of signoff/readout.toml (not committed; same benches and cells).
 
 | Crossing | gap_min (ns) | edge_max (ns) | skew_max (ns) | phs_off (ns) | sampler full scale (%) | gain error 50 ohm / 2 kohm (%) | sampler / reset ohm | excitation edges (%) | CMFB coupling |
@@ -973,17 +973,17 @@ values were +370.41 mV (-FS after the -FS calibration frames), -387.90 mV (+FS a
 resets: a frame memory of +/-2.3 % with the previous frame's sign.
 
 Cause: the stage-1 auto-zero switches of ra_core (NMOS 0.5 um, PMOS 1 um) do not finish in a 60 ns
-reset at 1.08 V and -20 C. A private deck of the front end at frame timing (phases as PWL through
+reset at 1.08 V and -20 C. A deck of the front end (not kept) at frame timing (phases as PWL through
 100 ohm, code 44 with the half step, ss_1p08V_m20C, schematic) reproduces convert's frames within
 0.1 mV; after 200 ns resets its 40 ns frames lie within 0.006 % of its own 400 ns reference,
 although the ADC capacitors still hold the previous frame's value, so the calibration, the
 sampler, the reference's timing and the bench's reading add less than 0.01 %. At the end of a
 60 ns reset the side that the previous transfer pushed one way still has 28-29 mV across its
-auto-zero switch, the other side 1-3 mV. With a private copy of ra_core whose auto-zero switches
+auto-zero switch, the other side 1-3 mV. With a copy of ra_core (not kept) whose auto-zero switches
 are NMOS 4 um and PMOS 8 um, or NMOS 8 um and PMOS 4 um, the worst frame is 0.010 % or 0.009 %
 from the reference, with 1 uV left across the switches (doc/attempts/function.md holds the
 frames). The first cut's estimate was 0.9 %; the balance array adds 260 fF to each
-summing node that the switch must also charge, and 260 fF more in the private deck raised the
+summing node that the switch must also charge, and 260 fF more in that deck raised the
 memory from 2.33 % to 2.62 %, so the array explains about a tenth of the difference. The rest was
 not separated.
 
@@ -1063,7 +1063,7 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   found (33 instead of 32 at tt, -21 mV of common mode). Fix: the code found is set again before
   the measured runs. A frame whose simulation fails stops the search with an error. Some codes
   found no operating point at ss_1p08V_m20C; with the node guesses of iq every code 0-63 does at
-  ss and at ff (private scan of the settle deck).
+  ss and at ff (a scan of the settle deck, not kept).
 - The single search frame starts from the operating point of the hold, where the CMFB's
   refresh injection has not yet built up, so the common mode of later frames sits 2-6 mV above
   the one the search saw (ff: +4.5 mV at the search's code, +10 to +11 mV in the measured frames
@@ -1082,7 +1082,7 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   values moved by less than 4 uV) 32.6 min.
 - power prints p_vexc_uw, the power drawn at the VEXC pin, beside p_uw (VDD only).
 - settle's sampled values depend on the step ceiling at the slow corner. Runs of the settle deck
-  on the extracted core at ss_1p08V_m20C (`signoff sim` on private copies of the deck, one
+  on the extracted core at ss_1p08V_m20C (`signoff sim` on copies of the deck, not kept, one
   ceiling each) read transfer 4 (-FS after +FS) at its sampling instant as 362.194 mV with a
   0.05 ns ceiling, 362.189 mV with 0.1 ns, 362.147 mV with 0.3 ns and 361.602 mV with 1 ns
   (settling error 0.425, 0.427, 0.439 and 0.588 %); the values 2 ns before each 400 ns
@@ -1092,15 +1092,15 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   the first 45 ns of each measured transfer (pulse sources into bench resistors, connected to
   nothing else), and a charge floor (chgtol) of 1e-13 C. It reads 0.429 % at ss (transfers
   within 34 uV of the 0.05 ns run), 0.0700 % at tt (0.0695 % with 0.1 ns throughout) and
-  1.073 % at ff (1.079 %), in 273 s at tt (a private run beside four to six others) against 612 s
+  1.073 % at ff (1.079 %), in 273 s at tt (a run not kept, beside four to six others) against 612 s
   (the CI run of commit 373df16, beside seven others). The search frames run at the 1 ns ceiling and found the same codes (32,
   43, 19). Placing an .options line inside .control after a run has no effect on the runs that
   follow (a first trial of the charge floor changed nothing), so the line stands in the netlist.
 - convert and power: with the charge floor of 1e-13 C the convert run at tt takes 7016 time points
   against 13482 (the sequencer's cells set most of them) and about 25 minutes of one core
   against 40. The floor holds a charge below 0.1 pC (every device charge, cmbal's 4.1 fF units,
-  the 200 fF units of Cf and Cref at low voltage) to 1e-17 C a step instead of 1e-18 C. Private
-  runs of the convert deck (`signoff sim` on copies, extracted core): ss_1p08V_m20C 0.157 %
+  the 200 fF units of Cf and Cref at low voltage) to 1e-17 C a step instead of 1e-18 C. Runs
+  of copies of the convert deck (not kept; `signoff sim`, extracted core): ss_1p08V_m20C 0.157 %
   (code 43) and ff_1p32V_85C 0.257 % (code 20) against 0.159 % and 0.264 % without it (CI run of
   commit 373df16, same codes); with breakpoints every 0.3 ns over the three measured transfers
   as well (kept) 0.155 % at ss, where the second held value moved from -361.28 to -361.42 mV.

@@ -7,14 +7,14 @@ whose frames follow 200 ns resets, so frame memory enters the row. Figures are f
 | Attempt | Design | Command | Figure at ss_1p08V_m20C |
 |---|---|---|---|
 | 1 | cmbal, cmcmp, six calibration frames; ra_core with 0.5/1 um auto-zero switches | `signoff sim signoff/readout.toml convert --corner ss_1p08V_m20C --samples 0 --out build/signoff/convert_ss` | 2.31 % (missed) |
-| 2 | attempt 1, ra_core privately with NMOS 4 um / PMOS 8 um auto-zero switches | private deck, below | 0.010 % |
-| 3 | attempt 1, ra_core privately with NMOS 8 um / PMOS 4 um auto-zero switches (the core redesign's sizes) | private deck, below | 0.009 % |
+| 2 | attempt 1, ra_core in a copy (not kept) with NMOS 4 um / PMOS 8 um auto-zero switches | deck not kept, below | 0.010 % |
+| 3 | attempt 1, ra_core in a copy (not kept) with NMOS 8 um / PMOS 4 um auto-zero switches (the core redesign's sizes) | deck not kept, below | 0.009 % |
 
 Attempt 1 held +370.41 mV (-FS after the -FS calibration frames), -387.90 mV (+FS after -FS) and
 -371.02 mV (+FS after +FS) against +/-379.16 mV from the reference: the two +FS frames differ by
 16.9 mV, a memory of +/-2.3 % with the previous frame's sign.
 
-The private deck is the settle bench's front end at ss_1p08V_m20C with the phases of the frame
+The deck (not kept) is the settle bench's front end at ss_1p08V_m20C with the phases of the frame
 (60 ns reset, 40 ns transfer, PWL through 100 ohm), code 44 with the half step (the code convert
 found), the bench sensor and ADC load. It runs four frames at 60 ns resets (-FS after -FS, +FS
 after -FS, +FS after +FS, -FS after +FS), three 40 ns frames after 200 ns resets, and two 400 ns
@@ -37,8 +37,8 @@ the small switches that saved those nodes); with NMOS 8 um / PMOS 4 um both side
 Errors against the reference of the same sign, worst of the seven 40 ns frames: 2.33 % with the
 small switches (2.62 % with 260 fF more), 0.010 % and 0.009 % with the larger ones.
 
-The fix is the core's: its auto-zero switches. This branch does not change ra_core, so the row
-stays missed here until the redesigned core is in.
+The fix is the core's: its auto-zero switches, which the trimmed core carries (attempts 4 and 5
+below).
 
 The same design meets the row at the other corners: 0.0019 % at tt_1p20V_27C
 (`signoff sim signoff/readout.toml convert --corner tt_1p20V_27C --samples 0 --out
@@ -51,7 +51,7 @@ Every run below simulates the extracted core in both the readout and its referen
 
 | Attempt | Design | Command | ss_1p08V_m20C | tt_1p20V_27C | ff_1p32V_85C |
 |---|---|---|---|---|---|
-| 4 | the trimmed core as first drawn (auto-zero switches NMOS 8 um / PMOS 4 um) | `signoff sim signoff/readout.toml convert --corner ss_1p08V_m20C --samples 0`; tt from a private copy of the convert deck with `.options klu` | 0.625 % (output CM -3.1 mV) | 0.329 % | - |
+| 4 | the trimmed core as first drawn (auto-zero switches NMOS 8 um / PMOS 4 um) | `signoff sim signoff/readout.toml convert --corner ss_1p08V_m20C --samples 0`; tt from a copy of the convert deck (not kept) with `.options klu` | 0.625 % (output CM -3.1 mV) | 0.329 % | - |
 | 5 | the kept core: driver B doubled on half its load, new rows (doc/attempts/settling.md, attempt 4) | `bash .ci/run` on a clean clone (`signoff run signoff/readout.toml`) | 0.159 % (output CM -2.4 mV) | 0.055 % | 0.264 % (output CM -14.5 mV) |
 
 With the larger auto-zero switches the frame memory of attempt 1 is gone; what is left at ss
@@ -64,5 +64,5 @@ measured transfers (doc/design-notes.md, section Benches): 0.155 % at ss_1p08V_m
 0.056 % at tt_1p20V_27C (code 33 where the earlier run found 32) and 0.302 % at ff_1p32V_85C
 (code 20; the second held value -442.22 mV against -443.56 mV). The 0.264 % of attempt 5 at ff
 was read with a 1 ns step ceiling throughout, which misreads the first 40 ns of a transfer; this
-is not a new attempt, the design did not change. With breakpoints every 0.1 ns a private run read
+is not a new attempt, the design did not change. With breakpoints every 0.1 ns a run of a copy (not kept) read
 0.137 % at ss, so the figure carries about 0.02 % of step error at ss.

@@ -29,7 +29,7 @@ kept (doc/attempts/settling.md).
 With the extraction's wiring as bench loads (benches/stab.sp, block "wiring of the drawn core"),
 the trimmed core gave 52.7 deg at 43.9 MHz at ss_1p08V_m20C (65.9 deg at tt, 77.4 deg at ff),
 from `signoff sim signoff/readout.toml stab --corner ss_1p08V_m20C,tt_1p20V_27C -j 2 --samples 0`
-(schematic core, extracted wiring). A private copy of the stab deck read the phase of each stage's
+(schematic core, extracted wiring). A copy of the stab deck (not kept) read the phase of each stage's
 transfer at the crossover at ss: stage 1 lags 22 deg, the PMOS-gate path of stage 2 25 deg and the
 NMOS-gate path 50 deg, a pole near 37 MHz: the 38 kohm NMOS-gate load against the stage-3 NMOS
 gate, the coarse source's drain, the trim mirror and 23-27 fF of wiring. That path also carries

@@ -3,8 +3,8 @@
 The row asks for the sampler's charge injection to move the held value by at most 1 % of itself
 at full scale. Each attempt changed ip/sampler.spice. Two figures are given: the sampler bench,
 `signoff sim signoff/readout.toml sampler --corner C --samples 0` (worst of its 50 ohm and
-2 kohm sources), and the front end, from a private copy of the settle deck under build/ (not
-committed) that reads OUTP - OUTN 0.3 ns before PHS falls and ADCP - ADCN 5 ns after, at
+2 kohm sources), and the front end, from a copy of the settle deck under build/ (not
+kept) that reads OUTP - OUTN 0.3 ns before PHS falls and ADCP - ADCN 5 ns after, at
 +/-400 mV. "typical caps" runs the process corner with the capacitor and resistor corner at
 typical, which removes the output common-mode offset of the ss and ff corners. All figures are
 from the schematic.
@@ -18,7 +18,7 @@ from the schematic.
 
 Attempts 1 to 3 in the front end ran on the clock generator of the first cut, except the kept
 design's last figures (0.27 / 0.35 / 0.27 and 0.14 / -0.008 / 2.2 / -0.13 / 0.65), which ran on
-the clock generator sized for the dummies. "op not found": the private deck kept the settle
+the clock generator sized for the dummies. "op not found": that deck kept the settle
 bench's initial condition on ADCP and ADCN, whose operating point fails at ss; later runs dropped
 that initial condition. The front end at ff stays above 1 % while its output common mode sits
 189 mV below VCM (the row output_cm); with that offset removed it gives 0.65 %.

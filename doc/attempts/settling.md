@@ -9,13 +9,13 @@ At ss_1p08V_m20C the outputs' common mode sits 168 mV above VCM after the step, 
 output rises must carry both the differential step and the common-mode step: its stage-3 PMOS
 slews at about 30 uA for 25 ns and the output lands 2.4 mV past its final value at the sampling
 instant, from where the quiescent current pulls it back over the next 100 ns. (Waveforms of a
-private copy of the settle deck at ss, schematic.)
+copy of the settle deck at ss, not kept, schematic.)
 
 | Attempt | Change | ss error | ss overshoot | ss loop_pm | Kept |
 |---|---|---|---|---|---|
 | 1 | stage-3 PMOS and its reference copy 1 um -> 2 um wide | 0.115 % | 2.98 % | 58.5 deg | no: loop_pm and overshoot fail |
 
-Attempt 1 ran on a private copy of ip/ra_core.spice through the settle and stab benches
+Attempt 1 ran on a copy of ip/ra_core.spice (not kept) through the settle and stab benches
 (`--corner ss_1p08V_m20C --samples 0`). A wider PMOS halves the slewing but loads stage 2's PMOS
 gate, so the loop's crossover moves from 59 to 65 MHz and the margin falls below 60 deg. The
 common-mode step itself is the output_cm row's cause (Cref against the bench sensor at the
