@@ -20,18 +20,20 @@ VHALF VHALF 0 {vdd/2}
 * ---- readout: 50 MHz clock, reset, enable ------------------------------------
 * EN is sampled at 20 and 40 ns, EN_BIAS rises at 60 ns (cycle 0). The six
 * calibration frames run from cycle 40 (860 ns) with the sensor at -FS; READY
-* rises at cycle 70 (1460 ns). Frames then: -FS, +FS, +FS, -FS, held at 1563,
-* 1663, 1763 and 1863 ns; the sensor changes during the second and the fourth
-* frame's reset, so that each full scale follows both an equal and an opposite
-* predecessor. The clock stops after the edge that ends the fourth frame
-* (94 pulses), so the readout rests while the reference finishes.
-VCLK CLKI 0 PULSE(0 {vdd} 0 0.3n 0.3n 9.7n 20n 94)
+* rises at cycle 70 (1460 ns). Frames then: -FS, -FS, +FS, +FS, -FS, held at
+* 1563, 1663, 1763, 1863 and 1963 ns; the sensor changes during the third and
+* the fifth frame's reset. The first frame follows a calibration frame, whose
+* code was not yet final; each later full scale follows both an equal and an
+* opposite predecessor at the final code. The clock stops after the edge that
+* ends the fifth frame (99 pulses), so the readout rests while the reference
+* finishes.
+VCLK CLKI 0 PULSE(0 {vdd} 0 0.3n 0.3n 9.7n 20n 99)
 RCLK CLKI CLK 100
 VRSTN RSTNI 0 PWL(0 0 5n 0 5.1n {vdd})
 RRSTN RSTNI RSTN 100
 VEN ENI 0 PWL(0 0 15n 0 15.1n {vdd})
 REN ENI EN 100
-VKP KP 0 PWL(0 0 1580n 0 1581n 2 1790n 2 1791n 0)
+VKP KP 0 PWL(0 0 1680n 0 1681n 2 1890n 2 1891n 0)
 XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
 .ic v(adcp)=0 v(adcn)=0 v(inp)=0 v(inn)=0
@@ -42,7 +44,7 @@ XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY
 * It takes the readout's code, so its first reset lasts until the code is
 * final (cycle 71, 1480 ns). Then -FS for 400 ns, a 200 ns reset, +FS for
 * 400 ns. A 200 ns reset leaves no memory of the previous frame, so these two
-* frames are the references of the readout's two -FS and two +FS frames.
+* frames are the references of the readout's three -FS and two +FS frames.
 VDDOP VDDOP 0 {vdd}
 VDDON VDDON 0 {vdd}
 VSSO VSSO 0 0
@@ -73,7 +75,7 @@ RIBIAS2 VDD IBIAS2 10meg
 * under reltol alone. The floor alone took this run at tt from 13482 to 7016
 * time points; the windows below add about 2000 back.
 * The 1 ns ceiling misreads the ringing of a transfer's first 40 ns at the slow
-* corner, so breakpoints every 0.3 ns cover each of the readout's four measured
+* corner, so breakpoints every 0.3 ns cover each of the readout's five measured
 * transfers; their sources drive a bench resistor and nothing else
 * (doc/design-notes.md, section Benches).
 .options chgtol=1e-13
@@ -85,6 +87,8 @@ VBK3 BK3 0 PULSE(0 1 1718n 0.3n 0.3n 0.3n 1.2n 40)
 RBK3 BK3 0 1k
 VBK4 BK4 0 PULSE(0 1 1818n 0.3n 0.3n 0.3n 1.2n 40)
 RBK4 BK4 0 1k
+VBK5 BK5 0 PULSE(0 1 1918n 0.3n 0.3n 0.3n 1.2n 40)
+RBK5 BK5 0 1k
 
 .control
 save v(adcp) v(adcn) v(adcpr) v(adcnr) v(ready) v(valid) v(xdut.xfe.outp) v(xdut.xfe.outn)
@@ -99,12 +103,14 @@ meas tran h1 find vd at=1563n
 meas tran h2 find vd at=1663n
 meas tran h3 find vd at=1763n
 meas tran h4 find vd at=1863n
+meas tran h5 find vd at=1963n
 meas tran r1 find vr at=1923n
 meas tran r2 find vr at=2523n
 meas tran cm1 find cm at=1563n
 meas tran cm2 find cm at=1663n
 meas tran cm3 find cm at=1763n
 meas tran cm4 find cm at=1863n
+meas tran cm5 find cm at=1963n
 meas tran ipf avg i(vddop) from=2510n to=2520n
 meas tran inf avg i(vddon) from=2510n to=2520n
 * frames must start where the sensor sequence expects them
@@ -137,9 +143,10 @@ if halfbit > v(vhalf)[0]
   let cm_half = 1
 end
 let e1 = 100*abs(h1-r1)/abs(r1)
-let e2 = 100*abs(h2-r2)/abs(r2)
+let e2 = 100*abs(h2-r1)/abs(r1)
 let e3 = 100*abs(h3-r2)/abs(r2)
-let e4 = 100*abs(h4-r1)/abs(r1)
+let e4 = 100*abs(h4-r2)/abs(r2)
+let e5 = 100*abs(h5-r1)/abs(r1)
 let held_err_pct = e1
 if e2 > held_err_pct
   let held_err_pct = e2
@@ -150,10 +157,13 @@ end
 if e4 > held_err_pct
   let held_err_pct = e4
 end
+if e5 > held_err_pct
+  let held_err_pct = e5
+end
 
 * frame memory: equal inputs after opposite predecessors
-let memory_pos = 100*abs(h2-h3)/abs(h3)
-let memory_neg = 100*abs(h4-h1)/abs(h1)
+let memory_pos = 100*abs(h3-h4)/abs(h4)
+let memory_neg = 100*abs(h5-h2)/abs(h2)
 let frame_memory_pct = memory_pos
 if memory_neg > frame_memory_pct
   let frame_memory_pct = memory_neg
@@ -169,6 +179,9 @@ end
 if abs(cm4) > abs(cm_mv)
   let cm_mv = cm4
 end
+if abs(cm5) > abs(cm_mv)
+  let cm_mv = cm5
+end
 let iqp = -1e6*ipf
 let iqn = -1e6*inf
 let iq_frame_ua = iqp
@@ -179,12 +192,14 @@ let held1_mv = 1000*h1
 let held2_mv = 1000*h2
 let held3_mv = 1000*h3
 let held4_mv = 1000*h4
+let held5_mv = 1000*h5
 let ref1_mv = 1000*r1
 let ref2_mv = 1000*r2
 let cm1_mv = cm1
 let cm2_mv = cm2
 let cm3_mv = cm3
 let cm4_mv = cm4
+let cm5_mv = cm5
 echo "held_err_pct = $&held_err_pct"
 echo "frame_memory_pct = $&frame_memory_pct"
 echo "cm_mv = $&cm_mv"
@@ -195,12 +210,14 @@ echo "held1_mv = $&held1_mv"
 echo "held2_mv = $&held2_mv"
 echo "held3_mv = $&held3_mv"
 echo "held4_mv = $&held4_mv"
+echo "held5_mv = $&held5_mv"
 echo "ref1_mv = $&ref1_mv"
 echo "ref2_mv = $&ref2_mv"
 echo "cm1_mv = $&cm1_mv"
 echo "cm2_mv = $&cm2_mv"
 echo "cm3_mv = $&cm3_mv"
 echo "cm4_mv = $&cm4_mv"
+echo "cm5_mv = $&cm5_mv"
 let outd = v(xdut.xfe.outp)-v(xdut.xfe.outn)
 wrdata frame.dat vd outd v(xdut.phs_raw)
 .endc
