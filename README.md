@@ -121,12 +121,15 @@ Two commands do everything on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (calibration from EN, then four full-scale frames at 10 MS/s, logic in the loop) and writes doc/frame.png |
+| `make` | synthesises the sequencer, runs the convert bench at tt_1p20V_27C (calibration from EN, then five full-scale frames at 10 MS/s, logic in the loop) and writes doc/frame.png |
 | `make test` | builds the sizing tables, the logic and the core's layout from source, runs the Python tests and the sequencer's Icarus bench, then `signoff run` whole on each configuration in signoff/, side by side (readout.toml, the whole front end with the extracted core; ra_core.toml, the drawn ring-amplifier core alone), prints each run's output when it ends, then signoff/pending and the wall times, and exits non-zero if any run fails |
 
 `make tables` alone writes the gm/ID and inverter tables to build/tables; `make layout` writes
 build/gds/ra_core.gds (both `make` and `make test` build it first). A single bench at one
 corner runs with `signoff sim signoff/readout.toml BENCH --corner tt_1p20V_27C --samples 0`.
+The frames bench (sixteen frames at 10 MS/s, then a 400 ns transfer; it prints how the trims'
+hold nodes and the stage-3 currents move from frame to frame) has no row and runs only this
+way; `make crossings BENCH=settle` runs a bench at the four crossings of the specified ranges.
 
 The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with numpy,
 matplotlib, pytest and gdstk, KLayout's Python module ($PYTHON_EXE, or the klayout package), Magic

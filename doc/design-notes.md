@@ -579,6 +579,15 @@ and the sampler closes 1.4-1.6 ns later in the transfer than before, because it 
 clear. The overshoot stretch row is read after the sampler has closed; what it reads at ss is the
 loop's own ringing at 56 deg of margin, which is the next revision's.
 
+In 10 MS/s frames the trims no longer settle where they settle in the hold or in a long
+transfer. The frames bench (benches/frames.sp: sixteen frames at 10 MS/s, then a 400 ns
+transfer; no row) reads the hold nodes moving by -14.8/+15.9 mV (side P/N) from the first to the
+sixteenth frame at ff_1p32V_85C and side P's stage-3 current by -11.8 %, -11.9/+9.2 mV and -8.1 %
+at tt_1p20V_27C. The trims integrate only in reset now, and what they see there does not average
+to zero. The lower Iq slows the end of a transfer at ff, which costs the function row there
+(doc/attempts/function.md, attempts 6 to 10, with four variants of the hold that did not remove
+the drift).
+
 iq and stab on the same core (`signoff sim signoff/readout.toml iq stab --corner
 tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 4 --samples 0`): Iq +0.32/-0.98/+3.51 % at tt/ss/ff;
 loop_pm 68.4/56.4/78.8 deg at 33.2/47.2/20.8 MHz, cm_pm 65.3/56.6/76.3 deg, reg_pm at least
