@@ -696,16 +696,15 @@ layout/plot.py draws doc/ra_core_layout.png from it.
   integrator-output row are mirror images to 0.01 um). The rest (trim amplifiers, replica,
   references, bias) follows in rows of at most 100 um of devices, resistors longest first, PMOS in
   wells of their own bulk net.
-- Integrator output and hold switches: the row above stage 3's NMOS holds XTRIMP's group on the
-  left and XTRIMN's mirrored on the right, each in the order XRMA, XHRN, XMA, XRMAC, XHSN, XMAC,
-  XOFH | XOB, XHSP, XCH (NMOS and resistors on substrate taps, PMOS in one VDD well). Each hold
-  switch stands beside the output device whose source it switches (XHSN beside XMAC and its
-  degeneration XRMAC, XHSP beside XOB), the return mirror XMA with its always-on switch XHRN and
-  degeneration XRMA beside their copy, the off switch XOFH and the hold capacitor XCH on VH; the
-  two hold capacitors stand back to back in the middle, and each side's group stands one row
-  above its own sampling switches. The sum diode XLB and its always-on switch XHRP, which keep
-  the row within 100 um, stand with the rest of the trim amplifier. The row is 41.9 um tall for
-  the 40.5 um degeneration resistors.
+- Integrator output and hold switch: the row above stage 3's NMOS holds XTRIMP's group on the left
+  and XTRIMN's mirrored on the right, each in the order XRMA, XMA, XRMAC, XMAC, XOFH, XHSN | XHSP,
+  XOB, XCH (NMOS and resistors on substrate taps, PMOS in one VDD well). The hold switch's two
+  halves XHSN and XHSP stand side by side on either side of the well edge, with the integrator's
+  output devices XMAC and XOB beside them on VHI and the off switch XOFH and the hold capacitor XCH
+  beside them on VH; the two hold capacitors stand back to back in the middle, and each side's hold
+  switch stands one row above its own sampling switches. XMA and XRMA, the return mirror that XMAC
+  copies, sit beside their copy. The row is 41.9 um tall for the 40.5 um degeneration resistors
+  XRMA and XRMAC, and 183 um wide.
 - Taps. Each run of devices on one tap net gets a tap at both ends and at least every 12 um, so
   that no diffusion is more than 20 um from a tap (LU.a, LU.b); ntaps span the row's PMOS height,
   so that their buried-n layer joins the one that the rules derive from the well (NBL.c, NBL.d).
