@@ -546,53 +546,15 @@ The core now has:
   driver B sets (its current times its load, about 0.37 V at ff) the device pulls down about 1.5
   times the current of the longer one. The stage-3 PMOS stays at 1/0.45 um, since a stronger PMOS
   rang at ss.
-- A hold switch in each trim (dztrim): the integrator's two output devices, XOB sourcing into the
-  hold node VH and XMAC sinking from it, reach their supplies only while the trim samples. XHSP
-  (0.5/0.13 um) sits in XOB's source and XHSN (0.5/0.13 um) in XMAC's, between XMAC and its
-  degeneration, so that outside sampling no switched node touches VH. Always-on copies (XHRP in
-  the sum diode's source, XHRN in the return mirror's) keep both mirrors at 1:1. The deadzone found
-  in reset then holds through a transfer of any length.
+- A hold switch in each trim (dztrim): a TG (XHSN, XHSP, 0.5/0.13 um) between the integrator's
+  output devices (XOB, XMAC, node VHI) and the hold node VH, closed only while the trim samples.
+  The deadzone found in reset is no longer integrated away through the transfer. VHI drifts to a
+  rail while the switch is open and gives VH a few mV back when it closes, which the next reset
+  absorbs.
 - The sampler's clear (section sampler, Clear; section Clock generator), so that a transfer starts
   from zero on the ADC side instead of from the previous sample.
 
-settle on the extracted core (`signoff sim signoff/readout.toml settle --corner
-tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 3 --samples 0`, commit 4279eb2 merged with the
-clear); each figure the worst of transfers 2-5:
-
-| Figure | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C |
-|---|---|---|---|
-| Settling error at the sampling instant (%) | 0.028 | 0.042 | 0.027 |
-| Slewing, phase X to within 2 % of the final value (ns) | 12.0 | 18.0 | 19.2 |
-| Overshoot after the sampler has closed (%) | 1.39 | 2.70 | 0.025 |
-| Hold nodes' move over a 400 ns transfer (mV) | -2.2 | -6.9 | -0.58 |
-| ... of it after the sampling instant (mV) | +0.33 | -1.45 | +1.90 |
-| Settled values of equal input, largest difference (uV) | 6.0 | 72.5 | 27.7 |
-| Balance code | 32 | 43 | 18 |
-
-The same deck on the core of commit eda46a8 read 0.429 % (ss) and 1.073 % (ff), 24 and 34 ns of
-slewing, hold nodes moving up to 590 mV over a 400 ns transfer and settled values of equal input
-768 and 177 uV apart. The hold nodes now step by a few mV while stage 2 slews, through the trim
-units' gates (their drains, the stage-2 nodes, swing to the rails and take the units into
-triode), and then stay within 2 mV to the end of a 400 ns transfer. Slewing ends in 18-19 ns at ss
-and ff, against a target of about 15 ns: the stage-3 PMOS (1/0.45 um) slews the rising side at ss,
-and the sampler closes 1.4-1.6 ns later in the transfer than before, because it waits for the
-clear. The overshoot stretch row is read after the sampler has closed; what it reads at ss is the
-loop's own ringing at 56 deg of margin, which is the next revision's.
-
-In 10 MS/s frames the trims no longer settle where they settle in the hold or in a long
-transfer. The frames bench (benches/frames.sp: sixteen frames at 10 MS/s, then a 400 ns
-transfer; no row) reads the hold nodes moving by -14.8/+15.9 mV (side P/N) from the first to the
-sixteenth frame at ff_1p32V_85C and side P's stage-3 current by -11.8 %, -11.9/+9.2 mV and -8.1 %
-at tt_1p20V_27C. The trims integrate only in reset now, and what they see there does not average
-to zero. The lower Iq slows the end of a transfer at ff, which costs the function row there
-(doc/attempts/function.md, attempts 6 to 10, with four variants of the hold that did not remove
-the drift).
-
-iq and stab on the same core (`signoff sim signoff/readout.toml iq stab --corner
-tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 4 --samples 0`): Iq +0.32/-0.98/+3.51 % at tt/ss/ff;
-loop_pm 68.4/56.4/78.8 deg at 33.2/47.2/20.8 MHz, cm_pm 65.3/56.6/76.3 deg, reg_pm at least
-70.5 deg (the trim loops 72.4 deg at ss). The shorter NMOS and the hold switches leave the loop's
-crossover and margin within 0.5 deg and 1.3 MHz of the previous core's.
+@@SETTLE_FIGURES@@
 
 ### Design failures met
 
@@ -662,12 +624,11 @@ The drawn core, revision 3 (design review, C3-C6):
   ceiling of 0.37 V). Fix: the NMOS 6/0.4 um with its copies; with the clear, 18-19 ns.
 - A 400 ns transfer moved a trim's hold node by up to 0.59 V and its side's Iq fourfold, so the
   settle bench's reference drifted by 0.55-0.77 mV at ss (C5). Cause: the trims held their inputs
-  but kept integrating the held error into VH. Fix: hold switches at the output devices' sources.
-  A first hold switch, a TG between the output devices' drains and VH, left the drains to rail
-  during the transfer and put 13-15 mV back on VH when it closed (a copy of the settle deck with
-  more probes, not kept); a second, under XMAC's 110 kohm degeneration, let XMAC charge the
-  resistor's node from VH, -11 to -14 mV over 400 ns at tt (settle). Fix: the switch between XMAC and its
-  degeneration.
+  but kept integrating the held error into VH. Fix: a hold switch between the integrator's output
+  and VH. A switch in the output devices' sources instead, which keeps the output node on VH,
+  held VH more closely through a long transfer but let the trims drift in 10 MS/s frames
+  (-14.8/+15.9 mV over sixteen frames at ff, side P's Iq -11.8 %; frames bench), and convert read
+  0.131 % at ff against 0.068 % with the TG (doc/attempts/function.md, attempts 6 to 10).
 - The overshoot row read 4.9 % at tt and 6.7 % at ff (C6). Cause: the 0.1 ns edge of the
   sampler's connection onto the previous sample. Fix: the clear removes it, and settle reads the
   overshoot only after the sampler has closed.

@@ -69,41 +69,30 @@ is not a new attempt, the design did not change. With breakpoints every 0.1 ns a
 
 ## Revision 3: pull-down, trim hold, clear
 
-Each run below simulates the extracted core (`make layout` first) with
-`signoff sim signoff/readout.toml convert --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 3
---samples 0` unless it names one corner.
+Each run below simulates the extracted core (`make layout` first) with `signoff sim
+signoff/readout.toml convert --corner C --samples 0`; the frames bench is `signoff sim
+signoff/readout.toml frames --corner C --samples 0` (sixteen frames at 10 MS/s; the hold nodes'
+and the stage-3 currents' move from the first frame to the sixteenth, sides P / N).
 
-| Attempt | Design | ss_1p08V_m20C | tt_1p20V_27C | ff_1p32V_85C |
+| Attempt | Design | convert | frames at ff_1p32V_85C | Kept |
 |---|---|---|---|---|
-| 6 | stage-3 NMOS 6/0.4 um, hold switches at the trims' output sources, the sampler's clear (commit 9383b94; convert with four frames, -FS, +FS, +FS, -FS) | 0.072 % (code 43) | 0.065 % (code 32) | 0.114 % (code 19) |
+| 6 | stage-3 NMOS 6/0.4 um, hold switches in the trims' output sources, the sampler's clear (commit 9383b94) | 0.072 / 0.065 / 0.114 % at ss/tt/ff (four frames); 0.131 % at ff (five frames, commit e27f204) | -14.8 / +15.9 mV, -11.8 / +1.0 % | no |
+| 7 | attempt 6 with the hold switch as a TG between the output devices' drains and VH (the first hold switch of doc/attempts/settling.md, attempt 5) | 0.068 % at ff (five frames) | -0.8 / +18.7 mV, -6.1 / +2.4 % | yes |
+| 8 | attempt 6, and in hold each output device's source on its gate | - | -14.1 / -34.7 mV, -19.7 / -26.9 % | no |
+| 9 | a TG from the output devices' drains to VH while sampling and to a follower of VH in hold | - | +5.8 / -9.4 mV, -5.6 / -11.8 % | no |
+| 10 | attempt 6, the trims sampling only from about 12 ns into the reset (AZ with its rise delayed by one IBIAS unit on a 30 fF node) | - | +52.8 / -58.0 mV, +15.6 / -29.4 % | no |
 
-Attempt 6 meets the row at ss and tt and misses it at ff, where the two -FS frames read 444.60
-and 444.68 mV against 445.11 mV from the reference and the two +FS frames -443.63 and -443.70 mV
-against -443.73 mV. The outputs are still settling at the sampling instant: ADCP - ADCN moves by
-0.3 mV over the last 2.7 ns before PHS falls, on a linear tail of about 6 ns at the loop's slowest
-corner (21 MHz of crossover at ff). The settle bench reads 0.027 % at ff on the same core, with
-400 ns transfers that begin from the trims' static state. In 10 MS/s frames the trims settle
-elsewhere: the frames bench (sixteen frames at 10 MS/s, `signoff sim signoff/readout.toml frames
---corner ff_1p32V_85C --samples 0`) shows the hold nodes moving by -14.8 mV (side P) and
-+15.9 mV (side N) between the first and the sixteenth frame, and side P's stage-3 current by
--11.8 %; at tt -11.9 and +9.2 mV, -8.1 %. The trims now integrate only during reset, and what
-they integrate there, from the end of a transfer to the end of the reset, does not average to
-zero; before the hold switches, the held error integrated in the transfer balanced it. A lower
-Iq slows the last part of the transfer, which the row sees at ff.
+Attempts 8 to 10 ran on copies of ip/ra_core.spice (not kept), each drawn and extracted.
 
-Three variants of the trim's hold, each a copy of ip/ra_core.spice (not kept) drawn and run on
-the frames bench at ff_1p32V_85C, did not remove that drift:
-
-| Attempt | Trim hold | Hold nodes, frame 0 to 15 (mV) | Stage-3 current, frame 0 to 15 | Kept |
-|---|---|---|---|---|
-| 7 | a TG between the output devices' drains and VH (the first hold switch of doc/attempts/settling.md, attempt 5), with the clear | -0.8 / +18.7 | -6.1 % / +2.4 % | no |
-| 8 | attempt 6, and in hold each output device's source on its gate | -14.1 / -34.7 | -19.7 % / -26.9 % | no |
-| 9 | a TG from the output devices' drains to VH while sampling and to a follower of VH in hold | +5.8 / -9.4 | -5.6 % / -11.8 % | no |
-| 10 | attempt 6, the trims sampling only from about 12 ns into the reset (AZ with its rise delayed by one IBIAS unit on a 30 fF node) | +52.8 / -58.0 | +15.6 % / -29.4 % | no |
-
-Attempt 7 moves the least on side P but settles worse at ss (0.076 % on the settle bench against
-0.042 %). Attempt 10 shows that the error after the first ns of a reset is not the cause: without
-those ns the trims drift further. The row stays missed at ff on attempt 6's design. What is left
-to try is a trim whose sampled error is integrated for a fixed time each frame, whatever the
-transfer's length, or a loop fast enough at ff that its tail ends before the sampling instant
-(the loop's speed over the corners is the next revision's).
+Attempt 6 missed the row at ff: the -FS frames read 444.60 and 444.68 mV against 445.11 mV from
+the reference. The outputs were still settling at the sampling instant (ADCP - ADCN moved by
+0.3 mV over the last 2.7 ns before PHS fell, on a tail of about 6 ns at the loop's slowest
+corner), while the settle bench, whose 400 ns transfers start from the trims' static state, read
+0.027 % there. In 10 MS/s frames the trims settled elsewhere: their hold switches cut the output
+devices' sources, the trims integrated only in reset, and what they saw there did not average to
+zero, so side P's deadzone widened and its Iq fell by 11.8 % over sixteen frames, which slowed
+the tail. With the TG of attempt 7 the output node rails while the switch is open and returns a
+few mV to VH when it closes; on the frames bench side P then holds its Iq within 6.1 %, and
+convert meets the row at ff (0.068 %). Attempt 10 shows that the first ns of a reset are not the
+cause: without them the trims drift further. Attempt 7 is kept; the CI run in the README gives
+the row at every corner.
