@@ -69,7 +69,7 @@ VKP KP 0 PWL(0n 0 120n 0 121n 2 220n 2 221n 0 320n 0 321n 2 420n 2 421n 0 520n 0
 * Without them some codes find no operating point at ss_1p08V_m20C.
 .nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp_x1p)=0.45 v(xfe.xcore.xamp_x1n)=0.45
 * the phases as the start-up reset leaves them (AZ, PHR closed, PHX, PHS, C
-* open): without them the operating point at ss_1p08V_m20C fails here
+* open): without them the operating point at ss_1p08V_m20C can fail
 .nodeset v(xfe.az)={vdd} v(xfe.azb)=0 v(xfe.phr)={vdd} v(xfe.phrb)=0 v(xfe.phx)=0 v(xfe.phxb)={vdd}
 + v(xfe.phs)=0 v(xfe.phsb)={vdd} v(xfe.phc)=0 v(xfe.phcb)={vdd}
 

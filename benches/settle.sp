@@ -57,6 +57,10 @@ VKP KP 0 PWL(0 0 130n 0 131n 2 1050n 2 1051n 0)
 * ---- starting guesses for the operating point, as in iq ----------------------
 * Without them some codes find no operating point at ss_1p08V_m20C.
 .nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp_x1p)=0.45 v(xfe.xcore.xamp_x1n)=0.45
+* the phases as the start-up reset leaves them (AZ, PHR closed, PHX, PHS, C
+* open): without them the operating point at ss_1p08V_m20C can fail
+.nodeset v(xfe.az)={vdd} v(xfe.azb)=0 v(xfe.phr)={vdd} v(xfe.phrb)=0 v(xfe.phx)=0 v(xfe.phxb)={vdd}
++ v(xfe.phs)=0 v(xfe.phsb)={vdd} v(xfe.phc)=0 v(xfe.phcb)={vdd}
 
 * ---- circuit ---------------------------------------------------------------
 XSENS EXC INP INN KP sensor

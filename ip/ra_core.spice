@@ -113,17 +113,22 @@ XFB   FOLDB FOLDB VSS VSS     sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p p
 XFAC  SUMA FOLDA VSS VSS      sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fold copy into A
 XFBC  SUMB FOLDB VSS VSS      sg13_lv_nmos w=1u l=2u         as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; fold copy into B
 XLA   SUMA SUMA VDD VDD       sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; sum diode A, weak inversion for the pair below
-XLB   SUMB SUMB VDD VDD       sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; sum diode B
+XLB   SUMB SUMB LBS VDD       sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; sum diode B
+XHRP  LBS VSS VDD VDD         sg13_lv_pmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; always on, as XHSP: B's mirror stays 1:1
 XOA   MIRA SUMA VDD VDD       sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; A into the return mirror
 XMA   MIRA MIRA SMA VSS       sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; return mirror: one trim unit, so VH sits at MIRA mid-range
-XRMA  SMA VSS VSS             rhigh        w=0.5u l=40.5u                                           ; a trim unit's degeneration
+XHRN  SMA VDD SMAR VSS        sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; always on, as XHSN
+XRMA  SMAR VSS VSS            rhigh        w=0.5u l=40.5u                                           ; a trim unit's degeneration
 
-* ---- output into the hold capacitor -----------------------------------------
-XOB   VHI SUMB VDD VDD        sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; B sources into VH
-XMAC  VHI MIRA SMAC VSS       sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; A sinks from VH
-XRMAC SMAC VSS VSS            rhigh        w=0.5u l=40.5u
-XHSN  VHI SAMPLE VH VSS       sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; hold switch: the integrator leaves VH
-XHSP  VHI SAMPLEB VH VDD      sg13_lv_pmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; outside sampling, so the held error is not integrated
+* ---- output into the hold capacitor, only while sampling -------------------
+* Each hold switch sits at its output device's source, so outside sampling
+* only that source's few fF, and no switched node, meet VH; the mirrors'
+* diodes keep their operating points.
+XOB   VH SUMB OBS VDD         sg13_lv_pmos w=2u l=1u         as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; B sources into VH
+XHSP  OBS SAMPLEB VDD VDD     sg13_lv_pmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; hold switch: small, for a small source node
+XMAC  VH MIRA SMAC VSS        sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; A sinks from VH
+XHSN  SMAC SAMPLE SMACR VSS   sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; hold switch, above the degeneration
+XRMAC SMACR VSS VSS           rhigh        w=0.5u l=40.5u
 XCH   VDD VH VDD VDD          sg13_lv_pmos w=20u l=6.5u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u    ; hold, 1.5 pF: trim loops cross at 0.7-3.6 MHz
 
 * ---- off state: wide deadzone ----------------------------------------------

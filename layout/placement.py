@@ -29,11 +29,11 @@ R = "XREG/X"     # the replica, its references and error amplifiers
 P = "XTRIMP/X"   # side P's trim
 N = "XTRIMN/X"   # side N's trim
 
-# A trim's integrator output, side P's order: the return mirror and its copy
-# (MIRA), the hold switch's two halves side by side between the integrator's
-# output (VHI) and the hold node (VH), the hold capacitor last; NMOS and
-# resistors on one substrate tap run, PMOS in one well
-TRIM_OUT = ["RMA", "MA", "RMAC", TAP, "MAC", "OFH", TAP, "HSN", "HSP", "OB", "CH"]
+# A trim's integrator output, side P's order: the return mirror with its
+# always-on switch, its copy XMAC with the hold switch at its source, the off
+# switch on VH, then XOB with its hold switch and the hold capacitor; NMOS
+# and resistors on one substrate tap run, PMOS in one well
+TRIM_OUT = ["RMA", "HRN", "MA", "RMAC", TAP, "HSN", "MAC", TAP, "OFH", "OB", "HSP", "CH"]
 
 # Rows from the bottom, each a list of devices; "ABBA:name" interleaves a pair
 ROWS = [
