@@ -60,27 +60,27 @@ XWEXC EXC 0 cparasitic c=10f
 * stab builds the core from its subcircuits, so it can't take the extracted
 * netlist. Each net of the core carries instead the total wiring capacitance
 * that the extraction gives it (signoff run signoff/ra_core.toml, pex netlist
-* of the drawn core, 210.0 x 391.8 um), to ground.
-XXINP  INP        0 cparasitic c=44f
+* of the drawn core, 213.8 x 393.0 um), to ground.
+XXINP  INP        0 cparasitic c=45f
 XXINN  INN        0 cparasitic c=41f
-XXOUTP OUTP       0 cparasitic c=7.0f
-XXOUTN OUTN       0 cparasitic c=8.2f
+XXOUTP OUTP       0 cparasitic c=7.5f
+XXOUTN OUTN       0 cparasitic c=7.8f
 XXTAIL XAMP.TAIL  0 cparasitic c=64f
-XXX1P  XAMP.X1P   0 cparasitic c=56f
-XXX1N  XAMP.X1N   0 cparasitic c=56f
+XXX1P  XAMP.X1P   0 cparasitic c=55f
+XXX1N  XAMP.X1N   0 cparasitic c=55f
 XXGPP  GPP        0 cparasitic c=24f
 XXGPN  GPN        0 cparasitic c=25f
-XXGNP  GNP        0 cparasitic c=25f
-XXGNN  GNN        0 cparasitic c=27f
-XXCMC  CMC        0 cparasitic c=2.8f
-XXCP   VCTRLP     0 cparasitic c=112f
-XXCN   VCTRLN     0 cparasitic c=92f
-XXBP   CMCREF     0 cparasitic c=162f
-XXGP   VGPREF     0 cparasitic c=111f
-XXGN   VGNREF     0 cparasitic c=121f
-XXXR   XREF       0 cparasitic c=39f
+XXGNP  GNP        0 cparasitic c=26f
+XXGNN  GNN        0 cparasitic c=28f
+XXCMC  CMC        0 cparasitic c=3.8f
+XXCP   VCTRLP     0 cparasitic c=121f
+XXCN   VCTRLN     0 cparasitic c=116f
+XXBP   CMCREF     0 cparasitic c=164f
+XXGP   VGPREF     0 cparasitic c=119f
+XXGN   VGNREF     0 cparasitic c=108f
+XXXR   XREF       0 cparasitic c=36f
 XXHP   THP        0 cparasitic c=82f
-XXHN   THN        0 cparasitic c=71f
+XXHN   THN        0 cparasitic c=74f
 
 * ---- trim sampling: on for the first operating point, then held -------------
 VSMP SAMPLE 0 {vdd}

@@ -290,8 +290,8 @@ made it.
      - The trims keep integrating their held error through the transfer: over a 400 ns transfer a
        hold node moves up to 0.59 V and the settle bench's reference drifts by 0.77 mV at ss.
      - high
-     - A TG between each trim's integrator output and its hold node, closed only while the trim
-       samples.
+     - Each trim's output devices reach their supplies through hold switches at their sources,
+       closed only while the trim samples.
      - settle prints the hold nodes' move and the settled values of its equal-input transfers
      - settle, commit 9383b94: hold nodes within 2 mV from the sampling instant to 400 ns;
        settled values of equal input within 6/73/28 uV at tt/ss/ff (768/177 uV at ss/ff on the

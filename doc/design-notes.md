@@ -546,11 +546,12 @@ The core now has:
   driver B sets (its current times its load, about 0.37 V at ff) the device pulls down about 1.5
   times the current of the longer one. The stage-3 PMOS stays at 1/0.45 um, since a stronger PMOS
   rang at ss.
-- A hold switch in each trim (dztrim): a TG (XHSN, XHSP, 0.5/0.13 um) between the integrator's
-  output devices (XOB, XMAC, node VHI) and the hold node VH, closed only while the trim samples.
-  The deadzone found in reset is no longer integrated away through the transfer. VHI drifts to a
-  rail while the switch is open and gives VH a few mV back when it closes, which the next reset
-  absorbs.
+- A hold switch in each trim (dztrim): the integrator's two output devices, XOB sourcing into the
+  hold node VH and XMAC sinking from it, reach their supplies only while the trim samples. XHSP
+  (0.5/0.13 um) sits in XOB's source and XHSN (0.5/0.13 um) in XMAC's, between XMAC and its
+  degeneration, so that outside sampling no switched node touches VH. Always-on copies (XHRP in
+  the sum diode's source, XHRN in the return mirror's) keep both mirrors at 1:1. The deadzone found
+  in reset is no longer integrated away through the transfer.
 - The sampler's clear (section sampler, Clear; section Clock generator), so that a transfer starts
   from zero on the ADC side instead of from the previous sample.
 
@@ -624,11 +625,13 @@ The drawn core, revision 3 (design review, C3-C6):
   ceiling of 0.37 V). Fix: the NMOS 6/0.4 um with its copies; with the clear, 18-19 ns.
 - A 400 ns transfer moved a trim's hold node by up to 0.59 V and its side's Iq fourfold, so the
   settle bench's reference drifted by 0.55-0.77 mV at ss (C5). Cause: the trims held their inputs
-  but kept integrating the held error into VH. Fix: a hold switch between the integrator's output
-  and VH. A switch in the output devices' sources instead, which keeps the output node on VH,
-  held VH more closely through a long transfer but let the trims drift in 10 MS/s frames
-  (-14.8/+15.9 mV over sixteen frames at ff, side P's Iq -11.8 %; frames bench), and convert read
-  0.131 % at ff against 0.068 % with the TG (doc/attempts/function.md, attempts 6 to 10).
+  but kept integrating the held error into VH. Fix: hold switches at the output devices' sources.
+  A first hold switch, a TG between the output devices' drains and VH, left the drains to rail
+  during the transfer and put 13-15 mV back on VH when it closed (a copy of the settle deck with
+  more probes, not kept); a second, under XMAC's 110 kohm degeneration, let XMAC charge the
+  resistor's node from VH, -11 to -14 mV over 400 ns at tt (settle). Fix: the switch between XMAC
+  and its degeneration. In 10 MS/s frames the trims still drift (section above, and
+  doc/attempts/function.md).
 - The overshoot row read 4.9 % at tt and 6.7 % at ff (C6). Cause: the 0.1 ns edge of the
   sampler's connection onto the previous sample. Fix: the clear removes it, and settle reads the
   overshoot only after the sampler has closed.
@@ -657,15 +660,17 @@ layout/plot.py draws doc/ra_core_layout.png from it.
   integrator-output row are mirror images to 0.01 um). The rest (trim amplifiers, replica,
   references, bias) follows in rows of at most 100 um of devices, resistors longest first, PMOS in
   wells of their own bulk net.
-- Integrator output and hold switch: the row above stage 3's NMOS holds XTRIMP's group on the left
-  and XTRIMN's mirrored on the right, each in the order XRMA, XMA, XRMAC, XMAC, XOFH, XHSN | XHSP,
-  XOB, XCH (NMOS and resistors on substrate taps, PMOS in one VDD well). The hold switch's two
-  halves XHSN and XHSP stand side by side on either side of the well edge, with the integrator's
-  output devices XMAC and XOB beside them on VHI and the off switch XOFH and the hold capacitor XCH
-  beside them on VH; the two hold capacitors stand back to back in the middle, and each side's hold
-  switch stands one row above its own sampling switches. XMA and XRMA, the return mirror that XMAC
-  copies, sit beside their copy. The row is 41.9 um tall for the 40.5 um degeneration resistors
-  XRMA and XRMAC, and 183 um wide.
+- Integrator output and hold switches: the row above stage 3's NMOS holds XTRIMP's group on the
+  left and XTRIMN's mirrored on the right, each in the order XRMA, XHRN, XMA, XRMAC, XHSN, XMAC,
+  XOFH | XOB, XHSP, XCH (NMOS and resistors on substrate taps, PMOS in one VDD well). Each hold
+  switch stands beside the output device whose source it switches (XHSN beside XMAC and its
+  degeneration XRMAC, XHSP beside XOB), the return mirror XMA with its always-on switch XHRN and
+  degeneration XRMA beside their copy, the off switch XOFH and the hold capacitor XCH on VH; the
+  two hold capacitors stand back to back in the middle, and each side's group stands one row
+  above its own sampling switches. The sum diode XLB and its always-on switch XHRP, which keep
+  the row within 100 um, stand with the rest of the trim amplifier. TAP entries put side N's taps
+  where side P's are (mirror images to 0.01 um). The row is 41.9 um tall for the 40.5 um
+  degeneration resistors.
 - Taps. Each run of devices on one tap net gets a tap at both ends and at least every 12 um, so
   that no diffusion is more than 20 um from a tap (LU.a, LU.b); ntaps span the row's PMOS height,
   so that their buried-n layer joins the one that the rules derive from the well (NBL.c, NBL.d).

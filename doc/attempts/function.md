@@ -76,8 +76,8 @@ and the stage-3 currents' move from the first frame to the sixteenth, sides P / 
 
 | Attempt | Design | convert | frames at ff_1p32V_85C | Kept |
 |---|---|---|---|---|
-| 6 | stage-3 NMOS 6/0.4 um, hold switches in the trims' output sources, the sampler's clear (commit 9383b94) | 0.072 / 0.065 / 0.114 % at ss/tt/ff (four frames); 0.131 % at ff (five frames, commit e27f204) | -14.8 / +15.9 mV, -11.8 / +1.0 % | no |
-| 7 | attempt 6 with the hold switch as a TG between the output devices' drains and VH (the first hold switch of doc/attempts/settling.md, attempt 5) | 0.068 % at ff (five frames) | -0.8 / +18.7 mV, -6.1 / +2.4 % | yes |
+| 6 | stage-3 NMOS 6/0.4 um, hold switches in the trims' output sources, the sampler's clear (commit 9383b94) | 0.072 / 0.065 / 0.114 % at ss/tt/ff (four frames); 0.131 % at ff (five frames, commit e27f204) | -14.8 / +15.9 mV, -11.8 / +1.0 % | yes |
+| 7 | attempt 6 with the hold switch as a TG between the output devices' drains and VH (the first hold switch of doc/attempts/settling.md, attempt 5) | 0.068 % at ff (five frames); drawn in its own rows, 0.119 / 0.044 / 0.039 % at ss/tt/ff and frame_memory 0.044 % at ss (clean clone of commit 21876a7) | -0.8 / +18.7 mV, -6.1 / +2.4 % | no |
 | 8 | attempt 6, and in hold each output device's source on its gate | - | -14.1 / -34.7 mV, -19.7 / -26.9 % | no |
 | 9 | a TG from the output devices' drains to VH while sampling and to a follower of VH in hold | - | +5.8 / -9.4 mV, -5.6 / -11.8 % | no |
 | 10 | attempt 6, the trims sampling only from about 12 ns into the reset (AZ with its rise delayed by one IBIAS unit on a 30 fF node) | - | +52.8 / -58.0 mV, +15.6 / -29.4 % | no |
@@ -93,6 +93,9 @@ devices' sources, the trims integrated only in reset, and what they saw there di
 zero, so side P's deadzone widened and its Iq fell by 11.8 % over sixteen frames, which slowed
 the tail. With the TG of attempt 7 the output node rails while the switch is open and returns a
 few mV to VH when it closes; on the frames bench side P then holds its Iq within 6.1 %, and
-convert meets the row at ff (0.068 %). Attempt 10 shows that the first ns of a reset are not the
-cause: without them the trims drift further. Attempt 7 is kept; the CI run in the README gives
-the row at every corner.
+convert meets the row at ff (0.068 %), but it misses at ss (0.119 %), where that returned charge
+is largest, and so does frame_memory (0.044 %). Attempt 10 shows that the first ns of a reset are
+not the cause: without them the trims drift further. Attempt 6 is kept, and the row stays missed
+at ff. What is left to try is a trim whose sampled error is integrated for a fixed time each
+frame, whatever the transfer's length, or a loop fast enough at ff that its tail ends before the
+sampling instant (the loop's speed over the corners is the next revision's).

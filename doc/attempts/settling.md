@@ -106,8 +106,8 @@ the extracted core (`make layout` first).
 |---|---|---|---|---|---|
 | 5 | stage-3 NMOS 6/0.4 um with its copies; a TG between the trim integrator's output and VH (commit 21009e7) | 0.018 % | 0.292 % | 0.074 % | 21.5 (ff) to 24.0 (ss) |
 | 6 | the hold switch at the output devices' sources, above XMAC's degeneration (commit 4279eb2) | 0.029 % | 0.282 % | 0.079 % | 23.2 (ff) to 23.9 (ss) |
-| 7 | attempt 6 with the sampler's clear, phase C (commit 9383b94) | 0.028 % | 0.042 % | 0.027 % | 12.0 (tt) to 19.2 (ff) |
-| 8 (kept) | attempt 5's hold switch with the clear (commit f27117a) | 0.028 % | 0.076 % | 0.022 % | 12.2 (tt) to 18.7 (ff) |
+| 7 (kept) | attempt 6 with the sampler's clear, phase C (commit 9383b94) | 0.028 % | 0.042 % | 0.027 % | 12.0 (tt) to 19.2 (ff) |
+| 8 | attempt 5's hold switch with the clear (commit f27117a) | 0.028 % | 0.076 % | 0.022 % | 12.2 (tt) to 18.7 (ff) |
 
 Attempts 5 and 6 bring ff under the limit: the shorter NMOS pulls down faster at the NMOS-gate
 ceiling, and slewing at ff falls from 34 to 22-23 ns. At ss the transfers after an opposite full
@@ -116,10 +116,12 @@ to rail during the transfer and put 13-15 mV back on VH when it closed again; at
 switch to the output devices' sources (design notes, section ra_core). Attempt 7 clears the ADC
 capacitors before the sampler closes, so that every transfer starts from zero on the ADC side:
 all four transfers then slew in 12 ns at tt, 18 ns at ss and 18-19 ns at ff, and the row is met
-at the three corners. Attempt 8 takes attempt 5's hold switch back with the clear: attempt 7's
-switch in the output devices' sources let the trims drift in 10 MS/s frames and missed the
-function row at ff (doc/attempts/function.md, attempts 6 and 7). Its settle figures ran in a
-separate work tree with the earlier row placement; the CI run in the README gives the kept
-layout's. The overshoot stretch row, read after the sampler has closed, is 3.1 % at ss (the
-loop's ringing at 56 deg of margin) and 1.4 % at tt.
+at the three corners. Attempt 8 takes attempt 5's hold switch back with the clear, because attempt
+7's switch in the output devices' sources lets the trims drift in 10 MS/s frames and misses the
+function row at ff (doc/attempts/function.md, attempts 6 and 7). Its figures above ran in a
+separate work tree with attempt 7's row placement. Drawn in its own rows and run on a clean clone
+of commit 21876a7 (`bash .ci/run`, stopped before its end), it read 0.024 % at tt and ff, found
+no operating point at ss, and missed the function row (0.119 %) and frame_memory (0.044 %) at ss,
+so attempt 7 is kept. The overshoot stretch row, read after the sampler has closed, is 2.7 % at
+ss for attempt 7 (the loop's ringing at 56 deg of margin) and 1.4 % at tt.
 
