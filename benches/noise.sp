@@ -58,6 +58,12 @@ LTNGP XFE.XCORE.XTRIMN_GPS XFE.XCORE.GPN 1e12
 LTNRP XFE.XCORE.XTRIMN_GPRS XFE.XCORE.VGPREF 1e12
 LTNGN XFE.XCORE.XTRIMN_GNS XFE.XCORE.GNN 1e12
 LTNRN XFE.XCORE.XTRIMN_GNRS XFE.XCORE.VGNREF 1e12
+* Their hold switches cut the output devices' sources in the transfer; a choke
+* across each gives the trims' DC point as they found it in reset.
+LHPP XFE.XCORE.XTRIMP_OBS VDD 1e12
+LHPN XFE.XCORE.XTRIMP_SMAC XFE.XCORE.XTRIMP_SMACR 1e12
+LHNP XFE.XCORE.XTRIMN_OBS VDD 1e12
+LHNN XFE.XCORE.XTRIMN_SMAC XFE.XCORE.XTRIMN_SMACR 1e12
 
 * ---- starting guesses for the operating point --------------------------------
 * The extracted core's operating point does not converge without a leak from
@@ -68,6 +74,9 @@ LTNRN XFE.XCORE.XTRIMN_GNRS XFE.XCORE.VGNREF 1e12
 .nodeset v(xfe.xcore.vgpref)={vdd-0.45} v(xfe.xcore.vgnref)=0.25 v(xfe.xcore.gpp)={vdd-0.45} v(xfe.xcore.gpn)={vdd-0.45}
 .nodeset v(xfe.xcore.gnp)=0.25 v(xfe.xcore.gnn)=0.25 v(xfe.xcore.vctrlp)={vdd-0.5} v(xfe.xcore.vctrln)={vdd-0.5}
 .nodeset v(xfe.xcore.xreg_gpr)={vdd-0.45} v(xfe.xcore.xreg_gnr)=0.25 v(xfe.xcore.xref)=0.45
+* the phases in the transfer state (AZ, PHR, C open; PHX, PHS closed)
+.nodeset v(xfe.az)=0 v(xfe.azb)={vdd} v(xfe.phr)=0 v(xfe.phrb)={vdd} v(xfe.phx)={vdd} v(xfe.phxb)=0
++ v(xfe.phs)={vdd} v(xfe.phsb)=0 v(xfe.phc)=0 v(xfe.phcb)={vdd}
 
 .control
 op

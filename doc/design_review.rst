@@ -274,9 +274,9 @@ made it.
      - settle after both predecessors at every corner; frame_memory (convert, four frames) at
        every corner; phase_gaps includes PHS on against C off; the sampler bench's
        clear_left_pct
-     - settle on the extracted core, commit 9383b94 (``signoff sim signoff/readout.toml settle
-       --corner C --samples 0``): 0.028/0.042/0.027 % at tt/ss/ff, against 0.070/0.429/1.073 %
-       before (CI run of 765ba4e); clkgen: PHS closes 0.61-1.04 ns after C opens, C 2.43-2.72 ns
+     - CI run of commit e3045a0: settle 0.028/0.042/0.027 % at tt/ss/ff, against
+       0.070/0.429/1.073 % in the CI run of 765ba4e; frame_memory 0.0088/0.0049/0.0158 %
+       (convert, five frames); clkgen: PHS closes 0.61-1.04 ns after C opens, C 2.43-2.72 ns
        wide.
    * - C4
      - Slewing is limited by one stage-3 device a corner: the 1/0.45 um PMOS at ss, the 4/0.6 um
@@ -284,8 +284,9 @@ made it.
      - high
      - Stage-3 NMOS and its reference copies 6/0.4 um, the same gate area; the PMOS kept small.
      - settle prints the slewing time of each transfer
-     - settle, commit 9383b94: slewing 12.0/18.0/19.2 ns at tt/ss/ff; Iq +0.32/-0.98/+3.51 %
-       (iq).
+     - CI run of commit e3045a0, settle: slewing 12.0/18.0/19.2 ns at tt/ss/ff, against 24 and
+       34 ns at ss and ff on the core of eda46a8 (doc/attempts/settling.md); the target of about
+       15 ns is not reached at ss and ff.
    * - C5
      - The trims keep integrating their held error through the transfer: over a 400 ns transfer a
        hold node moves up to 0.59 V and the settle bench's reference drifts by 0.77 mV at ss.
@@ -293,17 +294,18 @@ made it.
      - Each trim's output devices reach their supplies through hold switches at their sources,
        closed only while the trim samples.
      - settle prints the hold nodes' move and the settled values of its equal-input transfers
-     - settle, commit 9383b94: hold nodes within 2 mV from the sampling instant to 400 ns;
-       settled values of equal input within 6/73/28 uV at tt/ss/ff (768/177 uV at ss/ff on the
-       core of eda46a8).
+     - CI run of commit e3045a0, settle: hold nodes within 2 mV from the sampling instant to
+       400 ns; settled values of equal input within 6/72/28 uV at tt/ss/ff (768/177 uV at ss/ff
+       on the core of eda46a8). In 10 MS/s frames the trims still drift (frames bench, 15 mV
+       and -11.8 % of Iq at ff), which costs the function row at ff.
    * - C6
      - The overshoot row reads the 0.1 ns edge of the sampler's connection (4.9 % at tt, 6.7 %
        at ff), not the amplifier's step.
      - low
      - The clear removes the edge; settle reads the overshoot only after the sampler has closed.
      - overshoot (stretch) at every corner
-     - settle, commit 9383b94: 1.39/2.70/0.025 % at tt/ss/ff; the 2.7 % at ss is the loop's
-       ringing at 56.4 deg of margin.
+     - CI run of commit e3045a0, settle: 1.39/2.70/0.025 % at tt/ss/ff (6.7 % at ff before);
+       the 2.7 % at ss is the loop's ringing at 56 deg of margin.
    * - V3
      - A top-plate-sampling SAR ends its conversion with its top plates near each other, so a
        clear then discards nothing, and its bottom-plate reset at the next acquisition puts the

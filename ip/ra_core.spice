@@ -129,7 +129,7 @@ XHSP  OBS SAMPLEB VDD VDD     sg13_lv_pmos w=0.5u l=0.13u    as=0.17p ad=0.17p p
 XMAC  VH MIRA SMAC VSS        sg13_lv_nmos w=0.5u l=4u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; A sinks from VH
 XHSN  SMAC SAMPLE SMACR VSS   sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; hold switch, above the degeneration
 XRMAC SMACR VSS VSS           rhigh        w=0.5u l=40.5u
-XCH   VDD VH VDD VDD          sg13_lv_pmos w=20u l=6.5u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u    ; hold, 1.5 pF: trim loops cross at 0.7-3.6 MHz
+XCH   VDD VH VDD VDD          sg13_lv_pmos w=20u l=6.5u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u    ; hold, 1.5 pF: trim loops cross at 0.5-2.3 MHz
 
 * ---- off state: wide deadzone ----------------------------------------------
 XOFH  VH EN_AMPB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u

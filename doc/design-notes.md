@@ -555,7 +555,44 @@ The core now has:
 - The sampler's clear (section sampler, Clear; section Clock generator), so that a transfer starts
   from zero on the ADC side instead of from the previous sample.
 
-@@SETTLE_FIGURES@@
+settle on the extracted core, from the clean-clone CI run of commit e3045a0 (`bash .ci/run`;
+the README names the run); each figure the worst of transfers 2-5:
+
+| Figure | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C |
+|---|---|---|---|
+| Settling error at the sampling instant (%) | 0.028 | 0.042 | 0.027 |
+| Slewing, phase X to within 2 % of the final value (ns) | 12.0 | 18.0 | 19.2 |
+| Overshoot after the sampler has closed (%) | 1.39 | 2.70 | 0.025 |
+| Hold nodes' move over a 400 ns transfer (mV) | -2.1 | -6.7 | -0.43 |
+| ... of it after the sampling instant (mV) | +0.37 | -1.45 | +1.95 |
+| Settled values of equal input, largest difference (uV) | 6.1 | 71.7 | 27.7 |
+| Balance code | 32 | 43 | 18 |
+
+The same deck on the core of commit eda46a8 read 0.429 % (ss) and 1.073 % (ff), 24 and 34 ns of
+slewing, hold nodes moving up to 590 mV over a 400 ns transfer and settled values of equal input
+768 and 177 uV apart. The hold nodes now step by a few mV while stage 2 slews, through the trim
+units' gates (their drains, the stage-2 nodes, swing to the rails and take the units into
+triode), and then stay within 2 mV to the end of a 400 ns transfer. Slewing ends in 18-19 ns at ss
+and ff, against a target of about 15 ns: the stage-3 PMOS (1/0.45 um) slews the rising side at ss,
+and the sampler closes 1.4-1.6 ns later in the transfer than before, because it waits for the
+clear. The overshoot stretch row is read after the sampler has closed; what it reads at ss is the
+loop's own ringing at 56 deg of margin, which is the next revision's.
+
+In 10 MS/s frames the trims do not settle where they settle in the hold or in a long transfer.
+The frames bench (benches/frames.sp: sixteen frames at 10 MS/s, then a 400 ns transfer; no row,
+`signoff sim signoff/readout.toml frames --corner C --samples 0`) reads the hold nodes moving by
+-14.8/+15.9 mV (side P/N) from the first to the sixteenth frame at ff_1p32V_85C and side P's
+stage-3 current by -11.8 %; -11.9/+9.2 mV and -8.1 % at tt_1p20V_27C. The trims integrate only in
+reset now, and what they see there does not average to zero. The lower Iq slows the end of a
+transfer at ff, which costs the function row there (doc/attempts/function.md, attempts 6 to 10,
+with four variants of the hold, none of which holds every corner).
+
+iq and stab, `signoff sim signoff/readout.toml iq stab --corner
+tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 4 --samples 0` on commit 9383b94: Iq
++0.32/-0.98/+3.51 % at tt/ss/ff; loop_pm 68.4/56.4/78.8 deg at 33.2/47.2/20.8 MHz, cm_pm
+65.3/56.6/76.3 deg, reg_pm at least 70.5 deg (the trim loops 72.4 deg at ss). The shorter NMOS and
+the hold switches leave the loop's crossover and margin within 0.5 deg and 1.3 MHz of the
+previous core's.
 
 ### Design failures met
 
