@@ -975,6 +975,22 @@ The sampler's gain error follows the supply more than the process: the 50 ohm ca
 9.3-9.6 % at the corners), because the rise is driven from VEXC and the fall from VDD; no row
 holds that figure.
 
+settle ran once at the four crossings on the core that settles at the three corners (`make
+crossings BENCH=settle`, commit e3045a0's design, extracted core):
+
+| Crossing | Settling error (%) | Slewing (ns) | Overshoot (%) | Hold nodes after the sampling instant (mV) | Balance code |
+|---|---|---|---|---|---|
+| ss, -20 C, 1.32 V, wcs | 0.014 | 6.8 | 11.0 | -0.57 | 43 |
+| ff, 85 C, 1.08 V, bcs | 0.306 | 27.1 | 0.012 | +0.71 | 18 |
+| ss, -20 C, 1.08 V, bcs | 0.036 | 21.0 | 1.01 | -1.32 | 18 |
+| ff, 85 C, 1.32 V, wcs | 0.051 | 10.5 | 1.16 | +1.51 | 43 |
+
+Fast and hot at the low supply misses the settling limit: the NMOS-gate ceiling and the stage-3
+drive fall with the supply, slewing takes 27 ns, and the slowest loop of all is left 0.3 % short.
+Slow and cold at the high supply settles but rings (11 % overshoot), the fastest loop. Both are
+the loop's spread over temperature, supply and the resistor corners, which the next revision
+takes up; until then the case stands in signoff/pending (settle_crossings).
+
 ## Function at the slow corner
 
 Failure met: the function row read 2.31 % at ss_1p08V_m20C (`signoff sim signoff/readout.toml
