@@ -718,18 +718,15 @@ layout/plot.py draws doc/ra_core_layout.png from it.
   and the outputs keep an empty track place on either side and twice the strap pitch.
 - Ports are labelled on their Metal4 tracks in the top cell.
 
-Figures (`signoff run signoff/ra_core.toml -j 3` on the schematic of commit 21009e7 with these
-rows, SIGNOFF PASS, 314 s): 210.4 x 390.9 um (ra_core.area_um2 82243; the cell before the hold
-switches was 212.9 x 356.9 um, 75937 um2), DRC clean in the kit's deck (signoff's DRC of this cell
-does not run the antenna rules and skips the density rules), LVS matched (200 devices and 17
-ports), 3258 fF of wiring in the extraction; core_iq on the extracted core +0.54 % at
-tt_1p20V_27C, -0.79 % at ss_1p08V_m20C, -5.10 % at ff_1p32V_85C (limits ±25 %); both planted
-faults caught (layout_drain_row by LVS, iq_reference_unit by core_iq at +55 to +74 %). Wiring of
-the sensitive nets (the total capacitance of each net in the extraction, coupling counted to
-ground): summing nodes 44/41 fF, stage 1's outputs 56/56 fF, its tail 64 fF, the stage-2 nodes
-GPP/GPN 24/25 fF and GNP/GNN 25/28 fF, the outputs 7.0/8.2 fF; the hold nodes VHP/VHN 82/71 fF
-(on 1.5 pF) and the integrator outputs VHI 21.3/24.5 fF. stab's bench loads are still the previous
-extraction's (GPP/GPN 23/24 fF, GNP/GNN 27/27 fF, outputs 5.5/6.2 fF).
+Figures from the clean-clone CI run of commit e3045a0 (`bash .ci/run`, `signoff run
+signoff/ra_core.toml`, SIGNOFF PASS, 202 s): 213.8 x 393.0 um (ra_core.area_um2 84001; the cell
+before the hold switches was 212.9 x 356.9 um, 75937 um2), DRC clean in the kit's deck (signoff's
+DRC of this cell does not run the antenna rules and skips the density rules), LVS matched (204
+devices and 17 ports); core_iq on the extracted core from -5.43 % (ff_1p32V_85C) to +0.20 %
+(limits +/-25 %); both planted faults caught (layout_drain_row by LVS, iq_reference_unit by
+core_iq). stab's bench loads are this extraction's total net capacitances (summing nodes 45/41
+fF, stage-2 nodes GPP/GPN 24/25 fF and GNP/GNN 26/28 fF, outputs 7.5/7.8 fF, hold nodes
+82/74 fF).
 
 Design failures met while drawing:
 - One Metal4 track a net, in the channel nearest its pins, left no room for the Metal3 risers:
