@@ -47,7 +47,7 @@ XTBDP  TBP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p p
 XTBOP  GNP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; into the NMOS gate as VH rises
 
 XMP3P  OUTP GPP VDDOP VDDOP sg13_lv_pmos w=1u l=0.45u        as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; gm/ID 13 at Iq: narrow, for the stage-2 pole
-XMN3P  OUTP GNP VSSO VSS    sg13_lv_nmos w=6u l=0.4u         as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; 4/0.6 um in gate area, shorter: 1.5x the pull-down at a given gate voltage
+XMN3P  OUTP GNP VSSO VSS    sg13_lv_nmos w=6u l=0.4u         as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; 4/0.6 um's gate area, shorter: more pull-down at the NMOS-gate ceiling
 XOEPP  GPP EN_AMP VDD VDD   sg13_lv_pmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; stage 3 off when disabled
 XOENP  GNP EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u      as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; stage 3 off when disabled
 

@@ -543,8 +543,8 @@ The core now has:
 
 - A shorter stage-3 NMOS: 6/0.4 um instead of 4/0.6 um, the same gate area, with its reference
   copies XQN (6/0.4 um) and XQD (4/0.4 um, two thirds of a copy). At the NMOS-gate ceiling that
-  driver B sets (its current times its load, about 0.37 V at ff) the device pulls down about 1.5
-  times the current of the longer one. The stage-3 PMOS stays at 1/0.45 um, since a stronger PMOS
+  driver B sets (its current times its load, about 0.37 V at ff) the shorter device pulls down
+  more current (W/L 15 against 6.7); settle's slewing time shows the effect (below). The stage-3 PMOS stays at 1/0.45 um, since a stronger PMOS
   rang at ss.
 - A hold switch in each trim (dztrim): the integrator's two output devices, XOB sourcing into the
   hold node VH and XMAC sinking from it, reach their supplies only while the trim samples. XHSP
