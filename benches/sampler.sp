@@ -20,7 +20,8 @@
 * before each frame's PHS_RAW rises and falls with it, as a reset ends, so the
 * clear (phase C) runs before the sampler closes in every frame after the
 * first.  clear_left_pct: what the clear leaves of the previous held value,
-* read as PHS rises, worst over the frames that follow a held value of at
+* read as PHS starts to rise (10 % of VDD, before the switch conducts), worst
+* over the frames that follow a held value of at
 * least 200 mV, share of that value.
 
 .param rsrc = 50
@@ -88,7 +89,7 @@ foreach source 50 2000
   let k = 0
   repeat 8
     let tnext = 62e-9 + 30e-9*k
-    meas tran tclose when v(phs)=0.5*v(vdd) rise=1 td=$&tnext
+    meas tran tclose when v(phs)=0.1*v(vdd) rise=1 td=$&tnext
     meas tran lp find v(adcp) at=$&tclose
     meas tran ln find v(adcn) at=$&tclose
     if abs(held[k]) >= 0.2

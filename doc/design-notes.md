@@ -212,15 +212,19 @@ at tt/ss/ff (0.004 mV of it at ff from the open clear TG) and C widths of 2.46/2
 .op of the eight static states of the raw phases left PHC below 0.01 mV in all of them.
 
 The clear TG's junctions load ADCP and ADCN in every phase, which moves the charge split at
-the sampling instant a little. The sampler bench (C open there: PHR_RAW is tied low), `signoff
-sim signoff/readout.toml sampler --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 2
---samples 0 --out build/signoff/sampler_c`:
+the sampling instant a little. The sampler bench, which now ends a reset before each frame so
+that C runs before the sampler closes (`signoff sim signoff/readout.toml sampler --corner
+tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 3 --samples 0`, the design of commit 78f48aa):
 
-| Corner | inj_err_pct (before) | Gain error, 50 ohm / 2 kohm (%) | Bow (% of span) | phs_load_ff / phsb_load_ff |
-|---|---|---|---|---|
-| tt_1p20V_27C | 0.201 (0.270) | -0.058 / -0.049 | 0.078 | 403 / 414 |
-| ss_1p08V_m20C | 0.316 (0.355) | -0.31 / -0.23 | 0.040 | 364 / 406 |
-| ff_1p32V_85C | 0.282 (0.267) | -0.015 / +0.29 | 0.070 | 486 / 389 |
+| Corner | inj_err_pct (before the clear) | clear_left_pct |
+|---|---|---|
+| tt_1p20V_27C | 0.201 (0.270) | 0.0002 |
+| ss_1p08V_m20C | 0.319 (0.355) | 0.240 |
+| ff_1p32V_85C | 0.299 (0.267) | 0.0003 |
+
+clear_left_pct is read as PHS starts to rise, worst over the frames after a held value of at
+least 200 mV. At ss the clear leaves 0.24 % of the previous sample, about 1 mV at full scale,
+which the frame-memory row (0.0049 % at ss, CI run of commit e3045a0) shows to be harmless.
 
 Costs: 62-74 fF of gate charge on each of PHC and PHCB (clkgen bench), and the sampler now
 closes 1.39-1.55 ns later in the transfer (it waits for C to open; section Clock generator).
