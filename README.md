@@ -58,8 +58,8 @@ bench that instantiates it; the other analog blocks are schematics with estimate
 and the sequencer runs as its synthesised netlist of kit standard cells. Status "on the
 schematic" in the readout table means that at least one block of the bench is a schematic. The
 stab rows run the core's subcircuits (the loop breaks are inside the core) with the extraction's
-wiring as bench loads. Commits after e3045a0 change documents, that bench, comments and the
-pending list only.
+wiring as bench loads. Commits after e3045a0 change documents, comments, the pending list, the
+noise bench and the sampler bench's clear measure (clear_left_pct, no row) only.
 
 The run is 708 s over the 30-minute aim. Where its time went (one ngspice run a core; seconds
 from the start of the first run, from the creation and last write of each run's log):
