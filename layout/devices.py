@@ -20,6 +20,7 @@ entries = json.load(open(sys.argv[1]))
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
+metal1_pin = layout.layer(8, 2)
 
 # One PCell at a time, each flattened into a cell of its own name
 for name, pcell, params in entries:
@@ -29,6 +30,11 @@ for name, pcell, params in entries:
     cell = layout.create_cell(name)
     cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
     cell.flatten(True)
+    # A resistor PCell that fails half-way (an even b with ps of 0.4 um or
+    # more) leaves a device with one contact, and KLayout goes on; ra_core.py
+    # finds a bent resistor's contacts by these two pins.
+    if pcell in ("rppd", "rhigh") and cell.shapes(metal1_pin).size() != 2:
+        sys.exit(f"devices: the {pcell} PCell drew {name} {params} without its two contacts")
 
 # Drop the PCell variants, keep the named cells
 names = {entry[0] for entry in entries}

@@ -42,8 +42,9 @@ ROWS = [
     # stage 2's bypass capacitors beside the tail, under their drivers' sources
     [S + "CDGAP", S + "CDGBP", S + "MT1", S + "MT2", R + "RT1", R + "RT2", R + "RKA", R + "RKB",
      S + "CDGBN", S + "CDGAN"],
+    # stage 2 with its loads; the replica's drivers in the middle with theirs
     [S + "RLDAP", S + "RDGAP", S + "DRVAP", S + "DRVBP", S + "RDGBP", S + "RLDBP",
-     R + "RDA", R + "RDB",
+     R + "RLA1", R + "RLA2", R + "RDA", R + "RDB", R + "RLB1", R + "RLB2",
      S + "RLDBN", S + "RDGBN", S + "DRVBN", S + "DRVAN", S + "RDGAN", S + "RLDAN"],
     # trim units in 1 um fingers, so that each side's stage-2 devices stay in one column
     [S + "RTAP", S + "TAP", S + "TBP", S + "RTBP", R + "RTA", R + "RTB",
@@ -63,10 +64,16 @@ ROWS = [
 ]
 
 
+RESISTORS = ("rhigh", "rppd")
+
+
 def width_of(device, fingers=None):
     name, model, pins, params = device
-    if model == "rhigh":
-        return float(params["w"].rstrip("u")) + 0.6
+    if model in RESISTORS:
+        # b + 1 stripes, ps apart (the PCell's 0.18 um unless given)
+        stripes = int(params.get("b", 0)) + 1
+        ps = float(params.get("ps", "0.18u").rstrip("u"))
+        return stripes * (float(params["w"].rstrip("u")) + ps) - ps + 0.6
     ng = int(params.get("ng", 1))
     l = float(params["l"].rstrip("u"))
     return (fingers or ng) * (l + 0.38) + 0.30 + 2.0
@@ -75,7 +82,7 @@ def width_of(device, fingers=None):
 def parts(device):
     """A device as placement items: fingers under 0.9 um become one-finger parts."""
     name, model, pins, params = device
-    if model == "rhigh":
+    if model in RESISTORS:
         return [name]
     ng = int(params.get("ng", 1))
     wf = float(params["w"].rstrip("u")) / ng
@@ -155,7 +162,7 @@ def rows(devices):
     # the rest by kind and well: trims, replica and references, bias
     rest = [d for d in devices if d[0] not in placed]
     nm = [d[0] for d in rest if d[1] == "nmos"]
-    rh = [d[0] for d in sorted((d for d in rest if d[1] == "rhigh"),
+    rh = [d[0] for d in sorted((d for d in rest if d[1] in RESISTORS),
                                key=lambda d: -float(d[3]["l"].rstrip("u")))]
     pm = [d[0] for d in sorted((d for d in rest if d[1] == "pmos"),
                                key=lambda d: d[2]["b"] != "VDD")]

@@ -5,9 +5,12 @@
 # python3 layout/ra_core.py build/gds/devices.gds build/gds/ra_core.gds
 #
 # Devices sit in rows. Each MOS gets a poly bar under its fingers and three
-# Metal2 buses (gate below, source low, drain high); each pin rises on Metal3
-# to its net's Metal4 track in the channel next to it, and a Metal5 strap
-# joins the tracks of a net that has them in several channels.
+# Metal2 buses (gate below, source low, drain high), each resistor a Metal2
+# bus at each contact; each pin rises on Metal3 to its net's Metal4 track in
+# the channel next to it, and a Metal5 strap joins the tracks of a net that
+# has them in several channels. A bent resistor (rppd or rhigh with b > 0) is
+# the kit's folded PCell: b + 1 stripes of length l, as the model reads it;
+# its contacts are read from the PCell's Metal1 pins in devices.gds.
 
 import json
 import re
@@ -23,6 +26,8 @@ VIA1, METAL2, VIA2, METAL3 = (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, NWELL = (49, 0), (50, 0), (31, 0)
 VIA4, METAL5 = (66, 0), (67, 0)
 LABEL4 = (50, 25)
+METAL1_PIN = (8, 2)
+RESISTORS = ("rhigh", "rppd")
 
 # ---- rules used (um) -------------------------------------------------------
 VIA = 0.19          # Via1-3 side
@@ -88,8 +93,8 @@ def flatten(subckts, name, nets=None, prefix=""):
         elif model.startswith("sg13_lv_"):
             pins = dict(zip("dgsb", mapped))
             devices.append((prefix + inst, model[8:], pins, params))
-        elif model == "rhigh":
-            devices.append((prefix + inst, "rhigh", dict(zip(("p", "m"), mapped)), params))
+        elif model in RESISTORS:
+            devices.append((prefix + inst, model, dict(zip(("p", "m"), mapped)), params))
         elif model == "cparasitic":
             continue
         else:
@@ -105,21 +110,25 @@ def um(value):
 # Instances: a PCell, its decoration and its pin buses
 # ============================================================================
 class Inst:
-    def __init__(self, name, kind, pins, w=0.0, l=0.0, fingers=1):
+    def __init__(self, name, kind, pins, w=0.0, l=0.0, fingers=1, bends=0, ps=None, pcells=None):
         self.name, self.kind, self.pins = name, kind, pins
         self.w, self.l, self.fingers = w, l, fingers
+        self.bends, self.ps = bends, ps
         self.x = self.y = 0.0
+        self.mirror, self.dy = False, 0.0   # the PCell's placement in the item
         self.shapes = []     # (layer, x0, y0, x1, y1), local
         self.buses = []      # (net, x0, x1, y), local
         self.cell = None
-        self.build()
+        self.build(pcells)
 
     # PCell cell names carry their sizes, so equal devices share one cell
-    def build(self):
+    def build(self, pcells):
         if self.kind in ("nmos", "pmos"):
             self.build_mos()
-        elif self.kind == "rhigh":
+        elif self.kind == "rhigh" and self.bends == 0:
             self.build_rhigh()
+        elif self.kind in RESISTORS:
+            self.build_bent(pcells)
         elif self.kind in ("ptap", "ntap"):
             # an ntap spans its well's height: its nBuLay then joins the
             # nBuLay that the rules derive from a wide well without a notch
@@ -180,12 +189,49 @@ class Inst:
         self.box = (-0.3, -0.7, w + 0.3, l + 0.7)
         self.height = l
 
+    def build_bent(self, pcells):
+        """rppd, or a bent rhigh: b + 1 stripes of length l side by side. The
+        contacts are the PCell's two Metal1 pins, PLUS at the first stripe's
+        foot. With an odd b both are at the foot: the PCell is then mirrored,
+        so that they face the channel above, where the drains' buses are, and
+        their buses run outwards, away from each other."""
+        w, l, b = self.w, self.l, self.bends
+        params = {"w": f"{w:g}u", "l": f"{l:g}u", "b": b}
+        self.cell = f"{self.kind}_w{w:g}_l{l:g}_b{b}"
+        if self.ps is not None:
+            params["ps"] = f"{self.ps:g}u"
+            self.cell += f"_ps{self.ps:g}"
+        self.pcell = (self.kind, params)
+        if pcells is None:       # listing the PCells: no geometry yet
+            return
+        (x0, y0, x1, y1), pins = pcells[self.cell]
+        if len(pins) != 2:
+            sys.exit(f"ra_core.py: {self.name}: {self.cell} has {len(pins)} Metal1 pins, not 2")
+        plus, minus = sorted(pins, key=lambda p: abs(p[0]) + abs(p[1]))
+        level = abs(plus[1] - minus[1]) < 0.1
+        if level:
+            self.mirror, self.dy = True, y1
+            plus, minus = [(x, snap(y1 - y)) for x, y in (plus, minus)]
+            y0, y1 = 0.0, y1 - y0
+        for pin, (x, y), other in (("p", plus, minus), ("m", minus, plus)):
+            if not level:
+                reach = (x - BUS_EXT, x + BUS_EXT)
+            elif x < other[0]:
+                reach = (x - BUS_EXT, x)
+            else:
+                reach = (x, x + BUS_EXT)
+            self.add_via1(x, y, self.pins[pin], *reach)
+        self.box = (x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+        self.height = y1
+
     def width(self):
         return self.box[2] - self.box[0]
 
 
-def make_instances(devices, placement):
-    """Instances in rows from the placement table; parts, dummies and taps."""
+def make_instances(devices, placement, pcells=None):
+    """Instances in rows from the placement table; parts, dummies and taps.
+    pcells gives each bent resistor's PCell outline and pins (None while the
+    PCells are only listed)."""
     by_name = {d[0]: d for d in devices}
     used = defaultdict(int)
     rows = []
@@ -207,18 +253,20 @@ def make_instances(devices, placement):
                 continue
             name, fingers = item if isinstance(item, tuple) else (item, None)
             dname, model, pins, params = by_name[name]
-            if model == "rhigh":
-                items.append(Inst(name, "rhigh", pins, um(params["w"]), um(params["l"])))
+            if model in RESISTORS:
+                ps = um(params["ps"]) if "ps" in params else None
+                items.append(Inst(name, model, pins, um(params["w"]), um(params["l"]),
+                                  bends=int(params.get("b", 0)), ps=ps, pcells=pcells))
                 used[name] += 1
                 continue
             ng = int(params.get("ng", 1))
             fingers = fingers or ng
             w = um(params["w"]) * fingers / ng
             items.append(Inst(f"{name}.{used[name]}", model, pins, w, um(params["l"]), fingers))
-            used[name] += fingers if model != "rhigh" else 1
+            used[name] += fingers
         rows.append(items)
     for name, model, pins, params in devices:
-        need = 1 if model == "rhigh" else int(params.get("ng", 1))
+        need = 1 if model in RESISTORS else int(params.get("ng", 1))
         if used[name] != need:
             sys.exit(f"ra_core.py: {name} placed with {used[name]} of {need} fingers")
     return rows
@@ -413,6 +461,22 @@ def pcell_list(rows):
     return list(seen.values())
 
 
+def pcell_outlines(devices_gds):
+    """Each device cell's outline and the centres of its Metal1 pins."""
+    import gdstk
+
+    outlines = {}
+    for cell in gdstk.read_gds(devices_gds).cells:
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        pins = []
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) == METAL1_PIN:
+                (px0, py0), (px1, py1) = polygon.bounding_box()
+                pins.append((snap((px0 + px1) / 2), snap((py0 + py1) / 2)))
+        outlines[cell.name] = ((x0, y0, x1, y1), pins)
+    return outlines
+
+
 def write_gds(rows, devices_gds, out, ports):
     import gdstk
 
@@ -433,7 +497,8 @@ def write_gds(rows, devices_gds, out, ports):
 
     for r, items in enumerate(rows):
         for item in items:
-            top.add(gdstk.Reference(devices[item.cell], (item.x, bases[r])))
+            top.add(gdstk.Reference(devices[item.cell], (item.x, bases[r] + item.dy),
+                                    x_reflection=item.mirror))
             for layer, x0, y0, x1, y1 in item.shapes:
                 rect(layer, item.x + x0, bases[r] + y0, item.x + x1, bases[r] + y1)
     for net, r, x0, x1, y0, y1 in wells:
@@ -480,10 +545,11 @@ def main():
     subckts = read_subckts(schematic)
     devices = flatten(subckts, TOP)
     from placement import rows as placement
-    rows = make_instances(devices, placement(devices))
     if args[0] == "--list":
+        rows = make_instances(devices, placement(devices))
         json.dump(pcell_list(rows), open(args[1], "w"), indent=1)
     else:
+        rows = make_instances(devices, placement(devices), pcell_outlines(args[0]))
         write_gds(rows, args[0], args[1], subckts[TOP][0])
 
 

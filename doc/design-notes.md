@@ -689,10 +689,14 @@ layout/plot.py draws doc/ra_core_layout.png from it.
 - Devices. Each MOS gets a poly bar under its fingers with one contact a finger and three Metal2
   buses: the gate's below the active area, the source's low in it, the drain's high in it. A
   device whose fingers are narrower than 0.9 um is drawn as one-finger parts, which LVS merges
-  back. rhigh resistors stand upright with a Metal2 pad at each end.
+  back. rhigh resistors stand upright with a Metal2 pad at each end. A bent resistor (rppd, or
+  rhigh with b > 0) is the kit's folded PCell, b + 1 stripes of length l side by side as the
+  model reads `w l b`; its contacts are the PCell's two Metal1 pins. With an odd b both
+  contacts are at one end, and the PCell is mirrored so that they face the drains' channel above.
 - Rows, bottom to top: stage 1's NMOS (XMN1P and XMN1N interleaved A B B A, the auto-zero switches
   at the ends, the replica's stage-1 NMOS beside), stage 1's PMOS in the TAIL well (A B B A), the
-  tail sources with stage 2's bypass capacitors, stage 2's drivers and loads, the trim units, the
+  tail sources with stage 2's bypass capacitors, stage 2's drivers and loads (the replica's
+  stage-2 drivers and loads in the middle, in the row of the loads they copy), the trim units, the
   coarse sources, stage 3 with the trims' sampling switches on its gates (the stage-3 NMOS
   XMN3P/XMN3N at 6/0.4 um with the references' copies XQN 6/0.4 um and XQD 4/0.4 um between them),
   then each trim's integrator output. Each row is symmetric, side P on the left, so that each
@@ -753,6 +757,11 @@ Design failures met while drawing:
   mirror image needs it.
 - The noise bench's operating point did not converge on the extracted core (gmin and source
   stepping failed). Fix: a 1 Tohm leak from every node (`.options rshunt=1e12` in that bench).
+- Stage-2 loads drawn as folded rppd (eight 9 um stripes for 39 kohm, four for 18 kohm, as a
+  test of the layout) first had both contacts at the stripes' foot, so the stage-2 nodes took
+  tracks in the channel below their row as well as in the drains' channel above; that channel
+  grew by 3 um. Fix: a resistor whose contacts are both at one end is mirrored, contacts up
+  (213.8 x 387.7 um with the rppd loads).
 
 ## Sequencer
 
