@@ -287,6 +287,7 @@ let pm_deg = 180+phu
 let fu_mhz = fu_hz/1e6
 echo "pm_deg = $&pm_deg"
 echo "fu_mhz = $&fu_mhz"
+set fuset = "$&fu_hz"
 alter IPP ac = 0
 alter IPN ac = 0
 
@@ -363,5 +364,37 @@ if $trimn < reg_pm_deg
   let reg_pm_deg = $trimn
 end
 echo "reg_pm_deg = $&reg_pm_deg"
+* attribution at the crossover, from the voltage run: the feedback network
+* (outputs to inputs), stage 1, each stage-2 path and stages 2-3 together;
+* each stage's gain there and its phase lag against 10 kHz
+setplot ac5
+let betav = (v(inp)-v(inn))/(v(outp)-v(outn))
+let a1v = (v(xamp.x1p)-v(xamp.x1n))/(v(inp)-v(inn))
+let a2av = v(gpp)/v(xamp.x1p)
+let a2bv = v(gnp)/v(xamp.x1p)
+let a23v = (v(ap)-v(an))/(v(xamp.x1p)-v(xamp.x1n))
+let betadb = db(betav)
+let a1dbv = db(a1v)
+let a2adbv = db(a2av)
+let a2bdbv = db(a2bv)
+let a23dbv = db(a23v)
+let a1lag = 180/pi*(cph(a1v)[0]-cph(a1v))
+let a2alag = 180/pi*(cph(a2av)[0]-cph(a2av))
+let a2blag = 180/pi*(cph(a2bv)[0]-cph(a2bv))
+let a23lag = 180/pi*(cph(a23v)[0]-cph(a23v))
+let betalag = 180/pi*(cph(betav)[0]-cph(betav))
+meas ac fu_beta_db find betadb at=$fuset
+meas ac fu_beta_lag find betalag at=$fuset
+meas ac fu_a1_db find a1dbv at=$fuset
+meas ac fu_a1_lag find a1lag at=$fuset
+meas ac fu_a2a_db find a2adbv at=$fuset
+meas ac fu_a2a_lag find a2alag at=$fuset
+meas ac fu_a2b_db find a2bdbv at=$fuset
+meas ac fu_a2b_lag find a2blag at=$fuset
+meas ac fu_a23_db find a23dbv at=$fuset
+meas ac fu_a23_lag find a23lag at=$fuset
+let gm3p_us = 1e6*g3p
+let gm3n_us = 1e6*g3n
+echo "at_fu: beta $&fu_beta_db dB lag $&fu_beta_lag deg; A1 $&fu_a1_db dB lag $&fu_a1_lag; A2 PMOS-gate $&fu_a2a_db dB lag $&fu_a2a_lag; A2 NMOS-gate $&fu_a2b_db dB lag $&fu_a2b_lag; stages 2-3 $&fu_a23_db dB lag $&fu_a23_lag; Gm3 PMOS $&gm3p_us uS NMOS $&gm3n_us uS"
 .endc
 .end

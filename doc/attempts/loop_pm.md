@@ -81,3 +81,31 @@ Attempt 13 (`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08
 corner's crossover fell to 14.8 MHz and settling at ff to 4.80 %. The row stays missed at ss with
 56.9 deg, the best figure of the design kept; attempt 12 (65.1 deg) shows the margin is reachable
 at the cost of the fast corner.
+
+## Revision 3: the loop over temperature and the resistor corners
+
+The kept core of the previous section (stage-2 loads rhigh, Iq references from IBIAS) measured,
+with `signoff sim benches/crossings.toml stab --corner ss_1p08V_85C_wcs,ff_1p32V_m20C_bcs,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs
+--samples 0 -j 4` (schematic core, the drawn core's wiring): 29.1 MHz / 68.8 deg (ss, 1.08 V,
+85 C, wcs), 38.2 MHz / 68.5 deg (ff, 1.32 V, -20 C, bcs), 43.2 MHz / 65.9 deg (ss, 1.08 V, -20 C,
+bcs), 23.9 MHz / 73.8 deg (ff, 1.32 V, 85 C, wcs); the three corners are in the CI run of e3045a0
+(47.2 MHz / 56.3 deg at ss, 20.8 MHz at ff). The loop's slowest cases are the hot fast-device ones,
+not the hot slow-device one that the plan named: at 85 C the ff devices' stage 1 has the lower gain
+(A1 23.1 dB against 24.5 dB).
+
+Each attempt below ran stab on the schematic core with the drawn core's wiring:
+`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C --samples 0 -j 3`
+and `signoff sim benches/crossings.toml stab --corner ss_1p08V_85C_wcs,ff_1p32V_m20C_bcs --samples 0 -j 2`.
+
+| Attempt | Change | tt | ss_1p08V_m20C | ff_1p32V_85C | ss_1p08V_85C_wcs | ff_1p32V_m20C_bcs |
+|---|---|---|---|---|---|---|
+| 14 | stage-2 loads (core and replica) rppd of the same resistance at tt (0.5/75 um, 38.2 kohm; 0.5/35 um) | 68.3 deg at 32.7 MHz | 63.6 deg at 42.2 MHz, reg_p not measured | 73.9 deg at 25.2 MHz | 68.3 deg at 29.0 MHz | 66.9 deg at 39.2 MHz |
+| 15 | 14 with the PMOS-gate loads 0.5/100 um (50.6 kohm) | 64.9 deg at 34.8 MHz | 60.2 deg at 43.2 MHz, reg_pm 73.2 | 70.8 deg at 27.4 MHz | 65.1 deg at 30.7 MHz | 63.3 deg at 41.6 MHz |
+| 16 | 14 with driver A's degeneration 2.45 kohm (rhigh 1/1.55 um) | 66.4 deg at 34.6 MHz | 61.4 deg at 43.6 MHz, reg_p not measured | 72.3 deg at 26.9 MHz | - | - |
+
+In attempt 14 the PMOS-gate coarse loop has no range at ss: rppd is 41.7 kohm there where rhigh
+was 54 kohm, so the load alone draws (VDD - VGPREF)/R = 13.1 uA, more than driver A gives (11.5 uA
+with the coarse source off: VCTRLP at 1.067 V, the replica's GPR 65 mV above VGPREF, the trim 82 mV
+from mid-range; an operating-point print in a copy of the stab deck, not kept), and stab's reg_p
+measure finds no crossing. Attempt 16's stronger driver A does not restore it; attempt 15's higher
+load does, at the cost of the PMOS-gate pole (3.4 deg at ss).
