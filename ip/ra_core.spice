@@ -146,10 +146,10 @@ XENN  ENB EN_BIAS VSS VSS    sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p p
 
 * ---- VT = VDD/2, the reference drains and the cascode gates -----------------
 XVTS  VTTOP ENB VDD VDD      sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRVT1 VTTOP VTM1 VSS         rhigh        w=0.5u l=101u                                                   ; 1.3 Mohm in all, 0.9 uA
-XRVT2 VTM1 VT VSS            rhigh        w=0.5u l=101u
-XRVT3 VT VTM2 VSS            rhigh        w=0.5u l=101u
-XRVT4 VTM2 VSS VSS           rhigh        w=0.5u l=101u
+XRVT1 VTTOP VTM1 VSS         rhigh        w=0.5u l=202u                                                   ; 2.6 Mohm in all, 0.46 uA: VT feeds gates only
+XRVT2 VTM1 VT VSS            rhigh        w=0.5u l=202u
+XRVT3 VT VTM2 VSS            rhigh        w=0.5u l=202u
+XRVT4 VTM2 VSS VSS           rhigh        w=0.5u l=202u
 XVTO  VT ENB VSS VSS         sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XVTC  VSS VT VSS VSS         sg13_lv_nmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 0.19 pF
 
@@ -164,9 +164,9 @@ XB1A  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p p
 XB1B  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB1C  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB2   VBP VBP VDD VDD        sg13_lv_pmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one tail unit, 5 uA by ratio (5.4 uA simulated)
-XIRP  NIRP IBIAS VSS VSS     sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; unit, the PMOS reference current
+XIRP  NIRP IBIAS VSS VSS     sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; a unit at twice its length: 0.94 uA, the flat part
 XIRPC VGPREF VT NIRP VSS     sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XIRD  NIRD IBIAS VSS VSS     sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; unit into the PMOS mirror
+XIRD  NIRD IBIAS VSS VSS     sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the flat part into the PMOS mirror
 XIRDC VPREF VT NIRD VSS      sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPRD  VPREF VPREF VDD VDD    sg13_lv_pmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; PMOS unit diode
 XIRN  QND VPREF VDD VDD      sg13_lv_pmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; unit, the NMOS reference current
@@ -174,7 +174,24 @@ XOFB0 IBIAS ENB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p p
 XOFB1 VBP EN_BIAS VDD VDD    sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; tails off
 XOFB2 VPREF EN_BIAS VDD VDD  sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- references: stage-3 copies at 1.67 uA, drains where stage 3's sit -----
+* ---- rising part of both references: UT*ln(8)/R on rppd ------------------
+XGPD  VGA VGA VDD VDD        sg13_lv_pmos w=16u l=1u ng=2    as=3.04p ad=3.04p ps=16.76u pd=16.76u        ; gm/ID 27 at 0.76 uA; 16 um2: 0.6 mV of pair offset, 1 % of V(R)
+XGPK  VGN VGA GS VDD         sg13_lv_pmos w=128u l=1u ng=16  as=24.32p ad=24.32p ps=134.08u pd=134.08u    ; K = 8 in 8 um fingers; bulk on VDD: V(R) near UT*ln(K), free of n
+XGR   VDD GS VSS             rppd         w=0.5u l=156u                                                   ; 81 kohm, 0.76 uA at tt; rppd, the stage-2 loads' material
+XGNM  GMS VGN VSS VSS        sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the loop's 1:1 mirror, 2/16 like every copy: 1 % sigma
+XGNMC VGA VT GMS VSS         sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; cascodes at the units' density: drains where NIRP's sit
+XGND  GDS VGN VSS VSS        sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; diode through its cascode: drain where the copies' sit
+XGNDC VGN VT GDS VSS         sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XIRPT NIRP VGN VSS VSS       sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the rising part of the PMOS reference, 0.76 uA
+XIRDT NIRD VGN VSS VSS       sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the rising part into the PMOS mirror
+XGOFP VGA EN_BIAS VDD VDD    sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; generator off
+XGOFN VGN ENB VSS VSS        sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XGSPC GSK EN_BIAS VDD VDD    sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; start-up: GSK charged while off
+XGST  VGA GSK GSE VSS        sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; pulls VGA down once enabled, until VGN rises
+XGSTE GSE EN_BIAS VSS VSS    sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; no path from XGOFP while off
+XGSK  GSK VGN VSS VSS        sg13_lv_nmos w=0.5u l=1u        as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; once running, holds GSK at VSS: no static current; long, for low leakage
+
+* ---- references: stage-3 copies at 1.70 uA, drains where stage 3's sit -----
 XQP   VGPREF VGPREF VDD VDD  sg13_lv_pmos w=1u l=0.45u       as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; stage-3 PMOS copy, diode
 XQN   QND VGNREF VSS VSS     sg13_lv_nmos w=6u l=0.4u        as=2.04p ad=2.04p ps=12.68u pd=12.68u        ; stage-3 NMOS copy, drain held at VT
 XQA1  QNM QND QNT VSS        sg13_lv_nmos w=4u l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; pair holding QND at VT
