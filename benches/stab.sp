@@ -137,6 +137,7 @@ VHTN HTN 0 0
 .nodeset v(vhp)=0.5 v(vhn)=0.5 v(thp)=0.5 v(thn)=0.5 v(xreg.vt)={vdd/2} v(xreg.qnd)={vdd/2}
 .nodeset v(vgpref)={vdd-0.45} v(vgnref)=0.25 v(gpp)={vdd-0.45} v(gpn)={vdd-0.45} v(gnp)=0.25 v(gnn)=0.25
 .nodeset v(vctrlp)={vdd-0.5} v(vctrln)={vdd-0.5} v(xreg.gpr)={vdd-0.45} v(xreg.gnr)=0.25 v(xref)=0.45
+.nodeset v(xreg.vga)={vdd-0.4} v(xreg.vgn)=0.4 v(xreg.gs)={vdd-0.05}
 
 .control
 * ---- hold configuration: trims sampling, loops closed -------------------------

@@ -30,7 +30,7 @@ XAZPP  INP AZB X1P VDD      sg13_lv_pmos w=4u l=0.13u        as=1.36p ad=1.36p p
 
 XDRVAP GPP X1P SDRVAP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; stage 1's length: its current follows stage 1
 XRDGAP SDRVAP VSS VSS       rhigh        w=1u l=2.1u                                                    ; 3.3 kohm degeneration
-XCDGAP VDD SDRVAP VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; 0.39 pF bypass: a zero near 125 MHz
+XCDGAP VDD SDRVAP VDD VDD   sg13_lv_pmos w=12u l=4u ng=2 as=2.28p ad=2.28p ps=12.76u pd=12.76u      ; 0.59 pF bypass: a zero near 83 MHz, phase lead at the crossover
 XRLDAP VDD GPP VSS          rppd         w=0.5u l=9.35u b=9                                             ; 51 kohm in ten stripes: rppd, so the gain with Iq from rppd holds over the resistor corners; high enough that the coarse source conducts at ss
 XKAP   GPP VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; coarse source from the replica loop
 XDRVBP GNP X1P SDRVBP VSS   sg13_lv_nmos w=28u l=0.13u ng=4  as=5.32p ad=5.32p ps=29.52u pd=29.52u      ; twice driver A on half its load: the NMOS-gate pole doubles, the drive and A2 stay
@@ -59,7 +59,7 @@ XAZPN  INN AZB X1N VDD      sg13_lv_pmos w=4u l=0.13u        as=1.36p ad=1.36p p
 
 XDRVAN GPN X1N SDRVAN VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as side P
 XRDGAN SDRVAN VSS VSS       rhigh        w=1u l=2.1u                                                    ; as side P
-XCDGAN VDD SDRVAN VDD VDD   sg13_lv_pmos w=8u l=4u           as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; as side P
+XCDGAN VDD SDRVAN VDD VDD   sg13_lv_pmos w=12u l=4u ng=2 as=2.28p ad=2.28p ps=12.76u pd=12.76u      ; as side P
 XRLDAN VDD GPN VSS          rppd         w=0.5u l=9.35u b=9                                             ; as side P
 XKAN   GPN VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; as side P
 XDRVBN GNN X1N SDRVBN VSS   sg13_lv_nmos w=28u l=0.13u ng=4  as=5.32p ad=5.32p ps=29.52u pd=29.52u      ; as side P

@@ -109,3 +109,15 @@ with the coarse source off: VCTRLP at 1.067 V, the replica's GPR 65 mV above VGP
 from mid-range; an operating-point print in a copy of the stab deck, not kept), and stab's reg_p
 measure finds no crossing. Attempt 16's stronger driver A does not restore it; attempt 15's higher
 load does, at the cost of the PMOS-gate pole (3.4 deg at ss).
+
+Attempt 17 (not kept) tried the plan's stage-1 tail in saturation at ss: the tail and every device
+on VBP (its diode XB2, the replica tail, the EA_N level shifters, the trims' tails, VHMID's source)
+three times wider at the same length, so that the tail's inversion level, and its saturation
+voltage, fall by about 3x at the same current. stab at ss_1p08V_m20C alone (`signoff sim
+signoff/readout.toml stab --corner ss_1p08V_m20C --samples 0`, on attempt 15): 61.6 deg at 43.4 MHz
+against 60.2 deg, stage 1's lag at the crossover 21.8 deg. The stack at ss leaves the tail too
+little voltage whatever its width: stage 1's NMOS takes 0.484 V and its PMOS 0.503 V at 1.08 V
+(tail VDS 93 mV, an operating-point print of attempt 14 at ss in a copy of the stab deck, not kept),
+and 150 mV would need about 3.7 times the input devices' width (n*UT*ln(W) in weak inversion),
+which the input capacitance (beta, noise) does not allow. The 1.4 deg were not worth a VBP network
+three times larger.
