@@ -30,12 +30,12 @@ XAZPP  INP AZB X1P VDD      sg13_lv_pmos w=4u l=0.13u        as=1.36p ad=1.36p p
 
 XDRVAP GPP X1P SDRVAP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; stage 1's length: its current follows stage 1
 XRDGAP SDRVAP VSS VSS       rhigh        w=1u l=2.1u                                                    ; 3.3 kohm degeneration
-XCDGAP VDD SDRVAP VDD VDD   sg13_lv_pmos w=12u l=4u ng=2 as=2.28p ad=2.28p ps=12.76u pd=12.76u      ; 0.59 pF bypass: a zero near 83 MHz, phase lead at the crossover
+XCDGAP VDD SDRVAP VDD VDD   sg13_lv_pmos w=16u l=4u ng=2 as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; 0.78 pF bypass: a zero near 62 MHz, phase lead at the crossover (twice 0.39 pF; three times lost margin cold)
 XRLDAP VDD GPP VSS          rppd         w=0.5u l=9.35u b=9                                             ; 51 kohm in ten stripes: rppd, so the gain with Iq from rppd holds over the resistor corners; high enough that the coarse source conducts at ss
 XKAP   GPP VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; coarse source from the replica loop
 XDRVBP GNP X1P SDRVBP VSS   sg13_lv_nmos w=28u l=0.13u ng=4  as=5.32p ad=5.32p ps=29.52u pd=29.52u      ; twice driver A on half its load: the NMOS-gate pole doubles, the drive and A2 stay
 XRDGBP SDRVBP VSS VSS       rhigh        w=2u l=2.1u                                                    ; 1.6 kohm, driver A's ratio
-XCDGBP VDD SDRVBP VDD VDD   sg13_lv_pmos w=16u l=4u ng=2     as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; 0.78 pF bypass: the same zero
+XCDGBP VDD SDRVBP VDD VDD   sg13_lv_pmos w=32u l=4u ng=4 as=6.08p ad=6.08p ps=33.52u pd=33.52u      ; 1.56 pF bypass: the same zero
 XRLDBP GNP VSS VSS          rppd         w=0.5u l=8.31u b=3                                             ; 18 kohm in four stripes, half driver A's old load: with the doubled driver the gain stays, the pole doubles
 XKBP   GNP VCTRLN VDD VDD   sg13_lv_pmos w=32u l=0.5u ng=4   as=6.08p ad=6.08p ps=33.52u pd=33.52u      ; coarse source: the driver's current plus the load's
 
@@ -59,12 +59,12 @@ XAZPN  INN AZB X1N VDD      sg13_lv_pmos w=4u l=0.13u        as=1.36p ad=1.36p p
 
 XDRVAN GPN X1N SDRVAN VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; as side P
 XRDGAN SDRVAN VSS VSS       rhigh        w=1u l=2.1u                                                    ; as side P
-XCDGAN VDD SDRVAN VDD VDD   sg13_lv_pmos w=12u l=4u ng=2 as=2.28p ad=2.28p ps=12.76u pd=12.76u      ; as side P
+XCDGAN VDD SDRVAN VDD VDD   sg13_lv_pmos w=16u l=4u ng=2 as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; as side P
 XRLDAN VDD GPN VSS          rppd         w=0.5u l=9.35u b=9                                             ; as side P
 XKAN   GPN VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; as side P
 XDRVBN GNN X1N SDRVBN VSS   sg13_lv_nmos w=28u l=0.13u ng=4  as=5.32p ad=5.32p ps=29.52u pd=29.52u      ; as side P
 XRDGBN SDRVBN VSS VSS       rhigh        w=2u l=2.1u                                                    ; as side P
-XCDGBN VDD SDRVBN VDD VDD   sg13_lv_pmos w=16u l=4u ng=2     as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; as side P
+XCDGBN VDD SDRVBN VDD VDD   sg13_lv_pmos w=32u l=4u ng=4 as=6.08p ad=6.08p ps=33.52u pd=33.52u      ; as side P
 XRLDBN GNN VSS VSS          rppd         w=0.5u l=8.31u b=3                                             ; as side P
 XKBN   GNN VCTRLN VDD VDD   sg13_lv_pmos w=32u l=0.5u ng=4   as=6.08p ad=6.08p ps=33.52u pd=33.52u      ; as side P
 

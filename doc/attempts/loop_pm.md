@@ -121,3 +121,27 @@ little voltage whatever its width: stage 1's NMOS takes 0.484 V and its PMOS 0.5
 and 150 mV would need about 3.7 times the input devices' width (n*UT*ln(W) in weak inversion),
 which the input capacitance (beta, noise) does not allow. The 1.4 deg were not worth a VBP network
 three times larger.
+
+From attempt 18 the stage-3 references carry a flat half from IBIAS and a rising half from an rppd
+constant-gm generator in dzreg (design notes, ra_core, "Stage-3 reference"). The crossings'
+columns: `signoff sim benches/crossings.toml stab --corner ff_1p08V_85C,ff_1p32V_85C_wcs,ss_1p32V_m20C,ss_1p08V_m20C_bcs,ss_1p08V_85C_wcs,ff_1p32V_m20C_bcs --samples 0 -j 3`
+(or the two named). "op" marks a run whose operating point was not found (no figure).
+
+| Attempt | Change | tt | ss_1p08V_m20C | ff_1p32V_85C | ff_1p32V_85C_wcs | ss_1p32V_m20C | other crossings |
+|---|---|---|---|---|---|---|---|
+| 18 | 15 with the rising reference | 64.8 deg at 34.9 MHz | 61.1 deg at 41.4 MHz | 69.1 deg at 29.8 MHz | - | - | ss 85 C wcs 64.4 deg at 31.6 MHz; ff -20 C bcs 63.6 deg at 41.0 MHz |
+| 19 | 18 with driver A's bypass 12/4 um (0.59 pF, zero near 83 MHz) | 65.7 deg at 35.3 MHz | 61.7 deg at 42.2 MHz (with starting guesses for the generator) | 69.8 deg at 30.0 MHz | 70.8 deg at 26.4 MHz | 60.1 deg at 44.9 MHz (cm_pm 55.4) | ff 1.08 V 85 C 70.8 deg at 28.0 MHz; ss 1.08 V -20 C bcs 61.4 deg at 46.0 MHz; ss 85 C wcs 65.2 deg at 31.9 MHz; ff -20 C bcs 64.5 deg at 41.5 MHz |
+| 20 | 19 with every driver degeneration (core and replica) in rppd of the same resistance | 65.7 deg at 35.2 MHz | op | 73.6 deg at 26.4 MHz | 71.2 deg at 26.1 MHz | 55.6 deg at 48.6 MHz | ff 1.08 V 85 C 74.2 deg at 24.8 MHz; ss 1.08 V -20 C bcs 62.4 deg at 45.1 MHz; ss 85 C wcs op |
+| 21 | 19 with driver B's bypass 24/4 um (1.17 pF) | 66.5 deg at 35.6 MHz | 62.8 deg at 43.3 MHz | - | 71.4 deg at 26.5 MHz | 61.1 deg at 46.1 MHz | - |
+| 22 (kept) | both bypasses twice the first (16/4 and 32/4 um: 0.78 and 1.56 pF, zeros near 62 MHz) | 67.8 deg at 36.6 MHz | 63.0 deg at 45.6 MHz | - | 72.9 deg at 27.0 MHz | 61.1 deg at 49.0 MHz | - |
+| 23 | both bypasses three times the first | 68.5 deg at 38.9 MHz | op | - | 74.5 deg at 28.4 MHz | 57.7 deg at 54.1 MHz | - |
+
+Attempt 20 shows what the rhigh degeneration does: its -2300 ppm/K lowers the drivers' gain in the
+cold and raises it in the heat, the only term left that moves against stage 1's 1/UT; in rppd it
+costs 5 deg at 1.32 V, -20 C and 3 MHz at 1.08 V, 85 C. Its process spread is what the crossings
+see instead (a cold, bcs case is the fast one). A resistor ratio cannot separate the two: rppd over
+rhigh moves 0.88-1.2 over the process corners and 0.88-1.16 from -20 to 85 C, so any exponent that
+cancels stage 1's 1.43x in temperature adds a process spread of the same size; Gm3 could carry it
+only with Iq proportional to T squared, which the Iq target (+-10 %) forbids. The bypass zeros
+(attempts 19, 21, 22) add phase lead near the crossover and raise the crossover at every corner
+together; at three times the first (23) the fast cold case loses what the lead gave.
