@@ -380,7 +380,8 @@ gate voltage; the PMOS is short and narrow for the stage-2 pole.
 The replica (dzreg) carries a quarter of one stage-1 side, never switched, whose trip point XREF
 feeds a half-scale copy of both stage-2 drivers (half the fingers, twice the resistors, half the
 coarse and trim units, the trim at mid-range VHMID). The references are stage-3 copies at K = 1
-carrying one IBIAS unit (1.67 uA) each: a PMOS diode for VGPREF and an NMOS whose drain a small
+carrying 1.70 uA each at tt, a flat part from IBIAS and a part that rises with temperature
+(section Temperature-rising stage-3 reference): a PMOS diode for VGPREF and an NMOS whose drain a small
 amplifier holds at VT = VDD/2 (near the outputs' common mode) for VGNREF. EA_P and EA_N (NMOS pairs
 8/2 um, 0.8 uA tails, 1 mV offset sigma) drive VCTRLP and VCTRLN onto 0.79 pF MOS capacitors, the
 loops' dominant poles: they cross at 3.9/3.0/3.1 MHz with 80.6/82.2/84.9 deg (PMOS gate) and
@@ -598,6 +599,94 @@ tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 4 --samples 0` on commit 9383b94: Iq
 the hold switches leave the loop's crossover and margin within 0.5 deg and 1.3 MHz of the
 previous core's.
 
+### Temperature-rising stage-3 reference
+
+At a constant Iq, Gm3 fell 1.31x from -20 to 85 C at tt (79.4 to 60.5 uS per side; the stage-3
+NMOS sits at gm/ID 25). Each stage-3 reference current, into XQP and into XPRD for XQN, is now
+the sum of a flat part from IBIAS and a part proportional to UT/R on rppd, the material the
+stage-2 loads will take, so that the part of Iq that goes as 1/R follows their spread (design
+review, V1 and V2). The two references take equal parts from matched devices.
+
+- Flat part. XIRP and XIRD are a unit's width at twice its length (2/16 um). They carry 0.944 uA
+  at tt, not half of the 1.67 uA unit: a length ratio is not a current ratio on this process.
+  The part moves to 0.995 and 0.917 uA at ss and ff, and from 0.962 to 0.928 uA between -20 and
+  85 C at tt.
+- Generator. A PMOS pair in weak inversion, XGPD (16/1 um) and XGPK (K = 8, 128/1 um in 8 um
+  fingers), with both bulks on VDD, so that the voltage across the resistor is near UT*ln(K)
+  without the slope factor; XGR is rppd 0.5/156 um (81 kohm); an NMOS mirror XGNM/XGND (2/16 um)
+  closes the loop with cascodes on VT. It carries 0.757 uA at tt (gm/ID 27 and 31 in the pair),
+  and its own current rises 1.39x from -20 to 85 C at tt (0.640 to 0.890 uA; a deck of dzreg
+  alone, schematic, not kept).
+- Copies. XIRPT and XIRDT (2/16 um) sink the generator's current into NIRP and NIRD, under the
+  references' own cascodes, so they sit at the flat part's drain voltage.
+- Start-up. While EN_BIAS is low, XGSPC charges GSK. Once enabled, XGST pulls VGA down through
+  XGSTE until VGN rises and XGSK discharges GSK; XGST then carries leakage only (8 pA at tt,
+  0.75 nA at ff, GSK within 0.1 mV of VSS). XGSTE blocks the path from XGOFP while disabled.
+  With EN_BIAS low the generator adds 0.8 nA at tt and 30 nA at ff to dzreg's leakage (60 and
+  627 nA before; the same deck).
+- Power. The generator's two branches draw 1.5 uA. The VT divider now has 2.6 Mohm of rhigh
+  (0.46 uA instead of 0.92 uA); VT feeds only gates.
+
+The rising share x = I_rise / (I_flat + I_rise) is 0.445 at tt. Figures from the iq testbench on
+the schematic: `signoff sim signoff/readout.toml iq --corner tt_1p20V_27C --samples 0 --schematic`,
+the same with `--corner ss_1p08V_m20C,ff_1p32V_85C`, and `signoff sim benches/crossings.toml iq
+--corner NAME --samples 0 --schematic` at the six crossings (commit e2d27e5). Gm3 and the copies'
+gm come from a copy of that testbench (not kept) that also reads the operating point of XMP3P,
+XMN3P, XQP and XQN; its Iq agrees with the testbench's to all printed digits.
+
+| Corner | Iq per side (uA) | from 1.72 uA | gm XMP3P + XMN3P (uS) | Gm3 from tt | gm XQP / XQN (uS) | Gm3 from tt, previous core |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 1.728 | +0.5 % | 22.0 + 47.7 = 69.7 | - | 21.6 / 47.1 | - |
+| ss_1p08V_m20C | 1.585 | -7.8 % | 22.7 + 52.4 = 75.2 | +7.8 % | 22.7 / 51.7 | +14.3 % |
+| ff_1p32V_85C | 1.983 | +15.3 % | 21.9 + 45.7 = 67.6 | -3.0 % | 21.2 / 44.8 | -11.0 % |
+| ss_1p32V_m20C | 1.581 | -8.1 % | 22.9 + 52.3 = 75.2 | +8.0 % | 22.7 / 52.5 | +14.6 % |
+| ff_1p08V_85C | 1.971 | +14.6 % | 21.6 + 45.4 = 67.0 | -3.9 % | 21.0 / 43.8 | -11.9 % |
+| ss_1p08V_m20C_bcs | 1.687 | -1.9 % | 23.6 + 55.4 = 79.0 | +13.3 % | 23.9 / 55.7 | +12.4 % |
+| ff_1p32V_85C_wcs | 1.790 | +4.1 % | 20.5 + 41.7 = 62.2 | -10.7 % | 19.9 / 40.8 | -11.1 % |
+| ss_1p08V_85C_wcs | 1.787 | +3.9 % | 19.8 + 42.3 = 62.1 | -10.9 % | 19.6 / 41.4 | -13.3 % |
+| ff_1p32V_m20C_bcs | 1.695 | -1.4 % | 24.3 + 54.4 = 78.7 | +12.9 % | 23.7 / 53.8 | +15.6 % |
+
+Iq rises 1.141x from -20 to 85 C at tt with typical resistors (1.628 to 1.856 uA; the copy of
+the testbench at two more corners), 1.127x on ss devices with wcs resistors at 1.08 V and 1.170x
+on ff devices with bcs resistors at 1.32 V. Gm3 then falls 1.19x over that range at tt (75.9 to
+63.8 uS), against 1.31x before. On the schematic the iq rows read "not measured": the testbench
+probes the extracted net xreg_vhmid, and its node guesses use extracted names. The figures are
+the ones it prints before that measure. At ss_1p08V_m20C_bcs it finds no operating point on the
+schematic with those guesses, on the previous core too; that row comes from the copy, which adds
+the guesses in schematic names.
+
+The share x trades the corner spread of Iq against the hot/cold ratio. Estimates for other
+shares, scaling the flat and rising currents of the run above (not simulated), give Iq from
+1.72 uA / Gm3 from tt:
+
+| x | Iq hot/cold at tt | ss_1p08V_m20C | ff_1p32V_85C | ss_1p08V_m20C_bcs | ff_1p32V_m20C_bcs | ss_1p08V_85C_wcs |
+|---|---|---|---|---|---|---|
+| 0.30 | 1.08 | -3.6 / +12.3 % | +9.8 / -7.2 % | -0.5 / +14.8 % | -1.1 / +13.2 % | +3.0 / -11.6 % |
+| 0.40 | 1.12 | -6.5 / +9.2 % | +13.6 / -4.3 % | -1.5 / +13.8 % | -1.3 / +13.0 % | +3.6 / -11.1 % |
+| 0.445 (kept) | 1.14 | -7.8 / +7.8 % | +15.3 / -3.0 % | -1.9 / +13.3 % | -1.4 / +12.9 % | +3.9 / -10.9 % |
+| 0.50 | 1.16 | -9.4 / +6.1 % | +17.4 / -1.4 % | -2.5 / +12.7 % | -1.6 / +12.8 % | +4.2 / -10.6 % |
+
+At the paired corners the temperature and the resistor corner move the rising part the same way,
+so Iq within +/-10 % at ff and a hot/cold ratio of 1.16 exclude each other. At the crossings
+they cancel in T/R, the reference barely moves (Iq -1.9 to +4.1 %) and Gm3 stays near its
+constant-current spread at any share; there the rppd stage-2 loads, whose gain follows R, are
+to take part.
+
+Mismatch: the ten seeds of the iq_mismatch row (`signoff sim signoff/readout.toml iq --corner
+tt_1p20V_27C --samples 10 --schematic`) give -10.2 % to +14.0 % (side P 1.622 to 1.928 uA, side
+N 1.544 to 1.961 uA), a sigma of 6.3 % of 1.72 uA over the 20 sides; the previous core on the same
+command gave -11.1 % to +8.5 %, sigma 6.2 %. The new devices shift every later draw, so a seed is
+not the same draw on the two cores. The generator's own current varies by 1.24 % (sigma) and the
+two reference currents by 1.0 % and 1.2 % over 30 seeds of the dzreg deck (schematic, not kept):
+the pair's offset (0.6 mV against about 60 mV across XGR) and the NMOS mirror (2/16 um) set it.
+
+Start-up (`signoff sim signoff/readout.toml startup --corner C --samples 0 --schematic`):
+iq_err, osc_pp and iq_final 0.056 %, 0.0023 % and +0.42 % at tt, 0.0042 %, 0.00057 % and
+-7.9 % at ss, 0.58 %, 0.012 % and +14.9 % at ff. The generator reaches 99 % of its current
+1.19 us after EN_BIAS at tt (the dzreg deck): 0.76 uA charges the pair's 144 um2 of gate on VGA
+and the mirror's and copies' 128 um2 on VGN. Power (`signoff sim signoff/readout.toml power --corner tt_1p20V_27C --samples 0
+--schematic`): 463.4 uW, against 462.3 uW for the previous core on the same command.
+
 ### Design failures met
 
 Earlier cuts of the core, replica-regulated only:
@@ -676,6 +765,19 @@ The drawn core, revision 3 (design review, C3-C6):
 - The overshoot row read 4.9 % at tt and 6.7 % at ff (C6). Cause: the 0.1 ns edge of the
   sampler's connection onto the previous sample. Fix: the clear removes it, and settle reads the
   overshoot only after the sampler has closed.
+
+The temperature-rising reference (revision 3):
+- In the first sizing deck of the generator, its copy read 14 % above the generator's own current
+  (0.572 against 0.502 uA at tt). The copy's drain sat at VDD and the generator's NMOS diode at
+  0.35 V, and the 1/8 um NMOS at that density differ that much. The generator's mirror and diode
+  now have cascodes on VT, and the copies sit under the references' cascodes.
+- Iq at ff_1p32V_85C is +15.3 % and at ff_1p08V_85C +14.6 % against the +/-10 % target (the
+  iq row's +/-25 % holds). At the paired corners the temperature rise that Gm3 needs adds to the
+  rppd corner (-10 % at ff) in the rising part. Not fixed: the share x sets the trade (table
+  above).
+- Gm3 at the crossings is -10.9 % (ss_1p08V_85C_wcs) to +13.3 % (ss_1p08V_m20C_bcs) from tt,
+  against +/-10 %. T/R cancels between the temperature and the resistor corner there. Not fixed
+  in dzreg.
 
 
 ## ra_core layout
