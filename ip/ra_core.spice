@@ -164,9 +164,9 @@ XB1A  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p p
 XB1B  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB1C  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB2   VBP VBP VDD VDD        sg13_lv_pmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one tail unit, 5 uA by ratio (5.4 uA simulated)
-XIRP  NIRP IBIAS VSS VSS     sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; a unit at twice its length: 0.94 uA, the flat part
+XIRP  NIRP IBIAS VSS VSS     sg13_lv_nmos w=2u l=11.7u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 1.46 units' length: about 1.24 uA, the flat three quarters (Iq within 10 % at ss and ff)
 XIRPC VGPREF VT NIRP VSS     sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XIRD  NIRD IBIAS VSS VSS     sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the flat part into the PMOS mirror
+XIRD  NIRD IBIAS VSS VSS     sg13_lv_nmos w=2u l=11.7u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the flat part into the PMOS mirror
 XIRDC VPREF VT NIRD VSS      sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPRD  VPREF VPREF VDD VDD    sg13_lv_pmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; PMOS unit diode
 XIRN  QND VPREF VDD VDD      sg13_lv_pmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; unit, the NMOS reference current
@@ -175,14 +175,14 @@ XOFB1 VBP EN_BIAS VDD VDD    sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p p
 XOFB2 VPREF EN_BIAS VDD VDD  sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- rising part of both references: UT*ln(8)/R on rppd ------------------
-XGPD  VGA VGA VDD VDD        sg13_lv_pmos w=16u l=1u ng=2    as=3.04p ad=3.04p ps=16.76u pd=16.76u        ; gm/ID 27 at 0.76 uA; 16 um2: 0.6 mV of pair offset, 1 % of V(R)
+XGPD  VGA VGA VDD VDD        sg13_lv_pmos w=16u l=1u ng=2    as=3.04p ad=3.04p ps=16.76u pd=16.76u        ; weak inversion at 0.47 uA; 16 um2: 0.6 mV of pair offset, 1 % of V(R)
 XGPK  VGN VGA GS VDD         sg13_lv_pmos w=128u l=1u ng=16  as=24.32p ad=24.32p ps=134.08u pd=134.08u    ; K = 8 in 8 um fingers; bulk on VDD: V(R) near UT*ln(K), free of n
-XGR   VDD GS VSS             rppd         w=0.5u l=156u                                                   ; 81 kohm, 0.76 uA at tt; rppd, the stage-2 loads' material
+XGR   VDD GS VSS             rppd         w=0.5u l=10.12u b=23                                            ; 132 kohm, about 0.47 uA at tt (a quarter of Iq); rppd, the stage-2 loads' material
 XGNM  GMS VGN VSS VSS        sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the loop's 1:1 mirror, 2/16 like every copy: 1 % sigma
 XGNMC VGA VT GMS VSS         sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; cascodes at the units' density: drains where NIRP's sit
 XGND  GDS VGN VSS VSS        sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; diode through its cascode: drain where the copies' sit
 XGNDC VGN VT GDS VSS         sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XIRPT NIRP VGN VSS VSS       sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the rising part of the PMOS reference, 0.76 uA
+XIRPT NIRP VGN VSS VSS       sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the rising part of the PMOS reference, about 0.47 uA
 XIRDT NIRD VGN VSS VSS       sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the rising part into the PMOS mirror
 XGOFP VGA EN_BIAS VDD VDD    sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; generator off
 XGOFN VGN ENB VSS VSS        sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
