@@ -59,28 +59,29 @@ XWEXC EXC 0 cparasitic c=10f
 * ---- wiring of the drawn core ------------------------------------------------
 * stab builds the core from its subcircuits, so it can't take the extracted
 * netlist. Each net of the core carries instead the total wiring capacitance
-* that the extraction gives it (signoff run signoff/ra_core.toml, pex netlist
-* of the drawn core, 213.8 x 393.0 um), to ground.
+* that the extraction gives it, to ground: `python3 tools/net_caps.py
+* build/signoff/ra_core/netlists/ra_core.spice NET...` after `signoff run
+* signoff/ra_core.toml` on the drawn core of 196.4 x 352.7 um.
 XXINP  INP        0 cparasitic c=45f
 XXINN  INN        0 cparasitic c=41f
-XXOUTP OUTP       0 cparasitic c=7.5f
-XXOUTN OUTN       0 cparasitic c=7.8f
-XXTAIL XAMP.TAIL  0 cparasitic c=64f
-XXX1P  XAMP.X1P   0 cparasitic c=55f
-XXX1N  XAMP.X1N   0 cparasitic c=55f
-XXGPP  GPP        0 cparasitic c=24f
+XXOUTP OUTP       0 cparasitic c=7.4f
+XXOUTN OUTN       0 cparasitic c=6.3f
+XXTAIL XAMP.TAIL  0 cparasitic c=63f
+XXX1P  XAMP.X1P   0 cparasitic c=56f
+XXX1N  XAMP.X1N   0 cparasitic c=56f
+XXGPP  GPP        0 cparasitic c=25f
 XXGPN  GPN        0 cparasitic c=25f
-XXGNP  GNP        0 cparasitic c=26f
-XXGNN  GNN        0 cparasitic c=28f
+XXGNP  GNP        0 cparasitic c=25f
+XXGNN  GNN        0 cparasitic c=26f
 XXCMC  CMC        0 cparasitic c=3.8f
-XXCP   VCTRLP     0 cparasitic c=121f
-XXCN   VCTRLN     0 cparasitic c=116f
-XXBP   CMCREF     0 cparasitic c=164f
-XXGP   VGPREF     0 cparasitic c=119f
-XXGN   VGNREF     0 cparasitic c=108f
-XXXR   XREF       0 cparasitic c=36f
-XXHP   THP        0 cparasitic c=82f
-XXHN   THN        0 cparasitic c=74f
+XXCP   VCTRLP     0 cparasitic c=109f
+XXCN   VCTRLN     0 cparasitic c=101f
+XXBP   CMCREF     0 cparasitic c=136f
+XXGP   VGPREF     0 cparasitic c=112f
+XXGN   VGNREF     0 cparasitic c=79f
+XXXR   XREF       0 cparasitic c=37f
+XXHP   THP        0 cparasitic c=79f
+XXHN   THN        0 cparasitic c=68f
 
 * ---- trim sampling: on for the first operating point, then held -------------
 VSMP SAMPLE 0 {vdd}

@@ -146,10 +146,10 @@ XENN  ENB EN_BIAS VSS VSS    sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p p
 
 * ---- VT = VDD/2, the reference drains and the cascode gates -----------------
 XVTS  VTTOP ENB VDD VDD      sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRVT1 VTTOP VTM1 VSS         rhigh        w=0.5u l=202u                                                   ; 2.6 Mohm in all, 0.46 uA: VT feeds gates only
-XRVT2 VTM1 VT VSS            rhigh        w=0.5u l=202u
-XRVT3 VT VTM2 VSS            rhigh        w=0.5u l=202u
-XRVT4 VTM2 VSS VSS           rhigh        w=0.5u l=202u
+XRVT1 VTTOP VTM1 VSS         rhigh        w=0.5u l=12u b=15                                            ; 2.6 Mohm in all, 0.46 uA: VT feeds gates only; sixteen stripes each
+XRVT2 VTM1 VT VSS            rhigh        w=0.5u l=12u b=15
+XRVT3 VT VTM2 VSS            rhigh        w=0.5u l=12u b=15
+XRVT4 VTM2 VSS VSS           rhigh        w=0.5u l=12u b=15
 XVTO  VT ENB VSS VSS         sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XVTC  VSS VT VSS VSS         sg13_lv_nmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 0.19 pF
 
