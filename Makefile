@@ -49,7 +49,7 @@ doc/ra_core_layout.png: build/gds/ra_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@ 600
 
 # ---- one bench at the crossings of the ranges, outside CI -------------------
-CROSSINGS := ss_1p32V_m20C,ff_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs
+CROSSINGS := ss_1p32V_m20C,ff_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs,ss_1p08V_85C_wcs,ff_1p32V_m20C_bcs
 
 crossings: logic
 	$(SIGNOFF) sim benches/crossings.toml $(BENCH) --corner $(CROSSINGS) --samples 0 \

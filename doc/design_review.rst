@@ -262,6 +262,31 @@ made it.
      - power at tt
      - CI run of commit 373df16: power 465.6 uW on VDD at tt (limit 500 uW); the stage-2 pole was
        raised by a doubled driver B on half its load, not by a lower PMOS-gate load.
+   * - C1
+     - The loop crosses over at 21.3 MHz at ff and 45.9 MHz at ss (2.16x): stage 1's gain goes as
+       1/UT, the rhigh stage-2 loads move 2.1x with their corner and temperature, Gm3 at a
+       constant Iq falls 1.26x from cold to hot; 60 deg at ss and 40 ns at ff cannot both hold.
+     - high
+     - rppd stage-2 loads; a quarter of each stage-3 reference from an rppd constant-gm generator;
+       degeneration bypasses twice as large. Stage 1's tail in saturation at ss was not reached
+       (its stack takes 0.987 of 1.08 V); stage 1's 1/UT remains.
+     - stab (loop_pm, cm_pm, reg_pm) at every corner, with the gain and phase of each stage at
+       the crossover; the attribution table in doc/design-notes.md, ra_core
+     - Schematic core with the extraction's wiring, commit e68edf2 (``signoff sim
+       signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C --samples 0
+       -j 3``): 68.0/62.7/71.9 deg at 36.2/46.2/29.0 MHz at tt/ss/ff, cm_pm at least 61.9 deg,
+       reg_pm at least 72.2 deg. Attempts 14-23 in doc/attempts/loop_pm.md.
+   * - C2
+     - A reference current that rises with temperature moves Iq with the corners (-13/+20 % in
+       the review's trial).
+     - medium
+     - The rising part is about a quarter of Iq; the rest stays on IBIAS.
+     - iq at every corner and at the crossings; iq_mismatch (ten seeds); ten seeds at ss and ff
+       in the design notes
+     - Schematic, commit c4e2e9b (``signoff sim signoff/readout.toml iq --corner
+       tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C --samples 0 -j 3 --schematic``): -1.0/-5.9/+9.1 %
+       at tt/ss/ff, -6.1 to +8.0 % at the crossings (``signoff sim benches/crossings.toml iq``);
+       the first cut's share of 0.445 gave +15.3 % at ff.
    * - C3
      - The sampler closes with the transfer onto the ADC's 1 pF, which still holds the previous
        sample: transfers after an opposite full scale start 61-63 % of full scale on the wrong
@@ -306,6 +331,31 @@ made it.
      - overshoot (stretch) at every corner
      - CI run of commit e3045a0, settle: 1.39/2.70/0.025 % at tt/ss/ff (6.7 % at ff before);
        the 2.7 % at ss is the loop's ringing at 56 deg of margin.
+   * - V1
+     - A resistor ratio that tracks the paired corners (rppd loads over rhigh degeneration) swings
+       the other way at the crossings (-20 C with bcs, 85 C with wcs): 53 MHz cold, 27 MHz hot.
+     - high
+     - The loads and the reference's resistor are rppd, so the part of Iq that goes as 1/R
+       follows the loads; the degeneration stays rhigh, whose temperature coefficient is the one
+       term against stage 1's 1/UT (in rppd it cost 5 deg cold). The two loop extremes are
+       crossings in benches/crossings.toml.
+     - stab and settle at the six crossings (``make crossings BENCH=stab``, ``BENCH=settle``)
+     - Schematic core with the extraction's wiring, commit e68edf2 (``signoff sim
+       benches/crossings.toml stab --corner NAME,... --samples 0 -j 4``): 26.7 MHz at ff, 1.32 V,
+       85 C, wcs (the slowest; target 28) to 49.7 MHz with 60.6 deg at ss, 1.32 V, -20 C (target
+       62, row 60); the plan's slowest case (ss, 1.08 V, 85 C, wcs) 32.1 MHz, its fastest (ff,
+       1.32 V, -20 C, bcs) 66.6 deg. Settle at the crossings in doc/design-notes.md, Corner
+       crossings.
+   * - V2
+     - With the trial's -13/+20 % corner shift and a mismatch sigma near 8 %, seeds reach +36 % at
+       ff and -29 % at ss.
+     - medium
+     - The rising share sized for Iq within +-10 % at the corners (about 0.27); the rest of Gm3's
+       spread is carried in C1's crossover figures.
+     - iq at every corner; iq_mismatch at tt; ten seeds at ss and ff
+     - Schematic, commit c4e2e9b: Iq -5.9 to +9.1 % over the corners (C2). Ten seeds of the first
+       cut at tt: -10.2 to +14.0 %, sigma 6.3 % (schematic); the kept core's ten seeds at ss and
+       ff are in doc/design-notes.md, Mismatch.
    * - V3
      - A top-plate-sampling SAR ends its conversion with its top plates near each other, so a
        clear then discards nothing, and its bottom-plate reset at the next acquisition puts the

@@ -601,6 +601,19 @@ previous core's.
 
 ### Temperature-rising stage-3 reference
 
+The design kept has a rising share of about 0.27: the flat parts XIRP and XIRD are 2/11.7 um
+(about 1.24 uA at tt) and XGR is rppd 0.5/10.12 um with 23 bends (132 kohm, about 0.47 uA at
+tt). iq on the schematic (`signoff sim signoff/readout.toml iq --corner
+tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C --samples 0 -j 3 --schematic` and `signoff sim
+benches/crossings.toml iq --corner ff_1p08V_85C,ss_1p32V_m20C,ff_1p32V_85C_wcs,ss_1p08V_85C_wcs,ff_1p32V_m20C_bcs
+--samples 0 -j 4 --schematic`, commit c4e2e9b's core) gives Iq of 1.703 / 1.618 / 1.876 uA at
+tt/ss/ff, -1.0 / -5.9 / +9.1 % from 1.72 uA, and -6.1 % (ss_1p32V_m20C) to +8.0 %
+(ff_1p08V_85C) at the crossings: within the +/-10 % target everywhere. Its Gm3 at the crossover is
+in the loop's attribution table (section "Loop gain over temperature and the resistor corners").
+The rest of this section describes the first cut (share 0.445, commit e2d27e5): its circuit is
+the same but for those three devices, and its figures led to the smaller share.
+
+
 At a constant Iq, Gm3 fell 1.31x from -20 to 85 C at tt (79.4 to 60.5 uS per side; the stage-3
 NMOS sits at gm/ID 25). Each stage-3 reference current, into XQP and into XPRD for XQN, is now
 the sum of a flat part from IBIAS and a part proportional to UT/R on rppd, the material the
@@ -687,6 +700,74 @@ iq_err, osc_pp and iq_final 0.056 %, 0.0023 % and +0.42 % at tt, 0.0042 %, 0.000
 and the mirror's and copies' 128 um2 on VGN. Power (`signoff sim signoff/readout.toml power --corner tt_1p20V_27C --samples 0
 --schematic`): 463.4 uW, against 462.3 uW for the previous core on the same command.
 
+### Loop gain over temperature and the resistor corners
+
+The drawn core of revision 2 crossed over at 20.8 MHz at ff and 47.2 MHz at ss, with 56.3 deg
+at ss (CI run of e3045a0). Design review C1 split the 2.3x into stage 1 (A1 1.43x: gm/ID goes as
+1/UT at a fixed current), stage 2 (A2 1.32x: rhigh loads, 54/39/26 kohm at ss/tt/ff) and stage 3
+(Gm3 1.26x at a constant Iq); V1 showed that a resistor ratio that tracks the paired corners
+swings the other way at the crossings (-20 C with bcs, 85 C with wcs). The core now has:
+
+- stage-2 loads in rppd, 260 ohm/sq at +-10 % and +170 ppm/K: the PMOS-gate loads 0.5/9.35 um
+  with 9 bends (50.9 kohm), the NMOS-gate loads 0.5/8.31 um with 3 bends (18.1 kohm), the
+  replica's units alike. rppd's 41.7 kohm at ss (rhigh's was 54 kohm) left driver A short of the
+  load's current there with the PMOS-gate coarse source off, so those loads went from 38 to 51 kohm
+  (doc/attempts/loop_pm.md, attempts 14-16);
+- a quarter of each stage-3 reference current from an rppd constant-gm generator (section above),
+  so that the part of Iq that goes as 1/R follows the loads' spread and Gm3 falls less with
+  temperature;
+- both drivers' degeneration bypasses twice as large (16/4 and 32/4 um, zeros near 62 MHz): phase
+  lead near the crossover (attempts 19, 21, 22).
+
+What stays: A1's 1/UT (1.43x from -20 to 85 C), and the drivers' rhigh degeneration, whose
+-2300 ppm/K is the one term that moves against it; in rppd it cost 5 deg in the cold (attempt 20).
+The plan's stage-1 tail in saturation at ss (VDS >= 150 mV) is not reached: stage 1's NMOS and
+PMOS take 0.987 V of the 1.08 V at -20 C, and a three times wider tail (attempt 17) gained only
+1.4 deg.
+
+stab on the design kept (schematic core with the extraction's wiring, commit e68edf2:
+`signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C --samples 0 -j 3`
+and `signoff sim benches/crossings.toml stab --corner NAME,... --samples 0 -j 4`):
+
+| Case | loop_pm (deg) | f_u (MHz) | cm_pm (deg) | reg_pm (deg) | Iq (uA) | before (e3045a0's core): loop_pm at f_u |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 68.0 | 36.2 | 64.5 | 72.2 | 1.700 | 68.8 deg at 32.6 MHz |
+| ss_1p08V_m20C | 62.7 | 46.2 | 61.9 | 72.5 | 1.617 | 56.3 deg at 47.2 MHz |
+| ff_1p32V_85C | 71.9 | 29.0 | 68.8 | 74.4 | 1.867 | 78.8 deg at 20.8 MHz |
+| ss_1p08V_85C_wcs (plan's slowest) | 67.7 | 32.1 | 65.8 | 74.3 | 1.732 | 68.8 deg at 29.1 MHz |
+| ff_1p32V_85C_wcs (slowest) | 73.0 | 26.7 | 71.1 | 70.2 | 1.756 | 73.8 deg at 23.9 MHz |
+| ff_1p08V_85C | 72.9 | 27.0 | 69.8 | 76.9 | 1.849 | - |
+| ff_1p32V_m20C_bcs (plan's fastest) | 66.6 | 43.1 | 61.3 | 68.9 | 1.689 | 68.5 deg at 38.2 MHz |
+| ss_1p08V_m20C_bcs | 63.6 | 47.2 | 60.9 | 74.8 | 1.693 | 65.9 deg at 43.2 MHz |
+| ss_1p32V_m20C (least margin) | 60.6 | 49.7 | 55.7 | 65.2 | 1.612 | - |
+
+The crossover spans 26.7 to 49.7 MHz (1.86x; 2.27x before over the three corners). loop_pm is
+at least 62.7 deg at the three corners (row 60). Against the plan's targets: the slowest case
+crosses at 26.7 MHz, not 28, and the least margin is 60.6 deg, not 62; both are hot or cold
+fast-device cases at the extremes of the supply, which the plan had not named. A uniform gain
+change moves both the wrong way (attempts 22 and 23: three times the bypass gave 28.4 MHz hot and
+57.7 deg cold). These two targets are missed; the rows are met.
+
+Attribution at the crossover (the same runs; stab prints `at_fu`): the gain of each stage at f_u
+and its phase lag against 10 kHz; "stages 2-3" is the outputs over stage 1's outputs, which holds
+the output pole (its lag is small or negative because the output is already integrating at 10 kHz);
+Gm3 is each stage-3 device's gm at the operating point; beta's negative lag is a lead.
+
+| Case | f_u (MHz) | beta (dB) | A1 (dB, lag) | A2 PMOS gate (dB, lag) | A2 NMOS gate (dB, lag) | stages 2-3 (dB, lag) | Gm3 PMOS / NMOS (uS) | loop_pm |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 36.2 | -16.8 | 23.9, 17.7 | 13.9, 14.7 | 9.4, 23.8 | 40.1, -3.4 | 21.7 / 47.0 | 68.0 |
+| ss_1p08V_m20C | 46.2 | -16.4 | 24.8, 26.7 | 12.5, 21.1 | 9.5, 26.9 | 38.2, 1.6 | 23.0 / 53.4 | 62.7 |
+| ff_1p32V_85C | 29.0 | -17.1 | 22.7, 13.7 | 15.5, 11.2 | 8.4, 20.4 | 41.5, -8.9 | 21.1 / 43.3 | 71.9 |
+| ff_1p32V_85C_wcs | 26.7 | -16.2 | 22.7, 12.8 | 14.6, 11.3 | 7.6, 21.3 | 40.8, -9.3 | 20.3 / 41.0 | 73.0 |
+| ss_1p08V_85C_wcs | 32.1 | -16.3 | 23.9, 17.7 | 13.2, 16.0 | 9.4, 21.6 | 39.0, -5.9 | 19.4 / 41.2 | 67.7 |
+| ff_1p32V_m20C_bcs | 43.1 | -17.4 | 24.0, 19.3 | 14.9, 14.4 | 9.9, 27.1 | 41.1, 0.4 | 24.2 / 54.2 | 66.6 |
+| ss_1p32V_m20C | 49.7 | -16.4 | 24.9, 23.6 | 13.8, 19.4 | 9.9, 27.5 | 38.7, 2.6 | 23.2 / 53.2 | 60.6 |
+
+Between the slowest and the least-margin case stage 1 differs by 2.2 dB (1.29x) at the
+crossover, stage 3's NMOS by 1.30x and the NMOS-gate path by 2.3 dB; the PMOS-gate path is
+0.8 dB lower in the cold (its rppd load over the rhigh degeneration). At the cold cases stage 1
+lags 24-27 deg and the two stage-2 paths 19-21 and 27 deg.
+
 ### Design failures met
 
 Earlier cuts of the core, replica-regulated only:
@@ -765,16 +846,27 @@ The drawn core, revision 3 (design review, C3-C6):
 - The overshoot row read 4.9 % at tt and 6.7 % at ff (C6). Cause: the 0.1 ns edge of the
   sampler's connection onto the previous sample. Fix: the clear removes it, and settle reads the
   overshoot only after the sampler has closed.
+- The loop crossed over at 20.8 MHz at ff and 47.2 MHz at ss, 56.3 deg there (C1). Cause: stage
+  1's gain goes as 1/UT, the rhigh stage-2 loads moved 2.1x with their corner and temperature,
+  and Gm3 at a constant Iq fell 1.26x from cold to hot. Fix: rppd stage-2 loads, a quarter of Iq
+  from an rppd constant-gm reference, and larger degeneration bypasses: 26.7-49.7 MHz over the
+  corners and crossings, loop_pm at least 62.7 deg at the corners and 60.6 deg at the crossings
+  (section "Loop gain over temperature and the resistor corners"). Stage 1's 1/UT remains.
+- A reference that rises with temperature moves Iq with the corners (C2): the review's trial gave
+  -13 / +20 %, and this core's first cut (share 0.445) +15.3 % at ff. Cause: at the paired
+  corners the temperature rise and rppd's corner add in the rising part. Fix: a rising share of
+  about 0.27: Iq -5.9 / +9.1 % at ss / ff on the schematic.
 
 The temperature-rising reference (revision 3):
 - In the first sizing deck of the generator, its copy read 14 % above the generator's own current
   (0.572 against 0.502 uA at tt). The copy's drain sat at VDD and the generator's NMOS diode at
   0.35 V, and the 1/8 um NMOS at that density differ that much. The generator's mirror and diode
   now have cascodes on VT, and the copies sit under the references' cascodes.
-- Iq at ff_1p32V_85C is +15.3 % and at ff_1p08V_85C +14.6 % against the +/-10 % target (the
-  iq row's +/-25 % holds). At the paired corners the temperature rise that Gm3 needs adds to the
-  rppd corner (-10 % at ff) in the rising part. Not fixed: the share x sets the trade (table
-  above).
+- In the first cut (share 0.445) Iq at ff_1p32V_85C was +15.3 % and at ff_1p08V_85C +14.6 %
+  against the +/-10 % target (the iq row's +/-25 % held). At the paired corners the temperature
+  rise that Gm3 needs adds to the rppd corner (-10 % at ff) in the rising part. Fix: a share of
+  about 0.27 (+9.1 % at ff); the hot/cold ratio falls with it, and the loop's hot cases lose
+  about 1 MHz of crossover (stab, section "Loop gain over temperature and the resistor corners").
 - Gm3 at the crossings is -10.9 % (ss_1p08V_85C_wcs) to +13.3 % (ss_1p08V_m20C_bcs) from tt,
   against +/-10 %. T/R cancels between the temperature and the resistor corner there. Not fixed
   in dzreg.
