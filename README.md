@@ -142,7 +142,7 @@ build/gds/ra_core.gds (both `make` and `make test` build it first). A single ben
 corner runs with `signoff sim signoff/readout.toml BENCH --corner tt_1p20V_27C --samples 0`.
 The frames bench (sixteen frames at 10 MS/s, then a 400 ns transfer; it prints how the trims'
 hold nodes and the stage-3 currents move from frame to frame) has no row and runs only this
-way; `make crossings BENCH=settle` runs a bench at the four crossings of the specified ranges.
+way; `make crossings BENCH=settle` runs a bench at the six crossings of the specified ranges (the four where supply, temperature and passives meet the process corners the other way, and the loop's slowest and fastest cases).
 
 The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Python 3 with numpy,
 matplotlib, pytest and gdstk, KLayout's Python module ($PYTHON_EXE, or the klayout package), Magic

@@ -581,7 +581,7 @@ triode), and then stay within 2 mV to the end of a 400 ns transfer. Slewing ends
 and ff, against a target of about 15 ns: the stage-3 PMOS (1/0.45 um) slews the rising side at ss,
 and the sampler closes 1.4-1.6 ns later in the transfer than before, because it waits for the
 clear. The overshoot stretch row is read after the sampler has closed; what it reads at ss is the
-loop's own ringing at 56 deg of margin, which is the next revision's.
+loop's own ringing at 56 deg of margin; the loop's revision (section "Loop gain over temperature and the resistor corners") raised that margin to 62.7 deg.
 
 In 10 MS/s frames the trims do not settle where they settle in the hold or in a long transfer.
 The frames bench (benches/frames.sp: sixteen frames at 10 MS/s, then a 400 ns transfer; no row,
@@ -1193,7 +1193,29 @@ Fast and hot at the low supply misses the settling limit: the NMOS-gate ceiling 
 drive fall with the supply, slewing takes 27 ns, and the slowest loop of all is left 0.3 % short.
 Slow and cold at the high supply settles but rings (11 % overshoot), the fastest loop. Both are
 the loop's spread over temperature, supply and the resistor corners, which the next revision
-takes up; until then the case stands in signoff/pending (settle_crossings).
+takes up (table below).
+
+settle at the six crossings on the core of revision 3's loop (rppd stage-2 loads, the rising
+reference, the larger bypasses; `make crossings BENCH=settle`, run as `signoff sim
+benches/crossings.toml settle --corner ss_1p32V_m20C,ff_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs,ss_1p08V_85C_wcs,ff_1p32V_m20C_bcs
+--samples 0 -j 3` at commit e68edf2, extracted core), with stab's margin and crossover there
+(section ra_core, "Loop gain over temperature and the resistor corners"):
+
+| Crossing | Settling error (%) | Slewing (ns) | Overshoot (%) | Hold nodes after the sampling instant (mV) | loop_pm (deg) at f_u (MHz) |
+|---|---|---|---|---|---|
+| ss, -20 C, 1.32 V, wcs | 0.039 | 7.5 | 10.1 | -1.86 | 60.6 at 49.7 |
+| ff, 85 C, 1.08 V, bcs | 0.023 | 19.8 | 0.11 | -1.40 | 72.9 at 27.0 |
+| ss, -20 C, 1.08 V, bcs | 0.016 | 19.5 | 1.70 | -2.75 | 63.6 at 47.2 |
+| ff, 85 C, 1.32 V, wcs | 0.021 | 9.5 | 2.08 | -0.54 | 73.0 at 26.7 |
+| ss, 85 C, 1.08 V, wcs | 0.0049 | 21.2 | 0.58 | -2.85 | 67.7 at 32.1 |
+| ff, -20 C, 1.32 V, bcs | 0.030 | 7.0 | 6.46 | -0.77 | 66.6 at 43.1 |
+
+Every crossing now settles within the settling row (0.1 %): fast and hot at the low supply went
+from 0.306 to 0.023 % with its crossover from about 21 to 27 MHz. The overshoot (a stretch row
+of 1 %) is 1.7-10.1 % in the four cold or high-supply cases: the stage-3 devices slew the step in
+7-10 ns at 1.32 V and the loop, at 60-67 deg there, rings about its final value; it is gone by
+the sampling instant (the settling error). No row
+holds the crossings.
 
 ## Function at the slow corner
 
@@ -1354,21 +1376,18 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   and has not been measured in the front end again now that the balance holds the common mode.
 - ra_core: four nodes of dzreg (NB0, NIRP, NIRD, QNT) have no driven path while the core is off;
   the start-up bench gives them starting guesses. Pull-downs on EN would define them.
-- inl at ss reads 0.440 % on the extracted core (CI runs of commits 373df16 and 765ba4e; tt
-  0.034 %, ff 0.062 %): each sweep point is a 40 ns transfer and carries the settling error at
-  ss.
-- ra_core: settling on the extracted core is 0.429 % at ss and 1.073 % at ff (CI run of commit
-  765ba4e; doc/attempts/settling.md, attempt 4), and loop_pm at ss 56.9 deg: the loop's crossover spans 21 to 46 MHz
-  over the corners, and no design tried holds both ends; a corner-tracking deadzone bias or a
-  stage 3 that drives more than its quiescent current is the next step.
+- ra_core: the loop's crossover spans 26.7 to 49.7 MHz over the corners and the six crossings
+  (stab at commit e68edf2; section ra_core, "Loop gain over temperature and the resistor
+  corners"): the plan's 28 MHz in the slowest case and 62 deg in the fastest are missed at
+  ff, 1.32 V, 85 C, wcs (26.7 MHz) and ss, 1.32 V, -20 C (60.6 deg); stage 1's gain goes as 1/UT
+  and no resistor or reference term can cancel it without a process spread of the same size.
 - ra_core: the Iq sigma under mismatch was 8.4 % (side P) in ten seeds of an earlier trimmed
   core against a 6 % target; the kept core's ten CI seeds at tt spread -17.9 to +13.2 %. The trim
   range is estimated, not yet swept.
-- The CI run takes 2728 s (commit 765ba4e), 15 minutes over the 30-minute aim: convert (29-33
-  minutes of one core a corner), then power (16 minutes at tt, started at 29 minutes, once every
-  row before it had its runs started) and inl at ss (30 minutes: 23 runs, each from its own
-  operating point) set it. Next: inl's sweep from one operating point, and power started
-  earlier or shortened.
+- The CI run takes 2508 s (commit e3045a0), 12 minutes over the 30-minute aim: convert (28-31
+  minutes of one core a corner) and power (14 minutes at tt, started at 27 minutes, once every
+  row before it had its runs started) set it. Next: power started earlier or shortened, and a
+  convert whose reference does not double the run.
 - The sampled values of settle and convert depend on the step within the first 40 ns of a
   transfer at ss and ff; the kept decks use 0.3 ns breakpoint windows there, and convert at ss
   reads 0.155 % with them against 0.137 % with 0.1 ns windows (section Benches). inl runs at a
