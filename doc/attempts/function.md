@@ -98,4 +98,30 @@ is largest, and so does frame_memory (0.044 %). Attempt 10 shows that the first 
 not the cause: without them the trims drift further. Attempt 6 is kept, and the row stays missed
 at ff. What is left to try is a trim whose sampled error is integrated for a fixed time each
 frame, whatever the transfer's length, or a loop fast enough at ff that its tail ends before the
-sampling instant (the loop's speed over the corners is the next revision's).
+sampling instant (the loop's speed over the corners is the next revision's; attempts 11 and 12 below).
+
+## Attempts on the loop revision's core
+
+The loop revision (doc/attempts/loop_pm.md, attempts 14-23: rppd stage-2 loads, a rising reference,
+larger bypasses) moved the crossover at ff_1p32V_85C from 20.8 to 29.0 MHz and settle at ff on the
+extracted core to 0.023 % at ff, 1.08 V, 85 C, bcs (section Corner crossings of the design notes).
+convert at ff (`signoff sim signoff/readout.toml convert --corner ff_1p32V_85C,ss_1p08V_m20C
+--samples 0 -j 2`, extracted core of commit e68edf2) still reads 0.159 % at ff (0.087 % at ss,
+frame_memory 0.0095 / 0.0056 %). The loop's tail is not what is left: the held values are
++445.24 / -445.06 mV (frames 1 and 3) against references of +445.82 / -444.35 mV, so the frames
+and the references agree in gain (445.15 against 445.09 mV) and differ in offset, +0.09 mV in the
+frames against +0.74 mV in the 400 ns references. The frames' stage-3 currents are 1.75 / 2.12 uA
+(sides P / N) against 1.87 uA static.
+
+| Attempt | Design | convert at ff_1p32V_85C | Kept |
+|---|---|---|---|
+| 11 | the loop revision, and the trims' off switch XOFH 0.5/1 um: its leakage at ff and 85 C moved the hold node by 1.9 mV over 400 ns (0.9 mV with it; settle on the schematic) | 0.160 %, references +445.82 / -444.35 mV, frame_memory 0.0085 % | yes |
+| 12 | 11 with the hold switches and their always-on copies (XHSP, XHSN, XHRP, XHRN) 0.5/0.5 um: hold-node drift -0.05 mV, but a -1.4 mV step when they open (settle on the schematic) | 0.114 %, references +445.80 / -444.37 mV, held +445.38 / -444.88 mV | no: ss and tt not run |
+
+Both ran `signoff sim signoff/readout.toml convert --corner ff_1p32V_85C --samples 0` on the
+extracted core (attempt 12 in a work tree, not kept). Neither moves the references' offset: its
+source is not the hold node's leakage. Attempt 12 moves the frames' offset towards it and was
+not run at ss and tt, where attempt 7's hold variant had failed. The row stays missed at ff with
+attempt 11's 0.160 %, the design kept; the next step is to find where the 400 ns references' offset
+of +0.74 mV comes from (the settle bench's 400 ns transfers read +442.06 / -442.06 mV on the
+schematic at ff, with no such offset).
