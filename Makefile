@@ -10,7 +10,7 @@ CONFIG  := signoff/readout.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT      := tt_1p20V_27C
 
-.PHONY: all tables logic logic-sim layout convert crossings test clean
+.PHONY: all tables logic logic-sim layout convert crossings iq-sensitivity test clean
 
 # ---- main job: one conversion run at typical, with its plot ----------------
 all: logic convert
@@ -54,6 +54,10 @@ CROSSINGS := ss_1p32V_m20C,ff_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs,ss_1p
 crossings: logic
 	$(SIGNOFF) sim benches/crossings.toml $(BENCH) --corner $(CROSSINGS) --samples 0 \
 	  -j 2 --out build/signoff/crossings.$(BENCH)
+
+# ---- side P's Iq against each device's mismatch, tt, schematic, outside CI --
+iq-sensitivity:
+	$(PYTHON) tools/iq_sens.py --out build/iq_sens
 
 # ---- tests and sign-off ----------------------------------------------------
 # signoff runs whole on every configuration; the target fails if any run
