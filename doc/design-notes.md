@@ -432,46 +432,100 @@ AZB 89 fF at tt and 81 fF at ss.
 
 ### Mismatch
 
-The iq row's ten fixed seeds at tt (`signoff sim signoff/readout.toml iq --corner tt_1p20V_27C`,
-schematic) give Iq from 1.474 to 1.991 uA on side P and from 1.638 to 2.026 uA on side N: iq_dev_pct
-from -14.3 % to +17.8 % against +/-25 % (met). The sample sigma is 0.144 uA (8.4 % of the typical
-1.72 uA) on side P and 0.120 uA (7.0 %) on side N, above the 6 % target. The seeds' mean (1.777 uA)
-sits 3 % above typical because every sample also moves every rhigh by +1 sigma together. The same
-seeds at ss_1p08V_m20C (`signoff sim signoff/readout.toml iq --corner ss_1p08V_m20C`) give 1.432 to
-2.041 uA (-16.8 % to +18.7 %) over nine seeds; the second seed found no operating point at ss (the
-transient operating point failed), so that run printed no row figure.
+The iq_mismatch row's ten fixed seeds on the drawn core of commit e68edf2, extracted, at the
+three corners: `make layout`, then `signoff sim signoff/readout.toml iq --corner ss_1p08V_m20C
+--samples 10 -j 1 --out build/signoff/iq_ss10`, the same with `--corner ff_1p32V_85C --out
+build/signoff/iq_ff10`, and with `--corner tt_1p20V_27C -j 2 --out build/signoff/iq_tt10`. The
+last row adds `--schematic` at tt (`--out build/signoff/iq_tt10s`); its row figures read "not
+measured" (section Temperature-rising stage-3 reference), and its figures are the ones each run
+prints before that measure. Sigma is the sample standard deviation of a side's ten currents;
+percentages are of the typical 1.72 uA.
+
+| Corner | Seeds with an operating point | iq_dev_pct, min / max | Side P (uA): range, sigma | Side N (uA): range, sigma | iq_dev_pct without mismatch |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 10 | -16.4 / +14.5 % | 1.439-1.923, 0.179 (10.4 %) | 1.572-1.969, 0.133 (7.7 %) | -1.0 % |
+| ss_1p08V_m20C | 5: seeds 1, 3, 7, 8 and 9 found none | -22.6 / +10.7 % (five seeds) | 1.332-1.834, 0.219 (12.7 %) | 1.471-1.904, 0.155 (9.0 %) | -5.9 % |
+| ff_1p32V_85C | 10 | +5.0 / +24.1 % | 1.629-2.104, 0.172 (10.0 %) | 1.768-2.134, 0.123 (7.2 %) | +9.6 % |
+| tt_1p20V_27C, schematic | 10 | -11.1 / +12.3 % | 1.597-1.894, 0.088 (5.1 %) | 1.528-1.931, 0.127 (7.4 %) | -1.0 % |
+
+At ss, five seeds found no operating point: the transient's operating point failed ("Transient op
+failed, timestep too small", trouble with node vexc), so iq_mismatch reads "not measured" there.
+At ff the corner's own +9.6 % adds to the spread, and seed 6 reaches +24.1 % against the +/-25 %
+limit. At tt the row is met.
+
+The extraction adds wiring capacitance only, so at DC the two tt runs differ mainly in their draws:
+a seed is not the same draw on the two netlists, whose device lists differ (without mismatch, side
+P's Iq is 1.707 uA extracted and 1.703 uA on the schematic). Pooled, their twenty draws a side give
+sigma 0.141 uA (8.2 %) on side P and 0.130 uA (7.6 %) on side N. At 90 % confidence (chi-square,
+18 degrees of freedom) side P's true sigma lies between 6.5 and 11.3 %, which holds the linear
+7.6 % of the section below. The samples also move mobility, width and length, and draw every
+resistor of the kit around +1 sigma of its own mismatch instead of around zero (the kit writes
+the multiplier as gauss(1, 1, ...)).
+
+On an earlier trimmed core, before the temperature-rising reference and the rppd loads, the iq
+row's ten fixed seeds at tt (`signoff sim signoff/readout.toml iq --corner tt_1p20V_27C`,
+schematic) gave Iq from 1.474 to 1.991 uA on side P and from 1.638 to 2.026 uA on side N:
+iq_dev_pct from -14.3 % to +17.8 % against +/-25 % (met). The sample sigma was 0.144 uA (8.4 % of
+the typical 1.72 uA) on side P and 0.120 uA (7.0 %) on side N, above the 6 % target. The seeds'
+mean (1.777 uA) sat 3 % above typical because every sample also moves every rhigh by +1 sigma
+together. The same seeds at ss_1p08V_m20C (`signoff sim signoff/readout.toml iq --corner
+ss_1p08V_m20C`) gave 1.432 to 2.041 uA (-16.8 % to +18.7 %) over nine seeds; the second seed found
+no operating point at ss (the transient operating point failed), so that run printed no row
+figure.
 
 ### Sensitivity of Iq to each device
 
-Each device's threshold (MOS, sigma = 3.9 or 2.2 mV um / sqrt(W L)) or resistance (rhigh, 5 % um /
-sqrt(W L)) was moved by one sigma alone in the stab bench's hold configuration (trims sampling,
-every loop closed), and side P's Iq read from the operating point at tt_1p20V_27C (a deck not kept,
-schematic; 43 devices: side P, its trim and the shared regulation). The linear sum gives sigma(Iq) =
-5.9 % for side P against the 6 % target; the ten-seed runs above read 8.4 % and 7.0 %, which also
-hold mobility, width and length variation and the spread of ten samples.
+`make iq-sensitivity` (tools/iq_sens.py, which runs benches/iq_sens.sp in build/iq_sens; 14 to
+17 minutes of one core; commit c643647) moves each device alone by one sigma in stab's hold
+configuration (trims sampling, every loop closed) and reads side P's Iq from the operating point
+at tt_1p20V_27C on the schematic. It covers 155 devices: side P of ringamp with the shared
+stage-1 tail, side P's trim XTRIMP and all of dzreg.
+
+- MOS: the threshold, through PSP's delvto (+sigma raises |VT|), sigma = 3.9 mV um / sqrt(W L)
+  for NMOS and 2.2 mV um / sqrt(W L) for PMOS, W the total width.
+- rhigh: the sheet resistance, sigma = 5 % um / sqrt(W L).
+- rppd: the kit's mismatch model of rppd (resistors_mod_mismatch.lib): 1.5 % um / sqrt(W L) of
+  sheet resistance, and 0.01 um^1.5 in width and in length, in quadrature. At 0.5 um width the
+  width term is about as large as the sheet term: 0.29 % in all for XRLDAP, 0.18 % for XGR.
+
+A resistor's W and L are the ones its model reads (all stripes and bends of a folded one). The
+resistor is moved through the model's own mismatch input (nsmm_rsh with sw_mman on), which leaves
+its contact ends alone, about 1 % of a 0.5 um rhigh's resistance. At the nominal point side P's Iq
+is 1.700 uA, the outputs sit 0.65 mV below VCM and the trim 3.7 mV below mid-range. The linear sum
+(root sum of squares over the 155 devices) gives sigma(Iq) = 7.62 % for side P against the 6 %
+target.
 
 | Device | Type, W/L (um) | sigma | dIq/Iq per sigma | Share of variance |
 |---|---|---|---|---|
-| XQP (reference copy) | pmos 1/0.45 | 3.28 mV | +2.67 % | 20.5 % |
-| XMP3P | pmos 1/0.45 | 3.28 mV | -2.66 % | 20.3 % |
-| XMN3P | nmos 4/0.6 | 2.52 mV | +2.26 % | 14.7 % |
-| XQN (reference copy) | nmos 4/0.6 | 2.52 mV | -2.10 % | 12.7 % |
-| XOB (trim output) | pmos 2/1 | 1.56 mV | -1.73 % | 8.6 % |
-| XLB (trim sum diode) | pmos 2/1 | 1.56 mV | +1.66 % | 8.0 % |
-| XLA (trim sum diode) | pmos 2/1 | 1.56 mV | -1.57 % | 7.1 % |
-| XPG, XPR (trim pair, PMOS gate) | nmos 8/2 | 0.98 mV | +/-0.79 % | 3.6 % |
-| XMAC (trim output mirror) | nmos 0.5/4 | 2.76 mV | -0.73 % | 1.5 % |
-| XIRP (PMOS reference current) | nmos 2/8 | 0.98 mV | +0.57 % | 0.9 % |
-| XNG, XNR (trim pair, NMOS gate) | pmos 8/2 | 0.55 mV | +/-0.48 % | 1.4 % |
-| the other 30: stage 1, stage 2, replica, EAs, loads | | | each at most 0.3 % | 0.7 % |
+| XREG.XQP (reference copy) | pmos 1/0.45 | 3.28 mV | +2.79 % | 13.4 % |
+| XAMP.XMP3P (stage 3) | pmos 1/0.45 | 3.28 mV | -2.77 % | 13.2 % |
+| XAMP.XMN3P (stage 3) | nmos 6/0.4 | 2.52 mV | -2.32 % | 9.3 % |
+| XREG.XQN (reference copy) | nmos 6/0.4 | 2.52 mV | +2.22 % | 8.5 % |
+| XTRIMP.XFB, XFBC (fold diode and copy, B) | nmos 1/2 | 2.76 mV | +2.09 / -2.09 % | 15.0 % |
+| XTRIMP.XFA, XFAC (fold diode and copy, A) | nmos 1/2 | 2.76 mV | -1.98 / +2.04 % | 13.9 % |
+| XTRIMP.XLA, XOA (sum mirror A) | pmos 2/1 | 1.56 mV | -1.64 / +1.75 % | 9.9 % |
+| XTRIMP.XLB, XOB (sum mirror B, output) | pmos 2/1 | 1.56 mV | +1.62 / -1.69 % | 9.4 % |
+| XTRIMP.XPG, XPR (pair, PMOS gate) | nmos 8/2 | 0.98 mV | -0.81 / +0.82 % | 2.3 % |
+| XTRIMP.XMA, XMAC (return mirror) | nmos 0.5/4 | 2.76 mV | -0.72 / +0.75 % | 1.9 % |
+| the other 139 | | | each at most 0.53 % | 3.2 % |
 
-Two pairs hold 68 % of the variance: stage 3 against its reference copy. The references are K = 1
-copies and the trim compares the gates with them, so a copy's threshold enters Iq undivided, times
-gm/ID (13 for the PMOS, 25 for the NMOS). The trims' summing PMOS (XLA, XLB, XOB) add 24 %: their
-mismatch is an offset current at the hold node, which the trim cancels with a deadzone error. Stage
-1, stage 2 and the replica, which held 92 % of the variance in the replica-only core, are at most
-0.3 % each: the trims remove them. The 6 % target asks next for larger stage-3 devices and copies,
-which the stage-2 pole limits on the PMOS side, and longer summing devices in the trims.
+Stage 3 and its reference copies hold 44 % of the variance. The trim compares the gates with the
+copies, so a copy's threshold enters Iq undivided, times gm/ID. The trim's current mirrors hold
+48 %: the fold diodes and their copies (1/2 um, 2.76 mV) and the summing mirrors (2/1 um, 1.56
+mV). A mirror's threshold error is an offset current at a summing node. The trim cancels it with
+an error at its inputs, that current over the pairs' gm, and stage 3 turns that error into Iq.
+Among the other 139 the largest are the return mirror's degeneration (XRMA, XRMAC, 0.51 and 0.53
+%), the NMOS-gate pair (XNG, XNR, 0.50 %), the reference's flat part XIRP (-0.35 %) and the
+generator's diode XGND (+0.32 %). Stages 1 and 2 with the shared tail stay at 0.20 % or less each
+(XDRVAP -0.20 %), and the rppd devices at 0.05 % or less (XGR -0.05 %, the stage-2 loads 0.01 to
+0.02 %).
+
+The table this one replaces (a deck not kept, 43 devices, 5.9 %) had no line for XFA, XFB, XFAC,
+XFBC or XOA, which then had the sizes they have now. Here they carry 34 % of the variance, most of
+the step from 5.9 to 7.6 %. Estimates from the table, not simulated: four times the gate area in
+the eight trim mirror devices (half their sigma) gives 6.1 %, and stage 3 with its copies alone
+gives 5.1 %. The 6 % target therefore needs larger trim mirrors and larger stage-3 devices and
+copies, which the stage-2 pole limits on the PMOS side.
 
 ### Off state
 
@@ -1381,9 +1435,10 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   corners"): the plan's 28 MHz in the slowest case and 62 deg in the fastest are missed at
   ff, 1.32 V, 85 C, wcs (26.7 MHz) and ss, 1.32 V, -20 C (60.6 deg); stage 1's gain goes as 1/UT
   and no resistor or reference term can cancel it without a process spread of the same size.
-- ra_core: the Iq sigma under mismatch was 8.4 % (side P) in ten seeds of an earlier trimmed
-  core against a 6 % target; the kept core's ten CI seeds at tt spread -17.9 to +13.2 %. The trim
-  range is estimated, not yet swept.
+- ra_core: Iq's sigma under mismatch is 7.6 % on side P by the linear sum over each device
+  (section Sensitivity of Iq to each device) against a 6 % target. The ten seeds of iq_mismatch
+  on the extracted core find no operating point for five seeds at ss and reach +24.1 % at ff
+  (section Mismatch). The trim range is estimated, not yet swept.
 - The CI run takes 2508 s (commit e3045a0), 12 minutes over the 30-minute aim: convert (28-31
   minutes of one core a corner) and power (14 minutes at tt, started at 27 minutes, once every
   row before it had its runs started) set it. Next: power started earlier or shortened, and a
