@@ -354,8 +354,11 @@ made it.
        spread is carried in C1's crossover figures.
      - iq at every corner; iq_mismatch at tt; ten seeds at ss and ff
      - Schematic, commit c4e2e9b: Iq -5.9 to +9.1 % over the corners (C2). Ten seeds of the first
-       cut at tt: -10.2 to +14.0 %, sigma 6.3 % (schematic); the kept core's ten seeds at ss and
-       ff are in doc/design-notes.md, Mismatch.
+       cut at tt: -10.2 to +14.0 %, sigma 6.3 % (schematic). The kept core's ten seeds on the
+       extracted core (commit e68edf2, ``signoff sim signoff/readout.toml iq --corner C
+       --samples 10``): -16.4 to +14.5 % at tt, +5.0 to +24.1 % at ff; at ss five seeds found no
+       operating point (-22.6 to +10.7 % over the other five). Side P's sigma is 7.6 % by the
+       linear sum (``make iq-sensitivity``), above the 6 % target.
    * - V3
      - A top-plate-sampling SAR ends its conversion with its top plates near each other, so a
        clear then discards nothing, and its bottom-plate reset at the next acquisition puts the

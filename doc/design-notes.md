@@ -539,6 +539,9 @@ the 5 uA the bench's IBIAS source pushes into the grounded IBIAS node.
 
 ### Figures at the three corners
 
+These are the first trimmed core's figures (revision 2, schematic), kept as its record; the
+drawn core's are in the README's results and in the sections below.
+
 | Figure | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C | Command |
 |---|---|---|---|---|
 | Iq a side (uA), deviation from 1.72 uA | 1.725, +0.30 % | 1.701, -1.10 % | 1.774, +3.14 % | iq |
