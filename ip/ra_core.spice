@@ -132,7 +132,7 @@ XRMAC SMACR VSS VSS           rhigh        w=0.5u l=40.5u
 XCH   VDD VH VDD VDD          sg13_lv_pmos w=20u l=6.5u ng=2 as=3.8p ad=3.8p ps=20.76u pd=20.76u    ; hold, 1.5 pF: trim loops cross at 0.5-2.3 MHz
 
 * ---- off state: wide deadzone ----------------------------------------------
-XOFH  VH EN_AMPB VSS VSS      sg13_lv_nmos w=0.5u l=1u       as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; long: its leakage at ff and 85 C moved VH in a long hold
+XOFH  VH EN_AMPB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends dztrim
 
 * ============================================================================
