@@ -804,6 +804,9 @@ crosses at 26.7 MHz, not 28, and the least margin is 60.6 deg, not 62; both are 
 fast-device cases at the extremes of the supply, which the plan had not named. A uniform gain
 change moves both the wrong way (attempts 22 and 23: three times the bypass gave 28.4 MHz hot and
 57.7 deg cold). These two targets are missed; the rows are met.
+The faster loop did not bring the full-scale frame within its row: convert reads 0.105 % at tt
+(0.065 % on e3045a0's core), 0.087 % at ss and 0.159 % at ff, with the frames and the 400 ns
+references differing in offset rather than in gain (doc/attempts/function.md, attempts 11 and 12).
 
 Attribution at the crossover (the same runs; stab prints `at_fu`): the gain of each stage at f_u
 and its phase lag against 10 kHz; "stages 2-3" is the outputs over stage 1's outputs, which holds
@@ -986,6 +989,15 @@ devices and 17 ports); core_iq on the extracted core from -5.43 % (ff_1p32V_85C)
 core_iq). stab's bench loads are this extraction's total net capacitances (summing nodes 45/41
 fF, stage-2 nodes GPP/GPN 24/25 fF and GNP/GNN 26/28 fF, outputs 7.5/7.8 fF, hold nodes
 82/74 fF).
+
+The core of the loop revision (rppd stage-2 loads, the rising reference's generator, larger
+bypasses, the VT divider's resistors folded in sixteen stripes; commit c400b69), from the
+clean-clone CI run of that commit (`bash .ci/run`, `signoff run signoff/ra_core.toml`, SIGNOFF
+PASS, 229 s): 196.4 x 352.7 um (ra_core.area_um2 69229), DRC clean in the kit's deck (antenna rules
+not run, density rules skipped, as above), LVS matched, core_iq -5.92 % (ss) to +5.08 % (ff), both
+faults caught. The generator's devices go to the script's fallback placer. The picture
+doc/ra_core_layout.png is this layout, from `make doc/ra_core_layout.png` at commit a1785ee (whose
+core differs from c400b69's only in the trims' off switch, 0.5/0.13 against 0.5/1 um).
 
 Design failures met while drawing:
 - One Metal4 track a net, in the channel nearest its pins, left no room for the Metal3 risers:

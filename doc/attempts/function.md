@@ -115,13 +115,18 @@ frames against +0.74 mV in the 400 ns references. The frames' stage-3 currents a
 
 | Attempt | Design | convert at ff_1p32V_85C | Kept |
 |---|---|---|---|
-| 11 | the loop revision, and the trims' off switch XOFH 0.5/1 um: its leakage at ff and 85 C moved the hold node by 1.9 mV over 400 ns (0.9 mV with it; settle on the schematic) | 0.160 %, references +445.82 / -444.35 mV, frame_memory 0.0085 % | yes |
+| 11 | the loop revision, and the trims' off switch XOFH 0.5/1 um: its leakage at ff and 85 C moved the hold node by 1.9 mV over 400 ns (0.9 mV with it; settle on the schematic) | 0.160 %, references +445.82 / -444.35 mV, frame_memory 0.0085 %; in the CI run of c400b69 0.109 % at tt and 0.104 % at ss | no (reverted in a1785ee) |
 | 12 | 11 with the hold switches and their always-on copies (XHSP, XHSN, XHRP, XHRN) 0.5/0.5 um: hold-node drift -0.05 mV, but a -1.4 mV step when they open (settle on the schematic) | 0.114 %, references +445.80 / -444.37 mV, held +445.38 / -444.88 mV | no: ss and tt not run |
 
 Both ran `signoff sim signoff/readout.toml convert --corner ff_1p32V_85C --samples 0` on the
 extracted core (attempt 12 in a work tree, not kept). Neither moves the references' offset: its
 source is not the hold node's leakage. Attempt 12 moves the frames' offset towards it and was
-not run at ss and tt, where attempt 7's hold variant had failed. The row stays missed at ff with
-attempt 11's 0.160 %, the design kept; the next step is to find where the 400 ns references' offset
+not run at ss and tt, where attempt 7's hold variant had failed. Attempt 11 went into the CI run
+of commit c400b69, which read 0.109 % at tt (the function_typ row, 0.065 % on e3045a0's core) and
+0.104 % at ss (0.087 % without the long off switch), so it was taken out again (a1785ee). The
+design kept is the loop revision's core of e68edf2: 0.087 % at ss, 0.159 % at ff, 0.105 % at tt
+(`signoff sim signoff/readout.toml convert --corner tt_1p20V_27C --samples 0` at a1785ee). At
+tt the CI run's frames read +399.45 / -399.18 mV against references of +399.55 / -398.75 mV: as at
+ff, the references carry more offset (+0.40 mV) than the frames (+0.14 mV). The row stays missed; the next step is to find where the 400 ns references' offset
 of +0.74 mV comes from (the settle bench's 400 ns transfers read +442.06 / -442.06 mV on the
 schematic at ff, with no such offset).
