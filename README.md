@@ -128,7 +128,7 @@ Drawn core alone (signoff/ra_core.toml, extracted; 196.4 x 352.7 um, signoff's a
 
 doc/frame.png, written by tools/plot_frame.py from the convert bench at tt (`make` writes it
 anew; the committed one is from `signoff sim signoff/readout.toml convert --corner tt_1p20V_27C
---samples 0` at commit a1785ee, extracted core), shows the last frame, -FS after +FS: the ADC side is cleared before the sampler closes, the
+--samples 0` at commit a1785ee, extracted core), shows the last frame, +FS after -FS: the ADC side is cleared before the sampler closes, the
 outputs settle in the transfer, and the held value includes the sampler's charge injection.
 
 ![Conversion frame at tt](doc/frame.png)
