@@ -31,7 +31,7 @@ XAZPP  INP AZB X1P VDD      sg13_lv_pmos w=4u l=0.13u        as=1.36p ad=1.36p p
 XDRVAP GPP X1P SDRVAP VSS   sg13_lv_nmos w=14u l=0.13u ng=2  as=2.66p ad=2.66p ps=14.76u pd=14.76u      ; stage 1's length: its current follows stage 1
 XRDGAP SDRVAP VSS VSS       rhigh        w=1u l=2.1u                                                    ; 3.3 kohm degeneration
 XCDGAP VDD SDRVAP VDD VDD   sg13_lv_pmos w=16u l=4u ng=2 as=3.04p ad=3.04p ps=16.76u pd=16.76u      ; 0.78 pF bypass: a zero near 62 MHz, phase lead at the crossover (twice 0.39 pF; three times lost margin cold)
-XRLDAP VDD GPP VSS          rppd         w=0.5u l=9.35u b=9                                             ; 51 kohm in ten stripes: rppd, so the gain with Iq from rppd holds over the resistor corners; high enough that the coarse source conducts at ss
+XRLDAP VDD GPP VSS          rppd         w=0.5u l=9.35u b=9                                             ; 51 kohm in ten stripes: rppd (+-10 %, not rhigh's 2.1x over the corners), as the reference's rising quarter; high enough that the coarse source conducts at ss
 XKAP   GPP VCTRLP VDD VDD   sg13_lv_pmos w=4u l=0.5u ng=2    as=0.76p ad=0.76p ps=4.76u pd=4.76u        ; coarse source from the replica loop
 XDRVBP GNP X1P SDRVBP VSS   sg13_lv_nmos w=28u l=0.13u ng=4  as=5.32p ad=5.32p ps=29.52u pd=29.52u      ; twice driver A on half its load: the NMOS-gate pole doubles, the drive and A2 stay
 XRDGBP SDRVBP VSS VSS       rhigh        w=2u l=2.1u                                                    ; 1.6 kohm, driver A's ratio
@@ -40,7 +40,7 @@ XRLDBP GNP VSS VSS          rppd         w=0.5u l=8.31u b=3                     
 XKBP   GNP VCTRLN VDD VDD   sg13_lv_pmos w=32u l=0.5u ng=4   as=6.08p ad=6.08p ps=33.52u pd=33.52u      ; coarse source: the driver's current plus the load's
 
 XTAP   GPP VHP STAP VSS     sg13_lv_nmos w=2u l=4u ng=2      as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; trim, four units in two 1 um fingers: sinks from the PMOS gate as VH rises
-XRTAP  STAP VSS VSS         rhigh        w=0.5u l=10.125u                                               ; 33 kohm: trim gain follows the loads
+XRTAP  STAP VSS VSS         rhigh        w=0.5u l=10.125u                                               ; 33 kohm: sets the trim's gain; rhigh against rppd loads, so the trim's range at the gates moves as R(rppd)/R(rhigh), about -21 % at ss and +40 % at ff by the sheet values
 XTBP   TBP VHP STBP VSS     sg13_lv_nmos w=2u l=4u ng=2      as=0.38p ad=0.38p ps=2.76u pd=2.76u        ; trim: the same current, mirrored
 XRTBP  STBP VSS VSS         rhigh        w=0.5u l=10.125u
 XTBDP  TBP TBP VDD VDD      sg13_lv_pmos w=4u l=2u           as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -164,7 +164,7 @@ XB1A  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p p
 XB1B  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB1C  VBP IBIAS VSS VSS      sg13_lv_nmos w=2u l=8u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XB2   VBP VBP VDD VDD        sg13_lv_pmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one tail unit, 5 uA by ratio (5.4 uA simulated)
-XIRP  NIRP IBIAS VSS VSS     sg13_lv_nmos w=2u l=11.7u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 1.46 units' length: about 1.24 uA, the flat three quarters (Iq within 10 % at ss and ff)
+XIRP  NIRP IBIAS VSS VSS     sg13_lv_nmos w=2u l=11.7u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 1.46 units' length: 1.23 uA at tt (stab's operating point), the flat three quarters (Iq within 10 % at ss and ff)
 XIRPC VGPREF VT NIRP VSS     sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XIRD  NIRD IBIAS VSS VSS     sg13_lv_nmos w=2u l=11.7u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the flat part into the PMOS mirror
 XIRDC VPREF VT NIRD VSS      sg13_lv_nmos w=4u l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -175,14 +175,14 @@ XOFB1 VBP EN_BIAS VDD VDD    sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p p
 XOFB2 VPREF EN_BIAS VDD VDD  sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- rising part of both references: UT*ln(8)/R on rppd ------------------
-XGPD  VGA VGA VDD VDD        sg13_lv_pmos w=16u l=1u ng=2    as=3.04p ad=3.04p ps=16.76u pd=16.76u        ; weak inversion at 0.47 uA; 16 um2: 0.6 mV of pair offset, 1 % of V(R)
+XGPD  VGA VGA VDD VDD        sg13_lv_pmos w=16u l=1u ng=2    as=3.04p ad=3.04p ps=16.76u pd=16.76u        ; weak inversion at 0.44 uA; 16 um2: 0.6 mV of pair offset, 1 % of V(R)
 XGPK  VGN VGA GS VDD         sg13_lv_pmos w=128u l=1u ng=16  as=24.32p ad=24.32p ps=134.08u pd=134.08u    ; K = 8 in 8 um fingers; bulk on VDD: V(R) near UT*ln(K), free of n
-XGR   VDD GS VSS             rppd         w=0.5u l=10.12u b=23                                            ; 132 kohm, about 0.47 uA at tt (a quarter of Iq); rppd, the stage-2 loads' material
-XGNM  GMS VGN VSS VSS        sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the loop's 1:1 mirror, 2/16 like every copy: 1 % sigma
+XGR   VDD GS VSS             rppd         w=0.5u l=10.12u b=23                                            ; 132 kohm, 0.44 uA at tt (a quarter of Iq); rppd, the stage-2 loads' material
+XGNM  GMS VGN VSS VSS        sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the loop's 1:1 mirror, 2/16 like the rising part's copies XIRPT, XIRDT: 1 % sigma
 XGNMC VGA VT GMS VSS         sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; cascodes at the units' density: drains where NIRP's sit
 XGND  GDS VGN VSS VSS        sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; diode through its cascode: drain where the copies' sit
 XGNDC VGN VT GDS VSS         sg13_lv_nmos w=2u l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XIRPT NIRP VGN VSS VSS       sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the rising part of the PMOS reference, about 0.47 uA
+XIRPT NIRP VGN VSS VSS       sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the rising part of the PMOS reference, 0.44 uA at tt
 XIRDT NIRD VGN VSS VSS       sg13_lv_nmos w=2u l=16u         as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; the rising part into the PMOS mirror
 XGOFP VGA EN_BIAS VDD VDD    sg13_lv_pmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; generator off
 XGOFN VGN ENB VSS VSS        sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u
