@@ -262,7 +262,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build/iq_sens"), help="run folder")
     parser.add_argument("--top", type=int, default=16, help="devices listed by share")
     args = parser.parse_args(argv)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if not os.environ.get("PDK_ROOT"):
+        print("iq_sens: PDK_ROOT is not set (the kit's folder, holding ihp-sg13g2)", file=sys.stderr)
+        return 1
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     try:
         picked = chosen(ROOT / "ip/ra_core.spice")
         text = deck(ROOT / "benches/iq_sens.sp", kit, picked)
