@@ -1,0 +1,2 @@
+* net_caps garbled: a wiring capacitor with no value
+Cw0 GPP
