@@ -658,9 +658,10 @@ previous core's.
 
 ### Temperature-rising stage-3 reference
 
-The design kept has a rising share of about 0.27: the flat parts XIRP and XIRD are 2/11.7 um
-(about 1.24 uA at tt) and XGR is rppd 0.5/10.12 um with 23 bends (132 kohm, about 0.47 uA at
-tt). iq on the schematic (`signoff sim signoff/readout.toml iq --corner
+The design kept has a rising share of 0.26: the flat parts XIRP and XIRD are 2/11.7 um
+(1.23 uA at tt) and XGR is rppd 0.5/10.12 um with 23 bends (132 kohm, 0.44 uA at tt; both
+currents from stab's operating point at tt, commit e68edf2, printed by a copy of the deck not
+kept). iq on the schematic (`signoff sim signoff/readout.toml iq --corner
 tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C --samples 0 -j 3 --schematic` and `signoff sim
 benches/crossings.toml iq --corner ff_1p08V_85C,ss_1p32V_m20C,ff_1p32V_85C_wcs,ss_1p08V_85C_wcs,ff_1p32V_m20C_bcs
 --samples 0 -j 4 --schematic`, commit c4e2e9b's core) gives Iq of 1.703 / 1.618 / 1.876 uA at
@@ -786,9 +787,9 @@ stab on the design kept (schematic core with the extraction's wiring, commit e68
 `signoff sim signoff/readout.toml stab --corner tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C --samples 0 -j 3`
 and `signoff sim benches/crossings.toml stab --corner NAME,... --samples 0 -j 4`):
 
-| Case | loop_pm (deg) | f_u (MHz) | cm_pm (deg) | reg_pm (deg) | Iq (uA) | before (e3045a0's core): loop_pm at f_u |
+| Case | loop_pm (deg) | f_u (MHz) | cm_pm (deg) | reg_pm (deg) | Iq (uA) | before (e3045a0's core; ss and ff from its CI run, tt from stab at 9383b94, the crossings from stab at bddd353): loop_pm at f_u |
 |---|---|---|---|---|---|---|
-| tt_1p20V_27C | 68.0 | 36.2 | 64.5 | 72.2 | 1.700 | 68.8 deg at 32.6 MHz |
+| tt_1p20V_27C | 68.0 | 36.2 | 64.5 | 72.2 | 1.700 | 68.4 deg at 33.2 MHz |
 | ss_1p08V_m20C | 62.7 | 46.2 | 61.9 | 72.5 | 1.617 | 56.3 deg at 47.2 MHz |
 | ff_1p32V_85C | 71.9 | 29.0 | 68.8 | 74.4 | 1.867 | 78.8 deg at 20.8 MHz |
 | ss_1p08V_85C_wcs (plan's slowest) | 67.7 | 32.1 | 65.8 | 74.3 | 1.732 | 68.8 deg at 29.1 MHz |
@@ -810,7 +811,8 @@ references differing in offset rather than in gain (doc/attempts/function.md, at
 
 Attribution at the crossover (the same runs; stab prints `at_fu`): the gain of each stage at f_u
 and its phase lag against 10 kHz; "stages 2-3" is the outputs over stage 1's outputs, which holds
-the output pole (its lag is small or negative because the output is already integrating at 10 kHz);
+the output pole (its lag against 10 kHz is small or negative: that pole already acts at 10 kHz,
+and the bypass zeros add lead);
 Gm3 is each stage-3 device's gm at the operating point; beta's negative lag is a lead.
 
 | Case | f_u (MHz) | beta (dB) | A1 (dB, lag) | A2 PMOS gate (dB, lag) | A2 NMOS gate (dB, lag) | stages 2-3 (dB, lag) | Gm3 PMOS / NMOS (uS) | loop_pm |
