@@ -63,7 +63,9 @@ frame at 0.087 % (ss) and 0.159 % (ff) (`signoff sim signoff/readout.toml conver
 ff_1p32V_85C,ss_1p08V_m20C --samples 0 -j 2` at commit e68edf2, whose core is the same) and
 0.105 % at tt (`signoff sim signoff/readout.toml convert --corner tt_1p20V_27C --samples 0` at
 a1785ee). The other rows were not run again on that core; the CI run after this change is the
-first whole run of it. Commits after a1785ee change documents and the pending list only.
+first whole run of it. Commits after a1785ee change documents, the pending list, device
+comments in ip/ra_core.spice (and the planted fault's copy of one), tools/iq_sens.py (outside CI)
+and the Python tests only.
 
 The run is 348 s over the 30-minute aim (2508 s in the CI run of e3045a0).
 Where its time went (one ngspice run a core; seconds from the start of the first run, from each
