@@ -177,8 +177,10 @@ The top level (`readout`) has these ports.
 
 A positive ΔC (the P arm larger) gives a negative ADCP − ADCN, about −4.0 mV/fF at tt.
 
-The ADC samples ADCP − ADCN at the fall of the sampler phase PHS, 0.3 to 0.7 ns after the clock
-edge that ends a frame. Before phase C of the next frame it must have converted and returned its
+The ADC samples ADCP − ADCN at the fall of the sampler phase PHS. PHS falls 0.28 to 0.53 ns
+(ff to ss) after the sequencer's PHS_RAW edge (clkgen bench, schematic, `signoff sim
+signoff/readout.toml clkgen`), plus the sequencer flop's clock-to-output delay after the clock
+edge that ends a frame; that delay is not measured. Before phase C of the next frame it must have converted and returned its
 capacitor array to the sampling state: C begins when that frame's reset ends, about 60 ns after
 the sampling instant and about 40 ns after VALID rises. C then shorts ADCP to ADCN for 2.4 to
 2.7 ns, which discards the differential charge that the array holds in that state, and the
