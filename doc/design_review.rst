@@ -370,3 +370,10 @@ made it.
      - the README's ports section; settle and convert hold the last sample on the testbench's
        1 pF a side, which stands for that state
      - Stated in the README, section Ports.
+   * - S1
+     - Readout sequence at ff: the trims climb from VSS after the start-up reset; Iq is 5.7 %
+       off its frames value 2 us after EN.
+     - high
+     - None kept: a mid-range preset met it but stopped the readout decks.
+     - startseq, every corner
+     - CI run of 0b624e7: 5.747 / 1.99 / 0.33 % at ff/tt/ss (missed).

@@ -44,89 +44,86 @@ runs its subcircuits with the extraction's wiring as loads.
 ## 2. Results
 
 The tables below are signoff's specification tables (build/signoff/readout/spec/table.md and
-build/signoff/ra_core/spec/table.md) from `bash .ci/run` on a clean clone of commit c400b69
-(2026-12-22; the whole run took 2148 s on 8 cores, the two configurations side by side:
-`signoff run signoff/ra_core.toml` 229 s, verdict SIGNOFF PASS; `signoff run
-signoff/readout.toml` 2118 s, verdict SIGNOFF FAIL). The readout run failed on one row that
-signoff/pending did not list: the typical full-scale frame (function_typ), 0.109 % against 0.1 %,
-which read 0.065 % on the core before the loop revision; signoff/pending now lists it with its
-reason. Every other row that failed is listed there too. The ring-amplifier core is simulated as
-its extracted layout in every bench that instantiates it; the other analog blocks are schematics
-with estimated wire loads, and the sequencer runs as its synthesised netlist of kit standard
-cells. Status "on the schematic" in the readout table means that at least one block of the bench
-is a schematic. The stab rows run the core's subcircuits (the loop breaks are inside the core)
-with the extraction's wiring as bench loads.
+build/signoff/ra_core/spec/table.md) from `bash .ci/run` on a clean clone of commit 0b624e7
+(2026-12-22; the whole run took 3414 s on 8 cores, the two configurations side by side:
+`signoff run signoff/ra_core.toml` 187 s, verdict SIGNOFF PASS; `signoff run
+signoff/readout.toml` 3394 s, verdict SIGNOFF OPEN: every row that failed stands in
+signoff/pending). Commits after 0b624e7 change documents only. The ring-amplifier core is
+simulated as its extracted layout in every bench that instantiates it; the other analog blocks
+are schematics with estimated wire loads, and the sequencer runs as its synthesised netlist of
+kit standard cells. Status "on the schematic" in the readout table means that at least one block
+of the bench is a schematic. The stab rows run the core's subcircuits (the loop breaks are inside
+the core) with the extraction's wiring as bench loads.
 
-After that run, commit a1785ee put the trims' off switch XOFH back to 0.5/0.13 um (c400b69 had
-0.5/1 um, doc/attempts/function.md, attempt 11): the convert bench on that core reads the full-scale
-frame at 0.087 % (ss) and 0.159 % (ff) (`signoff sim signoff/readout.toml convert --corner
-ff_1p32V_85C,ss_1p08V_m20C --samples 0 -j 2` at commit e68edf2, whose core is the same) and
-0.105 % at tt (`signoff sim signoff/readout.toml convert --corner tt_1p20V_27C --samples 0` at
-a1785ee). The other rows were not run again on that core; the CI run after this change is the
-first whole run of it. Commits after a1785ee change documents, the pending list, device
-comments in ip/ra_core.spice (and the planted fault's copy of one), tools/iq_sens.py (outside CI)
-and the Python tests only.
+Start-up: the specification's start-up row, in the readout's own sequence (row startup_frames,
+benches/startseq.sp: the sequencer from EN, zero input, the extracted core), reads 5.747 % at
+ff_1p32V_85C against 5 % (1.99 % at tt, 0.33 % at ss) and is missed: the trims start from VSS
+and have not settled 2 us after EN (doc/design-notes.md, section ra_core, "Start-up in the
+readout's own sequence"; doc/attempts/startup_frames.md). The locked row "Quiescent current 2 us
+after enable" reads the startup bench, which holds the front end in the static hold for 10 us
+(0.375 % at ff); it does not see the trims settle after the hold ends.
 
-The run is 348 s over the 30-minute aim (2508 s in the CI run of e3045a0).
-Where its time went (one ngspice run a core; seconds from the start of the first run, from each
-run's deck and the last write of its log):
+The run is 1614 s over the 30-minute aim. Where its time went (one ngspice run a core; seconds
+from the start of the first run, from each run's deck and the last write of its log):
 
 | Bench | Runs | Each (s) | Started | Ended |
 |---|---|---|---|---|
-| settle | 13 | 203-329 | 0 | 750 |
-| convert | 3 | 1557-1742 | 0 | 1742 |
-| inl | 3 | 757-794 | 549 | 1499 |
-| iq | 13 | 83-92 | 745 | 1360 |
-| noise | 2 | 12-14 | 1285 | 1310 |
-| startup | 3 | 172-195 | 1311 | 1524 |
-| power | 1 | 753 | 1360 | 2113 |
-| stab | 3 | 45-141 | 1485 | 1640 |
-| clkgen | 3 | 218-224 | 1524 | 1780 |
-| sampler | 3 | 148-157 | 1578 | 1788 |
+| settle | 13 | 171-273 | 0 | 616 |
+| convert | 3 | 1271-1479 | 0 | 1479 |
+| inl | 3 | 629-717 | 447 | 1236 |
+| iq | 13 | 61-86 | 614 | 1133 |
+| noise | 2 | 8-10 | 1071 | 1089 |
+| startup | 3 | 143-154 | 1089 | 1287 |
+| power | 1 | 669 | 1173 | 1842 |
+| stab | 3 | 36-106 | 1232 | 1343 |
+| startseq | 3 | 1848-2103 | 1271 | 3390 |
+| clkgen | 3 | 204-234 | 1294 | 1573 |
+| sampler | 3 | 112-128 | 1479 | 1664 |
 
-power starts at 1360 s, once the runs of every row before it in the limits file have started,
-and sets the end. The rest of .ci/run (install checks, tables, logic, layout, Python tests, the
-sequencer's Icarus bench) takes about 30 s.
+startseq (5 us of the readout a corner) starts at 1271 s, once the runs of every row of the
+limits file have started, and sets the end. The rest of .ci/run (install checks, tables, logic,
+layout, Python tests, the sequencer's Icarus bench) takes about 20 s.
 
 Front end (signoff/readout.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale frame at 10 MS/s: held value against a 400 ns transfer, typical | at most 0.1 | 0.10932 | % | tt_1p20V_27C | 0.10932 | 0.10932 | missed on the schematic |
-| Full-scale frame at 10 MS/s: held value against a 400 ns transfer, every corner | at most 0.1 | 0.16026 | % | ff_1p32V_85C | 0.10395 | 0.16026 | missed on the schematic |
-| Settling error at 40 ns, 400 mV differential step, against a 400 ns transfer | at most 0.1 | 0.039648 | % | ss_1p08V_m20C | 0.02283 | 0.039648 | met on the schematic |
-| Settling error at 40 ns under mismatch, 10 fixed seeds | at most 0.1 | 0.060888 | % | tt_1p20V_27C sample 9 | 0.01664 | 0.060888 | met on the schematic |
-| Integral nonlinearity of a 17-point capacitance sweep, share of the 800 mV span | at most 0.2 | 0.055393 | % | ff_1p32V_85C | 0.036795 | 0.055393 | met on the schematic |
-| Output-stage quiescent current against its typical value | at least -25, at most 25 | 9.2278 | % | ff_1p32V_85C | -5.9355 | 9.2278 | met on the schematic |
-| The typical value that iq is held to is the typical corner's | at least -2, at most 2 | -1.0421 | % | tt_1p20V_27C | -1.0421 | -1.0421 | met on the schematic |
-| Output-stage quiescent current under replica-to-core mismatch, 10 fixed seeds | at least -25, at most 25 | 16.382 | % | tt_1p20V_27C sample 4 | -8.9792 | 16.382 | met on the schematic |
-| Amplifier output noise, transfer phase, 1 kHz to 1 GHz, differential rms (.noise, no switch kT/C) | at most 300 | 196.63 | uV | tt_1p20V_27C temp=85 | 184.94 | 196.63 | met on the schematic |
-| Quiescent current 2 us after enable, against its final value | at most 5 | 0.38498 | % | ff_1p32V_85C | 0.035975 | 0.38498 | met on the schematic |
-| No oscillation: peak-to-peak quiescent current over the last quarter of the start-up run, share of final | at most 1 | 0.009335 | % | ff_1p32V_85C | 0.00071075 | 0.009335 | met on the schematic |
-| Supply power at 10 MS/s with replica and CMFB, without the excitation drivers | at most 500 | 467.54 | uW | tt_1p20V_27C | 467.54 | 467.54 | met on the schematic |
+| Full-scale frame at 10 MS/s: held value against a 400 ns transfer, typical | at most 0.1 | 0.10458 | % | tt_1p20V_27C | 0.10458 | 0.10458 | missed on the schematic |
+| Full-scale frame at 10 MS/s: held value against a 400 ns transfer, every corner | at most 0.1 | 0.15938 | % | ff_1p32V_85C | 0.087352 | 0.15938 | missed on the schematic |
+| Settling error at 40 ns, 400 mV differential step, against a 400 ns transfer | at most 0.1 | 0.039481 | % | ss_1p08V_m20C | 0.020316 | 0.039481 | met on the schematic |
+| Settling error at 40 ns under mismatch, 10 fixed seeds | at most 0.1 | 0.065889 | % | tt_1p20V_27C sample 4 | 0.022979 | 0.065889 | met on the schematic |
+| Integral nonlinearity of a 17-point capacitance sweep, share of the 800 mV span | at most 0.2 | 0.055283 | % | ff_1p32V_85C | 0.036964 | 0.055283 | met on the schematic |
+| Output-stage quiescent current against its typical value | at least -25, at most 25 | 9.5532 | % | ff_1p32V_85C | -5.9354 | 9.5532 | met on the schematic |
+| The typical value that iq is held to is the typical corner's | at least -2, at most 2 | -1.0354 | % | tt_1p20V_27C | -1.0354 | -1.0354 | met on the schematic |
+| Output-stage quiescent current under replica-to-core mismatch, 10 fixed seeds | at least -25, at most 25 | -16.353 | % | tt_1p20V_27C sample 4 | -16.353 | 14.475 | met on the schematic |
+| Amplifier output noise, transfer phase, 1 kHz to 1 GHz, differential rms (.noise, no switch kT/C) | at most 300 | 196.67 | uV | tt_1p20V_27C temp=85 | 184.94 | 196.67 | met on the schematic |
+| Quiescent current 2 us after enable, against its final value | at most 5 | 0.37497 | % | ff_1p32V_85C | 0.030212 | 0.37497 | met on the schematic |
+| No oscillation: peak-to-peak quiescent current over the last quarter of the start-up run, share of final | at most 1 | 0.0093076 | % | ff_1p32V_85C | 0.00071088 | 0.0093076 | met on the schematic |
+| Supply power at 10 MS/s with replica and CMFB, without the excitation drivers | at most 500 | 467.41 | uW | tt_1p20V_27C | 467.41 | 467.41 | met on the schematic |
 | Model against transistors at each of the 17 sweep points, share of the 800 mV span | at most 0.2 |  | % |  |  |  | not measured |
-| Differential ringamp loop phase margin, transfer-phase configuration | at least 60 | 62.692 | deg | ss_1p08V_m20C | 62.692 | 71.976 | met on the schematic |
-| Common-mode loop phase margin, transfer-phase configuration | at least 45 | 61.928 | deg | ss_1p08V_m20C | 61.928 | 68.87 | met on the schematic |
-| Deadzone regulation loop phase margin, worse of its two loops | at least 60 | 72.244 | deg | tt_1p20V_27C | 72.244 | 74.448 | met on the schematic |
+| Differential ringamp loop phase margin, transfer-phase configuration | at least 60 | 62.691 | deg | ss_1p08V_m20C | 62.691 | 71.936 | met on the schematic |
+| Common-mode loop phase margin, transfer-phase configuration | at least 45 | 61.928 | deg | ss_1p08V_m20C | 61.928 | 68.829 | met on the schematic |
+| Deadzone regulation loop phase margin, worse of its two loops | at least 60 | 72.244 | deg | tt_1p20V_27C | 72.244 | 74.449 | met on the schematic |
 | Self-checking bench of the sequencer RTL: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
 | SNDR from the model over 4096 samples | at least 54 |  | dB |  |  |  | not measured (stretch) |
-| Overshoot of the full-scale step, share of the step | at most 1 | 2.0976 | % | ss_1p08V_m20C | 1.1236 | 2.0976 | missed on the schematic (stretch) |
-| Output common mode at the sampling instant, from VCM, worst frame | at least -30, at most 30 | -16.34 | mV | tt_1p20V_27C | -16.34 | -4.6851 | met on the schematic |
-| Quiescent current at the end of the start-up run against its typical value | at least -25, at most 25 | -10.02 | % | ss_1p08V_m20C | -10.02 | 8.3866 | met on the schematic |
+| Overshoot of the full-scale step, share of the step | at most 1 | 2.0849 | % | ss_1p08V_m20C | 1.1261 | 2.0849 | missed on the schematic (stretch) |
+| Output common mode at the sampling instant, from VCM, worst frame | at least -30, at most 30 | -19.118 | mV | ss_1p08V_m20C | -19.118 | -5.1897 | met on the schematic |
+| Quiescent current at the end of the start-up run against its typical value | at least -25, at most 25 | -10.036 | % | ss_1p08V_m20C | -10.036 | 8.7052 | met on the schematic |
+| Start-up in the readout's own sequence (sequencer from EN, zero input): quiescent current 2 us after EN against its value in frames 4.96 us after EN | at most 5 | 5.747 | % | ff_1p32V_85C | 0.33261 | 5.747 | missed on the schematic |
 | Shortest break-before-make gap between the switch phases | at least 0.5 | 0.614 | ns | ff_1p32V_85C | 0.614 | 1.0419 | met on the schematic |
 | Sampler charge injection: held value against the outputs at full scale, share of the value | at most 1 | 0.3186 | % | ss_1p08V_m20C | 0.2014 | 0.3186 | met on the schematic |
-| Frame memory at 10 MS/s: held values of equal input after opposite predecessors, largest difference, share of the held value | at most 0.02 | 0.0085355 | % | ff_1p32V_85C | 0.0020183 | 0.0085355 | met on the schematic |
+| Frame memory at 10 MS/s: held values of equal input after opposite predecessors, largest difference, share of the held value | at most 0.02 | 0.0095237 | % | ff_1p32V_85C | 0.0038582 | 0.0095237 | met on the schematic |
 
 Drawn core alone (signoff/ra_core.toml, extracted; 196.4 x 352.7 um, signoff's area figure
 69229 um2):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output-stage quiescent current of the extracted core alone, worse half, against its typical value | at least -25, at most 25 | -5.918 | % | ss_1p08V_m20C | -5.918 | 5.0818 | met |
+| Output-stage quiescent current of the extracted core alone, worse half, against its typical value | at least -25, at most 25 | -5.9181 | % | ss_1p08V_m20C | -5.9181 | 5.6366 | met |
 
 doc/frame.png, written by tools/plot_frame.py from the convert bench at tt (`make` writes it
 anew; the committed one is from `signoff sim signoff/readout.toml convert --corner tt_1p20V_27C

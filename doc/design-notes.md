@@ -830,6 +830,28 @@ crossover, stage 3's NMOS by 1.30x and the NMOS-gate path by 2.3 dB; the PMOS-ga
 0.8 dB lower in the cold (its rppd load over the rhigh degeneration). At the cold cases stage 1
 lags 24-27 deg and the two stage-2 paths 19-21 and 27 deg.
 
+### Start-up in the readout's own sequence
+
+The startup bench holds the front end in the static hold for 10 us, but the sequencer leaves the
+hold after 8 cycles and runs frames from 0.86 us after EN. The startseq bench (benches/startseq.sp,
+row startup_frames) runs the readout's own sequence from EN at zero input on the extracted core
+and compares the stage-3 currents at the end of the transfers around 2 us after EN with the
+transfer that ends 4.96 us after EN. At ff_1p32V_85C it reads 5.747 % against the 5 % limit
+(`signoff sim signoff/readout.toml startseq --corner ff_1p32V_85C --samples 0`): the trims start
+from VSS, where XOFH holds their hold nodes while the core is off, climb at their slew rate
+(about 0.5 V/us, 0.8 uA into 1.5 pF, and 60 % of it in frames), and are still 12.7 / 11.0 mV
+(sides P / N) short of their values in frames 2 us after EN. The replica loop has settled by
+then. Presetting the hold nodes to mid-range through the start-up reset met the row wherever it
+ran, but the readout decks stopped on its netlist, so it is not kept
+(doc/attempts/startup_frames.md, attempt 1); the row stands in signoff/pending.
+
+In frames the two sides' trims settle apart at zero input: at the end of a transfer side N's
+stage-3 PMOS carries 20-26 % more than side P's at tt and ff (a copy of the front end in the
+sequencer's timing, deck not kept). The reset window's error signal is still moving when the
+window ends (on side P at ff from +97 mV 2 ns into it to -53 mV at its end), and the layout
+couples VHP to SAMPLEB (11.3 fF) and AZ (4.9 fF) along Metal5 straps, which steps VHP by -1.6 and
++6.9 mV at the window's edges; what each trim integrates therefore depends on its side's wiring.
+
 ### Design failures met
 
 Earlier cuts of the core, replica-regulated only:
@@ -1048,11 +1070,11 @@ is still above VCM, so the error left is between 0 and one step; the half step c
 +/-half a step. READY rises at cycle 70, 1.40 us after EN_BIAS (1.445 us after EN in convert,
 against 2.6 us allowed).
 
-The static hold is 8 cycles. The start-up bench shows why that is enough: the Iq loop settles
-while stage 3 is off in the start-up reset (VCTRLP and VCTRLN reach their final values before
-600 ns), and Iq is within 0.1 % of its final value 150 ns after the hold begins, at tt and at ss
-(a copy of the start-up bench, not kept, 3 us). A short hold also keeps convert, which simulates
-everything from EN with the logic on transistors, near 2.5 us of simulated time.
+The static hold is 8 cycles. The replica loop (VCTRLP and VCTRLN) settles in the start-up reset,
+but the trims do not settle in the hold: in the readout's own sequence Iq is still 5.7 % from its
+value in frames 2 us after EN at ff (section ra_core, "Start-up in the readout's own sequence").
+A short hold keeps convert, which simulates everything from EN with the logic on transistors,
+near 2.5 us of simulated time.
 
 VALID is loaded with CMHALF at the edge that ends c0 and cleared at c3. It therefore rises 20 ns
 after the sampler has opened (the edge into c0 opens it), in every frame that follows a transfer
@@ -1440,6 +1462,15 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   against 0.0549 % with code 32. power read 463.1 uW with the floor against 465.6 uW without it;
   which of the two codes that run reached was not printed.
 
+- startseq (row startup_frames) runs the readout's own sequence from EN for 5 us at zero input:
+  the sequencer's and the front end's instances as ip/readout.spice joins them, with stage 3's
+  supplies on sources of their own so that its currents can be read. Each measure is checked: a
+  transfer or reset without its edge, or an average that did not run, stops the deck with an
+  error, so that a failed measure never leaves the previous value in place. It also prints the
+  reset-end figure (reset_err_pct), how far the final value still moves over its last 1 us
+  (final_drift_pct) and each hold node's distance from its final value 2 us after EN. At ff it
+  took 28 minutes of one core beside other runs.
+
 ## Open items
 
 - The sampler's charge injection is 0.27-0.35 % of the held value on its bench (CI run of commit
@@ -1456,13 +1487,19 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   (section Sensitivity of Iq to each device) against a 6 % target. The ten seeds of iq_mismatch
   on the extracted core find no operating point for five seeds at ss and reach +24.1 % at ff
   (section Mismatch). The trim range is estimated, not yet swept.
-- The CI run takes 2508 s (commit e3045a0), 12 minutes over the 30-minute aim: convert (28-31
-  minutes of one core a corner) and power (14 minutes at tt, started at 27 minutes, once every
-  row before it had its runs started) set it. Next: power started earlier or shortened, and a
-  convert whose reference does not double the run.
+- The CI run takes 3414 s (commit 0b624e7), 27 minutes over the 30-minute aim: startseq (31 to
+  35 minutes of one core a corner) starts only once the runs of every locked row have started
+  (at 21 minutes) and sets the end. Next: a shorter startseq (its final value read earlier,
+  with final_drift_pct showing that it has settled), and a convert whose reference does not
+  double the run.
 - The sampled values of settle and convert depend on the step within the first 40 ns of a
   transfer at ss and ff; the kept decks use 0.3 ns breakpoint windows there, and convert at ss
   reads 0.155 % with them against 0.137 % with 0.1 ns windows (section Benches). inl runs at a
   0.1 ns ceiling throughout and was not studied.
+- ra_core: the start-up row in the readout's own sequence (startup_frames) is missed at ff
+  (5.75 %): the trims start from VSS. The preset of attempt 1 (doc/attempts/startup_frames.md)
+  waits for a netlist that the readout decks run through. The two sides' trims settle apart in
+  frames, and VHP's strap couples to SAMPLEB and AZ (section ra_core, "Start-up in the readout's
+  own sequence").
 - The overshoot row (stretch) is missed at tt and ss, from the ADC capacitors' same-sign value at
   the start of a transfer (section Corner and baseline runs).
