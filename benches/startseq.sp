@@ -17,6 +17,7 @@ startseq: readout from enable in its own sequence, zero input; Iq 2 us after EN 
 .include $ROOT/build/logic/seq.spice
 .include $ROOT/ip/frontend.spice
 .include $ROOT/benches/sensor.inc
+.include $ROOT/benches/typical.inc
 
 * ---- supplies and references, ramped in 20 ns from zero ------------------------
 VDD VDD 0 PWL(0 0 20n {vdd})
@@ -59,7 +60,7 @@ XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN_BIAS EN_AMP
 
 .control
 save i(vddop) i(vddon) i(vsso) v(pht_raw) v(phr_raw) v(ready) v(en) v(vhalf)
-+ v(xfe.xcore.vhp) v(xfe.xcore.vhn) v(cmcode0) v(cmcode1) v(cmcode2) v(cmcode3) v(cmcode4)
++ v(iqtyp) v(xfe.xcore.vhp) v(xfe.xcore.vhn) v(cmcode0) v(cmcode1) v(cmcode2) v(cmcode3) v(cmcode4)
 + v(cmcode5) v(cmhalf)
 tran 1n 5002n uic
 let ip = -1e6*i(vddop)
@@ -168,6 +169,13 @@ let rnn2u = rnn[j] + w*(rnn[j+1]-rnn[j])
 let vhp2u = vhp[j] + w*(vhp[j+1]-vhp[j])
 let vhn2u = vhn[j] + w*(vhn[j+1]-vhn[j])
 let last = nfr - 1
+* a stage 3 that carries no quiescent current would read a constant and pass:
+* each final current must lie within half to twice the declared typical Iq
+let iq_typ_ua = v(iqtyp)[0]
+if qp[last] < 0.5*iq_typ_ua | qp[last] > 2*iq_typ_ua | qn[last] < 0.5*iq_typ_ua | qn[last] > 2*iq_typ_ua | qnn[last] < 0.5*iq_typ_ua | qnn[last] > 2*iq_typ_ua
+  echo "startseq: final stage-3 currents outside half to twice the typical Iq"
+  quit 1
+end
 let errp = 100*(p2u-qp[last])/qp[last]
 let errn = 100*(n2u-qn[last])/qn[last]
 let errnn = 100*(nn2u-qnn[last])/qnn[last]
@@ -230,6 +238,5 @@ echo "iq_final_p_ua = $&iq_final_p_ua"
 echo "iq_final_n_ua = $&iq_final_n_ua"
 echo "iq_final_nmos_ua = $&iq_final_nmos_ua"
 echo "cm_code = $&cm_code"
-wrdata startseq.dat tend qp qn qnn rp rn rnn vhp vhn
 .endc
 .end

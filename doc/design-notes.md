@@ -1468,8 +1468,13 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   transfer or reset without its edge, or an average that did not run, stops the deck with an
   error, so that a failed measure never leaves the previous value in place. It also prints the
   reset-end figure (reset_err_pct), how far the final value still moves over its last 1 us
-  (final_drift_pct) and each hold node's distance from its final value 2 us after EN. At ff it
-  took 28 minutes of one core beside other runs.
+  (final_drift_pct) and each hold node's distance from its final value 2 us after EN. A stage 3
+  that carried no quiescent current would read a constant and pass, so the deck also stops when a
+  final current lies outside half to twice the declared typical Iq (1.72 uA); the CI run of
+  0b624e7 read 1.52 to 2.39 uA. The final value is one transfer: at ss the transfers' currents
+  wander by about 1 % from frame to frame (final_drift_pct 1.02 % in that run, against 0.09 % at
+  tt and 0.15 % at ff), so the ss figure carries about that much; an average over the last
+  transfers is not built yet. At ff the deck took 28 minutes of one core beside other runs.
 
 ## Open items
 
