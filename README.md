@@ -48,7 +48,9 @@ build/signoff/ra_core/spec/table.md) from `bash .ci/run` on a clean clone of com
 (2026-12-22; the whole run took 3414 s on 8 cores, the two configurations side by side:
 `signoff run signoff/ra_core.toml` 187 s, verdict SIGNOFF PASS; `signoff run
 signoff/readout.toml` 3394 s, verdict SIGNOFF OPEN: every row that failed stands in
-signoff/pending). Commits after 0b624e7 change documents only. The ring-amplifier core is
+signoff/pending). Commits after 0b624e7 change documents, and add to startseq a stop when a
+final stage-3 current lies outside half to twice the typical Iq, which that run's values
+(1.52-2.39 uA) pass; nothing else that CI simulates changed. The ring-amplifier core is
 simulated as its extracted layout in every bench that instantiates it; the other analog blocks
 are schematics with estimated wire loads, and the sequencer runs as its synthesised netlist of
 kit standard cells. Status "on the schematic" in the readout table means that at least one block
