@@ -82,7 +82,7 @@ XCAP inp inn excb outp outn caps
 XBAL inp inn exc excb 0 0 0 0 0 vdd 0 vexc vdd 0 cmbal  ; code 32, mid-range: a load on EXC and EXCB
 
 * ---- amplifier, common mode, output reset, sampler -------------------------
-XCORE inp inn outp outn cmc cmcref ibias en en az_gate azb_gate hold vdd 0 vdd vdd 0 ra_core
+XCORE inp inn outp outn cmc cmcref ibias en en az_gate azb_gate hold 0 vdd 0 vdd vdd 0 ra_core
 XCMFB outp outn vcm cmc cmcref phr_gate phrb_gate hold en vdd 0 cmfb
 XCMP outp outn vcm cmcref phrb_gate hold en 0 cmdec vdd 0 cmcmp
 XRST outp outn vcm phr_gate phrb_gate vdd 0 resetsw

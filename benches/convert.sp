@@ -61,7 +61,7 @@ VENR ENR 0 {vdd}
 VKPR KPR 0 PWL(0 0 2020n 0 2021n 2)
 XSENSR EXCR INPR INNR KPR sensor
 XADCR ADCPR ADCNR adcload
-XREF PHRR PHTR PHSR HOLDR ENR ENR CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5
+XREF PHRR PHTR PHSR HOLDR 0 ENR ENR CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5
 + CMHALF 0 CMDECR IBIAS2 VEXCR VCM EXCR INPR INNR ADCPR ADCNR VDD 0 VDDOP VDDON VSSO frontend
 IBIAS2 VDD IBIAS2 5u
 RIBIAS2 VDD IBIAS2 10meg
@@ -79,6 +79,12 @@ RIBIAS2 VDD IBIAS2 10meg
 * transfers; their sources drive a bench resistor and nothing else
 * (doc/design-notes.md, section Benches).
 .options chgtol=1e-13
+* Truncation-error factor 1 (default 7): Newton must not fail inside a clock
+* edge. Once it fails at a step, every shorter retry fails too, down to 1e-21 s
+* ("timestep too small"), so an edge taken in too long a step ends the run. With
+* the default factor the readout with the trims' preset stopped at edges at tt
+* and ff (doc/design-notes.md, section Benches).
+.options trtol=1
 VBK1 BK1 0 PULSE(0 1 1518n 0.3n 0.3n 0.3n 1.2n 40)
 RBK1 BK1 0 1k
 VBK2 BK2 0 PULSE(0 1 1618n 0.3n 0.3n 0.3n 1.2n 40)

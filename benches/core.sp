@@ -41,7 +41,7 @@ RCMC CMC CMCREF 20k
 XRST OUTP OUTN VCM AZ AZB VDD 0 resetsw
 
 * ---- device under test -------------------------------------------------------
-XDUT INP INN OUTP OUTN CMC CMCREF IBIAS EN EN AZ AZB HOLD VDD 0 VDDOP VDDON VSSO ra_core
+XDUT INP INN OUTP OUTN CMC CMCREF IBIAS EN EN AZ AZB HOLD 0 VDD 0 VDDOP VDDON VSSO ra_core
 
 .ic v(inp)=0.45 v(inn)=0.45 v(outp)={vcm} v(outn)={vcm}
 

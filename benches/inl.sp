@@ -58,7 +58,7 @@ VKP KP 0 1
 XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
 .ic v(adcp)={vcm} v(adcn)={vcm}
-XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5
+XFE PHR_RAW PHT_RAW PHS_RAW HOLD 0 EN EN CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5
 + CMHALF CMCLK CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN VDD 0 VDDOP VDDON VSSO frontend
 
 * Delta C runs from -100 to +100 fF in 12.5 fF steps; k = 1 + dc/(100 fF).

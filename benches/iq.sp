@@ -32,11 +32,14 @@ VHOLD HOLD 0 {vdd}
 XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
 .ic v(adcp)={vcm} v(adcn)={vcm}
-XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN 0 0 0 0 0 0 0 0 CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN
+XFE PHR_RAW PHT_RAW PHS_RAW HOLD 0 EN EN 0 0 0 0 0 0 0 0 CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 
 * ---- starting guesses for the operating point --------------------------------
+* The trims' hold nodes near where the static hold settles them (0.60 V at tt):
+* without them the operating point failed at ss on the core with the preset switches.
 .nodeset v(inp)=0.45 v(inn)=0.45 v(xfe.outp)=0.6 v(xfe.outn)=0.6 v(xfe.xcore.xamp_x1p)=0.45 v(xfe.xcore.xamp_x1n)=0.45
++ v(xfe.xcore.vhp)=0.62 v(xfe.xcore.vhn)=0.62
 
 .control
 save i(vddop) i(vddon) v(adcp) v(adcn) v(iqtyp) v(xfe.xcore.vhp) v(xfe.xcore.vhn) v(xfe.xcore.xreg_vhmid) i(vdd)

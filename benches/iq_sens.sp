@@ -42,9 +42,9 @@ XCAP INP INN EXCB OUTP OUTN caps
 XBAL INP INN EXC EXCB 0 0 0 0 0 0 0 VEXC VDD 0 cmbal
 XAMP INP INN OUTP OUTN CMC CMCREF VCTRLP VCTRLN VHP VHN GPP GNP GPN GNN
 + AZ AZB EN ENB VDD 0 VDDOP VDDON VSSO ringamp
-XTRIMP GPP GNP VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS VHP ENB VDD 0 dztrim
-XTRIMN GPN GNN VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS VHN ENB VDD 0 dztrim
-XREG IBIAS EN CMCREF XREF VGPREF VGNREF VCTRLP VCTRLN VCTRLP VCTRLN VDD 0 dzreg
+XTRIMP GPP GNP VGPREF VGNREF SAMPLE SAMPLEB 0 VDD VHPRE CMCREF IBIAS VHP ENB VDD 0 dztrim
+XTRIMN GPN GNN VGPREF VGNREF SAMPLE SAMPLEB 0 VDD VHPRE CMCREF IBIAS VHN ENB VDD 0 dztrim
+XREG IBIAS EN VDD CMCREF XREF VGPREF VGNREF VCTRLP VCTRLN VCTRLP VCTRLN VHPRE VDD 0 dzreg
 XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD EN VDD 0 cmfb
 XCMP OUTP OUTN VCM CMCREF PHRB HOLD EN 0 CMDEC VDD 0 cmcmp
 XRST OUTP OUTN VCM PHR PHRB VDD 0 resetsw

@@ -31,7 +31,7 @@ VHOLD HOLD 0 0
 * ---- circuit ---------------------------------------------------------------
 XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
-XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN 0 0 0 0 0 0 0 0 CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN
+XFE PHR_RAW PHT_RAW PHS_RAW HOLD 0 EN EN 0 0 0 0 0 0 0 0 CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 
 * ---- bench-only DC paths (noiseless, above 60 Gohm from 1 kHz up) -------------

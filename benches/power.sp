@@ -44,6 +44,12 @@ XDUT CLK RSTN EN IBIAS VEXC VCM EXC INP INN ADCP ADCN VALID READY
 * this run read 463.1 uW with it, 465.6 uW without, the two runs' calibration
 * codes not printed (doc/design-notes.md, section Benches).
 .options chgtol=1e-13
+* Truncation-error factor 1 (default 7): Newton must not fail inside a clock
+* edge. Once it fails at a step, every shorter retry fails too, down to 1e-21 s
+* ("timestep too small"), so an edge taken in too long a step ends the run. With
+* the default factor the readout with the trims' preset stopped at edges at tt
+* and ff (doc/design-notes.md, section Benches).
+.options trtol=1
 
 .control
 save i(vdd) i(vexcs) v(ready) v(vhalf) v(vdd) v(vexc)

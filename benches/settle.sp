@@ -66,7 +66,7 @@ VKP KP 0 PWL(0 0 130n 0 131n 2 1050n 2 1051n 0)
 XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
 .ic v(adcp)={vcm} v(adcn)={vcm}
-XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5
+XFE PHR_RAW PHT_RAW PHS_RAW HOLD 0 EN EN CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5
 + CMHALF CMCLK CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN VDD 0 VDDOP VDDON VSSO frontend
 
 * ---- time step ----------------------------------------------------------------

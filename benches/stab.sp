@@ -41,9 +41,9 @@ XCAP INP INN EXCB OUTP OUTN caps
 XBAL INP INN EXC EXCB 0 0 0 0 0 0 0 VEXC VDD 0 cmbal
 XAMP INP INN AP AN CMC CMCREF VCTRLP VCTRLN VHP VHN GPP GNP GPN GNN
 + AZ AZB EN ENB VDD 0 VDDOP VDDON VSSO ringamp
-XTRIMP GPP GNP VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS THP ENB VDD 0 dztrim
-XTRIMN GPN GNN VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS THN ENB VDD 0 dztrim
-XREG IBIAS EN CMCREF XREF VGPREF VGNREF EAP EAN VCTRLP VCTRLN VDD 0 dzreg
+XTRIMP GPP GNP VGPREF VGNREF SAMPLE SAMPLEB 0 VDD VHPRE CMCREF IBIAS THP ENB VDD 0 dztrim
+XTRIMN GPN GNN VGPREF VGNREF SAMPLE SAMPLEB 0 VDD VHPRE CMCREF IBIAS THN ENB VDD 0 dztrim
+XREG IBIAS EN VDD CMCREF XREF VGPREF VGNREF EAP EAN VCTRLP VCTRLN VHPRE VDD 0 dzreg
 XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD EN VDD 0 cmfb
 XCMP OUTP OUTN VCM CMCREF PHRB HOLD EN 0 CMDEC VDD 0 cmcmp
 XRST OUTP OUTN VCM PHR PHRB VDD 0 resetsw
@@ -61,27 +61,27 @@ XWEXC EXC 0 cparasitic c=10f
 * netlist. Each net of the core carries instead the total wiring capacitance
 * that the extraction gives it, to ground: `python3 tools/net_caps.py
 * build/signoff/ra_core/netlists/ra_core.spice NET...` after `signoff run
-* signoff/ra_core.toml` on the drawn core of 196.4 x 352.7 um.
+* signoff/ra_core.toml` on the drawn core of 209.8 x 374.7 um.
 XXINP  INP        0 cparasitic c=45f
 XXINN  INN        0 cparasitic c=41f
-XXOUTP OUTP       0 cparasitic c=7.4f
-XXOUTN OUTN       0 cparasitic c=6.3f
+XXOUTP OUTP       0 cparasitic c=6.0f
+XXOUTN OUTN       0 cparasitic c=6.9f
 XXTAIL XAMP.TAIL  0 cparasitic c=63f
 XXX1P  XAMP.X1P   0 cparasitic c=56f
-XXX1N  XAMP.X1N   0 cparasitic c=56f
-XXGPP  GPP        0 cparasitic c=25f
-XXGPN  GPN        0 cparasitic c=25f
-XXGNP  GNP        0 cparasitic c=25f
-XXGNN  GNN        0 cparasitic c=26f
+XXX1N  XAMP.X1N   0 cparasitic c=57f
+XXGPP  GPP        0 cparasitic c=26f
+XXGPN  GPN        0 cparasitic c=29f
+XXGNP  GNP        0 cparasitic c=26f
+XXGNN  GNN        0 cparasitic c=30f
 XXCMC  CMC        0 cparasitic c=3.8f
 XXCP   VCTRLP     0 cparasitic c=109f
-XXCN   VCTRLN     0 cparasitic c=101f
-XXBP   CMCREF     0 cparasitic c=136f
-XXGP   VGPREF     0 cparasitic c=112f
-XXGN   VGNREF     0 cparasitic c=79f
-XXXR   XREF       0 cparasitic c=37f
-XXHP   THP        0 cparasitic c=79f
-XXHN   THN        0 cparasitic c=68f
+XXCN   VCTRLN     0 cparasitic c=115f
+XXBP   CMCREF     0 cparasitic c=146f
+XXGP   VGPREF     0 cparasitic c=99f
+XXGN   VGNREF     0 cparasitic c=130f
+XXXR   XREF       0 cparasitic c=35f
+XXHP   THP        0 cparasitic c=63f
+XXHN   THN        0 cparasitic c=62f
 
 * ---- trim sampling: on for the first operating point, then held -------------
 VSMP SAMPLE 0 {vdd}

@@ -49,14 +49,15 @@ XSENS EXC INP INN KP sensor
 XADC ADCP ADCN adcload
 .ic v(adcp)=0 v(adcn)=0 v(inp)=0 v(inn)=0
 
-XSEQ CLK RSTN EN CMDEC PHR_RAW PHT_RAW PHS_RAW HOLD EN_BIAS EN_AMP READY VALID
+XSEQ CLK RSTN EN CMDEC PHR_RAW PHT_RAW PHS_RAW HOLD PRESET EN_BIAS EN_AMP READY VALID
 + CMCLK CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5 CMHALF VDD 0 seq
-XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN_BIAS EN_AMP
+XFE PHR_RAW PHT_RAW PHS_RAW HOLD PRESET EN_BIAS EN_AMP
 + CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5 CMHALF CMCLK CMDEC IBIAS VEXC VCM
 + EXC INP INN ADCP ADCN VDD 0 VDDOP VDDON VSSO frontend
 
-* ---- time step: as in convert, the charge floor for the kit cells ------------
-.options chgtol=1e-13
+* ---- time step: as in convert, the charge floor for the kit cells and the ---
+* tighter truncation-error test at the clock edges
+.options chgtol=1e-13 trtol=1
 
 .control
 save i(vddop) i(vddon) i(vsso) v(pht_raw) v(phr_raw) v(ready) v(en) v(vhalf)
@@ -215,9 +216,9 @@ let err_n_pct = errn
 let err_nmos_pct = errnn
 let cm_code = 0
 foreach bit 5 4 3 2 1 0
-  let codebit = -1
+  let codebit = -99
   meas tran codebit find v(cmcode$bit) at=4990n
-  if codebit < 0
+  if codebit < -1
     echo "startseq: CMCODE$bit not read"
     quit 1
   end

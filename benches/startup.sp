@@ -21,11 +21,13 @@ VKP KP 0 1
 
 * ---- enable and the start-up sequence ----------------------------------------
 * EN_BIAS and EN_AMP rise together at 10 ns; the start-up reset lasts 32
-* cycles (640 ns), then the static hold follows, as the sequencer runs it.
+* cycles (640 ns), with the trims' hold nodes preset, then the static hold
+* follows, as the sequencer runs it.
 VEN ENI 0 PWL(0 0 10n 0 10.1n {vdd})
 REN ENI EN 100
 VPR PRI 0 PWL(0 0 10n 0 10.1n {vdd} 650n {vdd} 650.1n 0)
 RPR PRI PHR_RAW 100
+RPRE PRI PRESET 100
 VPS PSI 0 PWL(0 0 650n 0 650.1n {vdd})
 RPS PSI PHS_RAW 100
 VHI HOLDI 0 PWL(0 0 10n 0 10.1n {vdd})
@@ -40,7 +42,7 @@ XADC ADCP ADCN adcload
 * the core's nodes that only leakage defines while it is off: cascode sources
 * below the off mirrors and the reference amplifier's tail
 .nodeset v(xfe.xcore.xreg_nb0)=0 v(xfe.xcore.xreg_nirp)=0 v(xfe.xcore.xreg_nird)=0 v(xfe.xcore.xreg_qnt)=0
-XFE PHR_RAW PHT_RAW PHS_RAW HOLD EN EN 0 0 0 0 0 0 0 0 CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN
+XFE PHR_RAW PHT_RAW PHS_RAW HOLD PRESET EN EN 0 0 0 0 0 0 0 0 CMDEC IBIAS VEXC VCM EXC INP INN ADCP ADCN
 + VDD 0 VDDOP VDDON VSSO frontend
 
 .control

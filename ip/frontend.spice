@@ -1,7 +1,7 @@
 * ============================================================================
 * frontend.spice   Analog front end: every block but the sequencer
 * ============================================================================
-.subckt frontend PHR_RAW PHT_RAW PHS_RAW HOLD EN_BIAS EN_AMP
+.subckt frontend PHR_RAW PHT_RAW PHS_RAW HOLD PRESET EN_BIAS EN_AMP
 + CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5 CMHALF CMCLK CMDEC IBIAS VEXC VCM
 + EXC INP INN ADCP ADCN VDD VSS VDDOP VDDON VSSO
 
@@ -14,7 +14,7 @@ XCAP INP INN EXCB OUTP OUTN caps
 XBAL INP INN EXC EXCB CMCODE0 CMCODE1 CMCODE2 CMCODE3 CMCODE4 CMCODE5 CMHALF VEXC VDD VSS cmbal
 
 * ---- amplifier and common mode ---------------------------------------------
-XCORE INP INN OUTP OUTN CMC CMCREF IBIAS EN_BIAS EN_AMP AZ AZB HOLD VDD VSS VDDOP VDDON VSSO ra_core
+XCORE INP INN OUTP OUTN CMC CMCREF IBIAS EN_BIAS EN_AMP AZ AZB HOLD PRESET VDD VSS VDDOP VDDON VSSO ra_core
 XCMFB OUTP OUTN VCM CMC CMCREF PHR PHRB HOLD EN_BIAS VDD VSS cmfb
 XCMP OUTP OUTN VCM CMCREF PHRB HOLD EN_BIAS CMCLK CMDEC VDD VSS cmcmp
 XRST OUTP OUTN VCM PHR PHRB VDD VSS resetsw

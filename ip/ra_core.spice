@@ -87,7 +87,7 @@ XOENN  GNN EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u      as=0.17p ad=0.17p p
 * ============================================================================
 * VH falls while (VGN - VGNREF) - (VGP - VGPREF) is positive, which widens
 * the deadzone through the steering pair in ringamp.
-.subckt dztrim GP GN VGPREF VGNREF SAMPLE SAMPLEB VBP VBN VH EN_AMPB VDD VSS
+.subckt dztrim GP GN VGPREF VGNREF SAMPLE SAMPLEB PRS PRSB VHPRE VBP VBN VH EN_AMPB VDD VSS
 
 * ---- sampling switches, equal on both inputs of each pair -------------------
 XSGPN GPS SAMPLE GP VSS       sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; PMOS gate
@@ -133,12 +133,18 @@ XCH   VDD VH VDD VDD          sg13_lv_pmos w=20u l=6.5u ng=2 as=3.8p ad=3.8p ps=
 
 * ---- off state: wide deadzone ----------------------------------------------
 XOFH  VH EN_AMPB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- preset: VH to mid-range through the start-up reset -------------------
+* The trims do not sample then; they start from mid-range at the hold instead
+* of climbing from VSS at their slew rate.
+XPSN  VH PRS VHPRE VSS        sg13_lv_nmos w=1u l=0.5u       as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; preset switch; L 0.5 um for low leakage onto VH while open
+XPSP  VH PRSB VHPRE VDD       sg13_lv_pmos w=2u l=0.5u       as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; PMOS half: mid-range reaches 0.7 V at ss, above the NMOS's reach
 .ends dztrim
 
 * ============================================================================
 * dzreg   bias, references, replica and the two error amplifiers
 * ============================================================================
-.subckt dzreg IBIAS EN_BIAS VBP XREF VGPREF VGNREF EAPOUT EANOUT VCTRLP VCTRLN VDD VSS
+.subckt dzreg IBIAS EN_BIAS PRSB VBP XREF VGPREF VGNREF EAPOUT EANOUT VCTRLP VCTRLN VHPRE VDD VSS
 
 * ---- enable ----------------------------------------------------------------
 XENP  ENB EN_BIAS VDD VDD    sg13_lv_pmos w=1u l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; local inverter
@@ -236,6 +242,13 @@ XHMS  VHMID VBP VDD VDD      sg13_lv_pmos w=1u l=1.6u        as=0.34p ad=0.34p p
 XHMD  VHMID VHMID SHMD VSS   sg13_lv_nmos w=0.5u l=4u        as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRHMD SHMD VSS VSS           rhigh        w=0.5u l=40.5u
 
+* ---- preset level for the trims' hold nodes: mid-range at eight times the current ---
+XPGS  PGS PRSB VDD VDD       sg13_lv_pmos w=2u l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; on only in the start-up reset
+XPGC  VHPRE VBP PGS VDD      sg13_lv_pmos w=8u l=1.6u        as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; eight XHMS, 8.8 uA: VH follows VHPRE as VBP comes up, 0.53/0.68/0.43 V at the reset's end at tt/ss/ff
+XPGD  VHPRE VHPRE SPGD VSS   sg13_lv_nmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; eight XHMD: the same density, so VHPRE sits at mid-range
+XRPGD SPGD VSS VSS           rhigh        w=0.5u l=5.06u                                                 ; an eighth of XRHMD (5.0625 um is off the 5 nm grid)
+XPGOF VHPRE PRSB VSS VSS     sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; at VSS outside the preset
+
 * ---- EA_P: VCTRLP rises while GPR is above VGPREF ----------------------------
 XEP1  EPM GPR EPT VSS        sg13_lv_nmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; offset 1 mV
 XEP2  EAPOUT VGPREF EPT VSS  sg13_lv_nmos w=8u l=2u          as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; offset 1 mV
@@ -265,24 +278,35 @@ XPKH  VHMID ENB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p p
 * ============================================================================
 * ra_core   ring amplifier, its trims and its regulation
 * ============================================================================
-.subckt ra_core INP INN OUTP OUTN CMC CMCREF IBIAS EN_BIAS EN_AMP AZ AZB HOLD
+.subckt ra_core INP INN OUTP OUTN CMC CMCREF IBIAS EN_BIAS EN_AMP AZ AZB HOLD PRESET
 + VDD VSS VDDOP VDDON VSSO
 * ---- enable and trim sampling (reset or hold) -------------------------------
 XAMPENP EN_AMPB EN_AMP VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; local inverter
 XAMPENN EN_AMPB EN_AMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; local inverter
 XSMPP1  SMPM AZ VDD VDD        sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NOR of AZ, HOLD and disable:
 XSMPP2  SMPM2 HOLD SMPM VDD    sg13_lv_pmos w=2u l=0.13u   as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; disabled, the trims track their
-XSMPP0  SAMPLEB EN_AMPB SMPM2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inputs, which sit at the rails
-XSMPN1  SAMPLEB AZ VSS VSS     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, AZ
-XSMPN2  SAMPLEB HOLD VSS VSS   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, HOLD
-XSMPN0  SAMPLEB EN_AMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, disable
-XSMPIP  SAMPLE SAMPLEB VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; SAMPLE inverter
-XSMPIN  SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; SAMPLE inverter
+XSMPP0  SMP0B EN_AMPB SMPM2 VDD  sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inputs, which sit at the rails
+XSMPN1  SMP0B AZ VSS VSS       sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, AZ
+XSMPN2  SMP0B HOLD VSS VSS     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, HOLD
+XSMPN0  SMP0B EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, disable
+XSMPIP  SMP0 SMP0B VDD VDD     sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; its inverter
+XSMPIN  SMP0 SMP0B VSS VSS     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; its inverter
+XSMQN1  SAMPLEB SMP0 SMQ VSS   sg13_lv_nmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NAND with PRSB: no sampling in
+XSMQN2  SMQ PRSB VSS VSS       sg13_lv_nmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; the start-up reset, while the
+XSMQP1  SAMPLEB SMP0 VDD VDD   sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; hold nodes are preset
+XSMQP2  SAMPLEB PRSB VDD VDD   sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSMRP   SAMPLE SAMPLEB VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; SAMPLE inverter
+XSMRN   SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; SAMPLE inverter
+* ---- preset: the sequencer's start-up reset -----------------------------------
+XPRIP   PRSB PRESET VDD VDD    sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; local inverter
+XPRIN   PRSB PRESET VSS VSS    sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; local inverter
+XPRJP   PRS PRSB VDD VDD       sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; PRS for the preset switches' NMOS
+XPRJN   PRS PRSB VSS VSS       sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * ---- blocks ----------------------------------------------------------------
 XAMP INP INN OUTP OUTN CMC CMCREF VCTRLP VCTRLN VHP VHN GPP GNP GPN GNN
 + AZ AZB EN_AMP EN_AMPB VDD VSS VDDOP VDDON VSSO ringamp
-XTRIMP GPP GNP VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS VHP EN_AMPB VDD VSS dztrim
-XTRIMN GPN GNN VGPREF VGNREF SAMPLE SAMPLEB CMCREF IBIAS VHN EN_AMPB VDD VSS dztrim
-XREG IBIAS EN_BIAS CMCREF XREF VGPREF VGNREF VCTRLP VCTRLN VCTRLP VCTRLN VDD VSS dzreg
+XTRIMP GPP GNP VGPREF VGNREF SAMPLE SAMPLEB PRS PRSB VHPRE CMCREF IBIAS VHP EN_AMPB VDD VSS dztrim
+XTRIMN GPN GNN VGPREF VGNREF SAMPLE SAMPLEB PRS PRSB VHPRE CMCREF IBIAS VHN EN_AMPB VDD VSS dztrim
+XREG IBIAS EN_BIAS PRSB CMCREF XREF VGPREF VGNREF VCTRLP VCTRLN VCTRLP VCTRLN VHPRE VDD VSS dzreg
 
 .ends ra_core

@@ -53,10 +53,13 @@ ROWS = [
      S + "TBON", S + "KBN", S + "OEPN", S + "KAN", S + "TBDN"],
     # stage 3 with the trims' sampling switches on its gates; the TAP puts side
     # N's tap where side P's is
-    ["XTRIMP/XSRPP", "XTRIMP/XSGPP", S + "MP3P", R + "QP", S + "MP3N", "XTRIMN/XSGPP", "XTRIMN/XSRPP"],
-    ["XTRIMP/XSRPN", "XTRIMP/XSGPN", "XTRIMP/XSRN", "XTRIMP/XSGN", S + "OENP", S + "MN3P",
+    # the preset switches (PMOS, NMOS) at the ends, below the hold nodes they
+    # drive, so that VH's strap reaches no row above the integrator's
+    ["XTRIMP/XPSP", "XTRIMP/XSRPP", "XTRIMP/XSGPP", S + "MP3P", R + "QP", S + "MP3N",
+     "XTRIMN/XSGPP", "XTRIMN/XSRPP", "XTRIMN/XPSP"],
+    ["XTRIMP/XPSN", "XTRIMP/XSRPN", "XTRIMP/XSGPN", "XTRIMP/XSRN", "XTRIMP/XSGN", S + "OENP", S + "MN3P",
      R + "QN", R + "QD", S + "MN3N", S + "OENN", TAP,
-     "XTRIMN/XSGN", "XTRIMN/XSRN", "XTRIMN/XSGPN", "XTRIMN/XSRPN"],
+     "XTRIMN/XSGN", "XTRIMN/XSRN", "XTRIMN/XSGPN", "XTRIMN/XSRPN", "XTRIMN/XPSN"],
     # each trim's integrator output above its sampling switches, side P on
     # the left, the two hold capacitors back to back in the middle
     [d if d == TAP else P + d for d in TRIM_OUT] +

@@ -42,10 +42,16 @@ STRAP_W = 0.3
 STRAP_PITCH = 0.6   # Metal5 width 0.3, space 0.21 and margin
 
 # Nets that a few fF of coupling moves: the summing nodes, stage 1's outputs,
-# the stage-2 nodes (their pole sets the loop's phase margin) and the
-# outputs. Their tracks and straps keep an empty place on either side.
+# the stage-2 nodes (their pole sets the loop's phase margin), the outputs,
+# and the trims' hold nodes. Their tracks and straps keep an empty place on
+# either side.
 SENSITIVE = {"INP", "INN", "OUTP", "OUTN", "GPP", "GNP", "GPN", "GNN",
-             "XAMP/X1P", "XAMP/X1N", "XAMP/TAIL"}
+             "XAMP/X1P", "XAMP/X1N", "XAMP/TAIL", "VHP", "VHN"}
+# The hold nodes' straps keep five empty places from every other strap: 15 fF
+# from a strap of SAMPLE 1.6 um away moved VHP by 13 mV at each edge of the
+# sampling window, and set where the trims settle in frames.
+HOLD_NETS = {"VHP", "VHN"}
+HOLD_STRAP_PLACES = 6
 WELL_GAP = 1.8      # NW.b1, wells of different nets
 GRID = 0.005
 
@@ -345,7 +351,8 @@ def assign_tracks(rows):
             continue
         centres = sorted((p[2] + p[3]) / 2 for p in pins[net])
         target = centres[len(centres) // 2]
-        taken = [(x, 2 if n in SENSITIVE or net in SENSITIVE else 1)
+        taken = [(x, HOLD_STRAP_PLACES if n in HOLD_NETS or net in HOLD_NETS
+                  else 2 if n in SENSITIVE or net in SENSITIVE else 1)
                  for n, x in straps.items()
                  if not (c1 < min(q[1] for q in pins[n]) or max(q[1] for q in pins[n]) < c0)]
         k = 0

@@ -3,7 +3,7 @@
 // ============================================================================
 //
 // Cycle 0 is the CLK cycle in which EN_BIAS rises.
-//   cycles   0..31   start-up reset       PHR_RAW, HOLD
+//   cycles   0..31   start-up reset       PHR_RAW, HOLD, PRESET
 //   cycles  32..39   static hold          PHS_RAW, HOLD
 //   cycles  40..69   calibration frames   six frames c0..c4
 //   cycle   70 on    frames               READY
@@ -30,6 +30,7 @@ module seq (
     output logic       PHT_RAW,
     output logic       PHS_RAW,
     output logic       HOLD,
+    output logic       PRESET,
     output logic       EN_BIAS,
     output logic       EN_AMP,
     output logic       READY,
@@ -110,6 +111,7 @@ module seq (
       PHT_RAW <= 1'b0;
       PHS_RAW <= 1'b0;
       HOLD    <= 1'b0;
+      PRESET  <= 1'b0;
       VALID   <= 1'b0;
       CMCLK   <= 1'b0;
       CMCODE  <= 6'd0;
@@ -123,6 +125,7 @@ module seq (
       PHT_RAW <= 1'b0;
       PHS_RAW <= 1'b0;
       HOLD    <= 1'b0;
+      PRESET  <= 1'b0;
       VALID   <= 1'b0;
       CMCLK   <= 1'b0;
       CMCODE  <= 6'd0;
@@ -137,6 +140,7 @@ module seq (
       PHT_RAW <= 1'b0;
       PHS_RAW <= (cycle_next >= 7'(ResetCycles));
       HOLD    <= 1'b1;
+      PRESET  <= (cycle_next < 7'(ResetCycles));
       VALID   <= 1'b0;
       CMCLK   <= 1'b0;
       CMCODE  <= 6'b100000;
@@ -151,6 +155,7 @@ module seq (
       PHT_RAW <= (phase_next >= 3'(ResetPhase));
       PHS_RAW <= (phase_next >= 3'(ResetPhase));
       HOLD    <= 1'b0;
+      PRESET  <= 1'b0;
       CMCLK   <= (phase_next == 3'(FrameCycles - 1)) && (trial != 6'd0);
       if (phase_next == 3'd0) pending <= CMCLK;
 

@@ -18,7 +18,7 @@ module seq_tb;
 
   logic       CLK = 1'b0, RSTN = 1'b0, EN = 1'b0;
   logic       CMDEC = 1'b0;
-  logic       PHR_RAW, PHT_RAW, PHS_RAW, HOLD, EN_BIAS, EN_AMP, READY, VALID, CMCLK, CMHALF;
+  logic       PHR_RAW, PHT_RAW, PHS_RAW, HOLD, PRESET, EN_BIAS, EN_AMP, READY, VALID, CMCLK, CMHALF;
   logic [5:0] CMCODE;
   real        target;
   int         checks = 0;
@@ -31,20 +31,20 @@ module seq_tb;
   // 1 when the common mode is still above VCM, i.e. the code is too small
   always @(posedge CMCLK) CMDEC <= #2 (real'(CMCODE) < target);
 
-  // outputs as one vector: PHR PHT PHS HOLD EN_BIAS EN_AMP READY VALID CMCLK
-  function automatic logic [8:0] outputs();
-    return {PHR_RAW, PHT_RAW, PHS_RAW, HOLD, EN_BIAS, EN_AMP, READY, VALID, CMCLK};
+  // outputs as one vector: PHR PHT PHS HOLD PRESET EN_BIAS EN_AMP READY VALID CMCLK
+  function automatic logic [9:0] outputs();
+    return {PHR_RAW, PHT_RAW, PHS_RAW, HOLD, PRESET, EN_BIAS, EN_AMP, READY, VALID, CMCLK};
   endfunction
 
   // expected outputs in cycle n counted from the rise of EN_BIAS
-  function automatic logic [8:0] expected(int n);
+  function automatic logic [9:0] expected(int n);
     int f, c;
-    if (n < 32) return 9'b1001_1100_0;
-    if (n < CalStart) return 9'b0011_1100_0;
+    if (n < 32) return 10'b1001_1_1100_0;
+    if (n < CalStart) return 10'b0011_0_1100_0;
     f = (n - CalStart) / 5;
     c = (n - CalStart) % 5;
-    if (c < 3) return {3'b100, 1'b0, 2'b11, (f >= 6), (f >= 7 && c > 0), 1'b0};
-    return {3'b011, 1'b0, 2'b11, (f >= 6), 1'b0, (c == 4 && f < 6)};
+    if (c < 3) return {3'b100, 2'b00, 2'b11, (f >= 6), (f >= 7 && c > 0), 1'b0};
+    return {3'b011, 2'b00, 2'b11, (f >= 6), 1'b0, (c == 4 && f < 6)};
   endfunction
 
   // answer of the search: the largest code below target, within 0..63
@@ -73,10 +73,10 @@ module seq_tb;
     return {1'b0, 6'(known | (1 << (5 - k)))};
   endfunction
 
-  task automatic check(string what, logic [8:0] want);
+  task automatic check(string what, logic [9:0] want);
     checks++;
     if (outputs() !== want)
-      $fatal(1, "%s at %t: outputs %b, expected %b (PHR PHT PHS HOLD EN_BIAS EN_AMP READY VALID CMCLK)",
+      $fatal(1, "%s at %t: outputs %b, expected %b (PHR PHT PHS HOLD PRESET EN_BIAS EN_AMP READY VALID CMCLK)",
              what, $time, outputs(), want);
   endtask
 
@@ -112,7 +112,7 @@ module seq_tb;
     EN = 1'b0;
     repeat (3) @(posedge CLK);
     #1;
-    check("disabled", 9'b0);
+    check("disabled", 10'b0);
     check_code("disabled", 7'b0);
   endtask
 
@@ -121,17 +121,17 @@ module seq_tb;
     // reset: all low, also with EN high
     EN = 1'b1;
     #(3.3 * Period);
-    check("reset", 9'b0);
+    check("reset", 10'b0);
     check_code("reset", 7'b0);
     EN = 1'b0;
     #(0.4 * Period) RSTN = 1'b1;
     repeat (3) @(posedge CLK);
-    #1 check("idle", 9'b0);
+    #1 check("idle", 10'b0);
 
     // enable asynchronously, between clock edges, for several balances
     #(7.3);
     run_from_enable(42.6);
-    $display("start-up: cycles 0-31 reset (PHR_RAW, HOLD), 32-39 hold (PHS_RAW, HOLD): ok");
+    $display("start-up: cycles 0-31 reset (PHR_RAW, HOLD, PRESET), 32-39 hold (PHS_RAW, HOLD): ok");
     $display("calibration: frames from cycle 40, CMCLK in c4, code at the end of the next c0: ok");
     $display("READY from cycle 70; VALID c1-c2 from the second frame after READY: ok");
     $display("EN low: all outputs 0 within 3 edges: ok");
@@ -147,7 +147,7 @@ module seq_tb;
     EN = 1'b1;
     repeat (140) @(posedge CLK);
     #3 RSTN = 1'b0;
-    #1 check("reset in a frame", 9'b0);
+    #1 check("reset in a frame", 10'b0);
     check_code("reset in a frame", 7'b0);
     $display("RSTN low in a frame: all outputs 0 at once: ok");
 

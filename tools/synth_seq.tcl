@@ -39,5 +39,5 @@ yosys write_verilog -noattr -noexpr -nohex -nodec $out/seq.v
 
 # ---- SPICE with the kit's pin order ----
 exec python3 tools/netlist_spice.py $out/seq.v $spice $out/seq.spice \
-    CLK RSTN EN CMDEC PHR_RAW PHT_RAW PHS_RAW HOLD EN_BIAS EN_AMP READY VALID \
+    CLK RSTN EN CMDEC PHR_RAW PHT_RAW PHS_RAW HOLD PRESET EN_BIAS EN_AMP READY VALID \
     CMCLK CMCODE_0_ CMCODE_1_ CMCODE_2_ CMCODE_3_ CMCODE_4_ CMCODE_5_ CMHALF

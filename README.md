@@ -23,7 +23,7 @@ sequencer complete the IP.
                   │   dzreg: replica, two error amplifiers ◄─ IBIAS
                   └── CMC ◄── cmfb (SC) ◄── OUTP, OUTN, VCM; resetsw: OUTP, OUTN to VCM
                      cmcmp: sign of the output common mode ◄── OUTP, OUTN, VCM
-   CLK, RSTN, EN ─► seq (SystemVerilog, kit cells) ─► raw phases, HOLD, EN_BIAS, EN_AMP
+   CLK, RSTN, EN ─► seq (SystemVerilog, kit cells) ─► raw phases, HOLD, PRESET, EN_BIAS, EN_AMP
                      │  calibration: CMCLK ─► cmcmp ─► CMDEC ─► CMCODE, CMHALF ─► cmbal
                      ─► clkgen ─► AZ, PHR, PHX, PHS, C and complements; READY, VALID
 ```
