@@ -321,8 +321,8 @@ made it.
      - settle prints the hold nodes' move and the settled values of its equal-input transfers
      - CI run of commit e3045a0, settle: hold nodes within 2 mV from the sampling instant to
        400 ns; settled values of equal input within 6/72/28 uV at tt/ss/ff (768/177 uV at ss/ff
-       on the core of eda46a8). In 10 MS/s frames the trims still drift (frames bench, 15 mV
-       and -11.8 % of Iq at ff), which costs the function row at ff.
+       on the core of eda46a8). In 10 MS/s frames the trims drifted (frames bench, 15 mV
+       and -11.8 % of Iq at ff) until the preset of S1; convert at ff reads 0.075 % with it.
    * - C6
      - The overshoot row reads the 0.1 ns edge of the sampler's connection (4.9 % at tt, 6.7 %
        at ff), not the amplifier's step.
@@ -374,6 +374,7 @@ made it.
      - Readout sequence at ff: the trims climb from VSS after the start-up reset; Iq is 5.7 %
        off its frames value 2 us after EN.
      - high
-     - None kept: a mid-range preset met it but stopped the readout decks.
+     - PRESET holds the hold nodes at mid-range through the start-up reset; readout decks at
+       trtol 1.
      - startseq, every corner
-     - CI run of 0b624e7: 5.747 / 1.99 / 0.33 % at ff/tt/ss (missed).
+     - signoff sim at e979ccb: 0.501 / 0.318 / 0.659 % at tt/ss/ff (met).

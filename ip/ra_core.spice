@@ -244,7 +244,7 @@ XRHMD SHMD VSS VSS           rhigh        w=0.5u l=40.5u
 
 * ---- preset level for the trims' hold nodes: mid-range at eight times the current ---
 XPGS  PGS PRSB VDD VDD       sg13_lv_pmos w=2u l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; on only in the start-up reset
-XPGC  VHPRE VBP PGS VDD      sg13_lv_pmos w=8u l=1.6u        as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; eight XHMS, 8.8 uA: VH follows VHPRE as VBP comes up, 0.53/0.68/0.43 V at the reset's end at tt/ss/ff
+XPGC  VHPRE VBP PGS VDD      sg13_lv_pmos w=8u l=1.6u        as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; eight XHMS, 8.8 uA: VH follows VHPRE as VBP comes up, 0.54/0.69/0.43 V at the reset's end at tt/ss/ff
 XPGD  VHPRE VHPRE SPGD VSS   sg13_lv_nmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; eight XHMD: the same density, so VHPRE sits at mid-range
 XRPGD SPGD VSS VSS           rhigh        w=0.5u l=5.06u                                                 ; an eighth of XRHMD (5.0625 um is off the 5 nm grid)
 XPGOF VHPRE PRSB VSS VSS     sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; at VSS outside the preset

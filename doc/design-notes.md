@@ -396,9 +396,13 @@ for the NMOS gate, 0.85 and 1.1 uA tails); their currents fold into one output t
 MOS hold capacitor (VH). VH steers four 0.5/4 um units on 33 kohm of degeneration that sink from the
 PMOS gate and, mirrored, source into the NMOS gate, so a rising VH lowers VGP and raises VGN
 together: the deadzone narrows and Iq rises. The trims sample while AZ or HOLD is high and while the
-core is disabled (a three-input NOR of AZ, HOLD and EN_AMPB), and hold through the transfer. The
-trim loops cross at 1.10/3.62/0.73 MHz with 85.5/62.3/88.0 deg at tt/ss/ff (stab), which sets reg_pm
-at ss. In the hold the trims sit -1.3/-8.1/-8.2 mV from mid-range at tt/ss/ff (iq, trim_p_mv).
+core is disabled (a three-input NOR of AZ, HOLD and EN_AMPB), except in the start-up reset, when
+the sequencer's PRESET holds both hold nodes at mid-range (section "Start-up in the readout's own
+sequence"); they hold through the transfer. The trim loops cross at 0.83/2.27/0.63 MHz with
+87.0/72.4/88.9 deg at tt/ss/ff (`signoff sim signoff/readout.toml stab --corner
+tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C --samples 0 -j 3` at commit e979ccb), which sets reg_pm at
+ss. In the hold the trims sit -1.3/-8.1/-8.2 mV from mid-range at tt/ss/ff (iq, trim_p_mv, on the
+core before the preset).
 
 Range (the design review's finding on the trim range, R3): under mismatch the trims sit -87 to +26
 mV (side P) and -94 to +24 mV (side N) from mid-range over the ten seeds at tt (sigma 45 and 35 mV;
@@ -534,7 +538,8 @@ ss): IBIAS, VT, VHMID, VGNREF, the stage-3 NMOS gates and VH sit at VSS; VBP (CM
 VGPREF, VCTRLP, VCTRLN and the stage-3 PMOS gates at VDD; the trims' held inputs follow their gates
 and references to the rails. The cascode sources below the off mirrors (NB0, NIRP, NIRD) and the
 reference amplifier's tail (QNT) have no driven path and settle by leakage at 3.7 mV (NB0), 26 mV
-(NIRP, NIRD) and 47 mV (QNT) at ss. The core draws about 0.1 uA at tt from VDD with EN low besides
+(NIRP, NIRD) and 47 mV (QNT) at ss. The preset generator's source node PGS (between XPGS and
+XPGC) is defined only by leakage whenever the preset is off, with the core on or off. The core draws about 0.1 uA at tt from VDD with EN low besides
 the 5 uA the bench's IBIAS source pushes into the grounded IBIAS node.
 
 ### Figures at the three corners
@@ -836,21 +841,43 @@ The startup bench holds the front end in the static hold for 10 us, but the sequ
 hold after 8 cycles and runs frames from 0.86 us after EN. The startseq bench (benches/startseq.sp,
 row startup_frames) runs the readout's own sequence from EN at zero input on the extracted core
 and compares the stage-3 currents at the end of the transfers around 2 us after EN with the
-transfer that ends 4.96 us after EN. At ff_1p32V_85C it reads 5.747 % against the 5 % limit
-(`signoff sim signoff/readout.toml startseq --corner ff_1p32V_85C --samples 0`): the trims start
-from VSS, where XOFH holds their hold nodes while the core is off, climb at their slew rate
-(about 0.5 V/us, 0.8 uA into 1.5 pF, and 60 % of it in frames), and are still 12.7 / 11.0 mV
-(sides P / N) short of their values in frames 2 us after EN. The replica loop has settled by
-then. Presetting the hold nodes to mid-range through the start-up reset met the row wherever it
-ran, but the readout decks stopped on its netlist, so it is not kept
-(doc/attempts/startup_frames.md, attempt 1); the row stands in signoff/pending.
+transfer that ends 4.96 us after EN.
 
-In frames the two sides' trims settle apart at zero input: at the end of a transfer side N's
-stage-3 PMOS carries 20-26 % more than side P's at tt and ff (a copy of the front end in the
-sequencer's timing, deck not kept). The reset window's error signal is still moving when the
-window ends (on side P at ff from +97 mV 2 ns into it to -53 mV at its end), and the layout
-couples VHP to SAMPLEB (11.3 fF) and AZ (4.9 fF) along Metal5 straps, which steps VHP by -1.6 and
-+6.9 mV at the window's edges; what each trim integrates therefore depends on its side's wiring.
+Cause of the first miss (5.747 % at ff_1p32V_85C on the core of commit 837acc7): while the core
+is off, XOFH holds each hold node VH at VSS (the wide deadzone). Once enabled, the trims climbed
+from VSS at their slew rate, about 0.5 V/us (0.8 uA into 1.5 pF), and at 60 % of it in frames;
+in the start-up reset they also integrated the replica loop's own start-up transient. At ff they
+were still 12.7 / 11.0 mV (sides P / N) short of their values in frames 2 us after EN. The replica
+loop had settled by then.
+
+Fix: the sequencer drives PRESET through the start-up reset (cycles 0-31). Then the trims do not
+sample (SAMPLE is gated off by PRESET), and a transmission gate in each trim (XPSN 1/0.5 um, XPSP
+2/0.5 um) ties VH to VHPRE, a copy of the replica's mid-range generator at eight times its current
+(XPGC 8/1.6 um from VBP, 8.8 uA, into XPGD 4/4 um on an eighth of XRHMD), which runs only then.
+VHPRE follows VBP as the bias comes up, and VHP is at 0.537/0.687/0.434 V at tt/ss/ff just after
+the preset ends (a copy of convert run to 800 ns, deck not kept), against 0.58/0.70/0.46 V in
+frames. The trims then start the hold near their value and have only their offset from mid-range
+left to settle. Outside the preset XPGOF holds VHPRE at VSS; the gates' 0.5 um length keeps their
+leakage onto VH small. Benches that do not run the sequencer's start-up tie PRESET low.
+
+Layout: the preset switches stand at the ends of stage 3's rows, below the integrator outputs, so
+that VH's Metal5 strap spans only the rows of its other pins. Placed among the rest of the
+devices, they had stretched VHP's strap over the upper rows beside SAMPLE's, 15 fF, which moved
+VHP by 13 mV at each edge of the sampling window. The hold nodes are sensitive nets (an empty
+track place on either side) and their straps keep six strap places from every other strap.
+209.8 x 374.7 um, 78571 um2 (`signoff run signoff/ra_core.toml`: SIGNOFF PASS).
+
+startseq at commit e979ccb (`signoff sim signoff/readout.toml startseq --corner
+tt_1p20V_27C,ss_1p08V_m20C,ff_1p32V_85C -j 3 --samples 0`, extracted core): 0.501 / 0.318 /
+0.659 % at tt/ss/ff; the hold nodes are within 1.4 mV of their final values 2 us after EN, and the
+final value moves by 0.012 % or less over its last 1 us (final_drift_pct). The function rows,
+whose frames ran on the climbing trims, are met with it (doc/attempts/function.md).
+
+In frames the two sides' trims still settle apart at zero input: at the end of a transfer side
+N's PMOS carries 16 % more than side P's at tt and 15 % at ff (startseq's final values). The reset
+window's error signal is still moving when the window ends (on side P at ff from +97 mV 2 ns into
+it to -53 mV at its end, on the core before the fix), so what each trim integrates depends on its
+side's wiring.
 
 ### Design failures met
 
@@ -1019,9 +1046,13 @@ bypasses, the VT divider's resistors folded in sixteen stripes; commit c400b69),
 clean-clone CI run of that commit (`bash .ci/run`, `signoff run signoff/ra_core.toml`, SIGNOFF
 PASS, 229 s): 196.4 x 352.7 um (ra_core.area_um2 69229), DRC clean in the kit's deck (antenna rules
 not run, density rules skipped, as above), LVS matched, core_iq -5.92 % (ss) to +5.08 % (ff), both
-faults caught. The generator's devices go to the script's fallback placer. The picture
-doc/ra_core_layout.png is this layout, from `make doc/ra_core_layout.png` at commit a1785ee (whose
-core differs from c400b69's only in the trims' off switch, 0.5/0.13 against 0.5/1 um).
+faults caught. The generator's devices go to the script's fallback placer.
+
+The core with the trims' preset (commit e979ccb; section ra_core, "Start-up in the readout's own
+sequence"): 209.8 x 374.7 um (ra_core.area_um2 78571), `signoff run signoff/ra_core.toml` SIGNOFF
+PASS (DRC, LVS, core_iq -5.92 % at ss to +4.47 % at ff, both faults caught). doc/ra_core_layout.png now shows this layout (`make
+doc/ra_core_layout.png` at e979ccb). stab's bench loads are this extraction's net capacitances
+(summing-node side X1N 57 fF, stage-2 nodes 26-30 fF, outputs 6.0/6.9 fF, hold nodes 63/62 fF).
 
 Design failures met while drawing:
 - One Metal4 track a net, in the channel nearest its pins, left no room for the Metal3 risers:
@@ -1055,7 +1086,9 @@ Design failures met while drawing:
 rtl/seq.sv: a two-flop synchroniser on EN, then EN_BIAS and EN_AMP as two flops loaded from it
 (they rise on the third CLK edge after EN). A 7-bit counter runs from the rise of EN_BIAS up to
 READY (reset to cycle 31, static hold to 39, six calibration frames to 69, READY at 70) and a
-3-bit counter the frame (c0-c4). Every output is a flop loaded with its value for the next cycle,
+3-bit counter the frame (c0-c4). PRESET is high through the start-up reset (cycles 0-31) and low
+otherwise; the core presets its trims' hold nodes with it (section ra_core, "Start-up in the
+readout's own sequence"). Every output is a flop loaded with its value for the next cycle,
 so nothing is decoded after a flop. With the synchronised EN low all flops but the synchroniser
 clear on the next edge, the same edge at which EN_BIAS falls; RSTN clears every flop at once.
 
@@ -1071,9 +1104,9 @@ is still above VCM, so the error left is between 0 and one step; the half step c
 against 2.6 us allowed).
 
 The static hold is 8 cycles. The replica loop (VCTRLP and VCTRLN) settles in the start-up reset,
-but the trims do not settle in the hold: in the readout's own sequence Iq is still 5.7 % from its
-value in frames 2 us after EN at ff (section ra_core, "Start-up in the readout's own sequence").
-A short hold keeps convert, which simulates everything from EN with the logic on transistors,
+and the trims, preset to mid-range through it, start the hold near their value: in the readout's
+own sequence Iq is within 0.66 % of its value in frames 2 us after EN at every corner (section
+ra_core, "Start-up in the readout's own sequence"). A short hold keeps convert, which simulates everything from EN with the logic on transistors,
 near 2.5 us of simulated time.
 
 VALID is loaded with CMHALF at the edge that ends c0 and cleared at c3. It therefore rises 20 ns
@@ -1470,11 +1503,22 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   reset-end figure (reset_err_pct), how far the final value still moves over its last 1 us
   (final_drift_pct) and each hold node's distance from its final value 2 us after EN. A stage 3
   that carried no quiescent current would read a constant and pass, so the deck also stops when a
-  final current lies outside half to twice the declared typical Iq (1.72 uA); the CI run of
-  0b624e7 read 1.52 to 2.39 uA. The final value is one transfer: at ss the transfers' currents
-  wander by about 1 % from frame to frame (final_drift_pct 1.02 % in that run, against 0.09 % at
-  tt and 0.15 % at ff), so the ss figure carries about that much; an average over the last
-  transfers is not built yet. At ff the deck took 28 minutes of one core beside other runs.
+  final current lies outside half to twice the declared typical Iq (1.72 uA); at commit e979ccb
+  it read 1.31 to 2.09 uA. The final value is one transfer; with the trims' preset it moves by
+  0.012 % or less over its last 1 us (final_drift_pct; 1.02 % at ss on the core before the
+  preset). A code bit read near VSS can be a few uV below zero, so a failed code-bit measure is
+  caught with a sentinel of -99 V (a sentinel of -1 and a test for below zero stopped runs of a
+  copy of the deck at ss and ff on readings of -16 and -3 uV).
+- iq's operating point failed at ss on the core with the preset switches; starting guesses of
+  0.62 V on both hold nodes (0.60 V in the hold at tt) let it through.
+- With the trims' preset the readout decks stopped with "timestep too small" inside clock edges
+  at tt and ff. Once Newton fails at a step there, every retry fails too as the step is cut down
+  to 1.25e-21 s, whatever the starting guesses (REXC at 1 mohm, gmin 1e-11, itl4 100 and maxord 2
+  changed nothing on convert run to 230 ns at ff), so the edge has to be taken in short enough
+  steps. Fix: convert, power and startseq use trtol 1 (default 7) beside the charge floor; trtol 3,
+  abstol 1e-13, rshunt and a 5e-14 C floor each left a stop, and trapezoidal integration (twice as
+  fast) stopped startseq at tt. It costs about 40 % more time: startseq took 2652-2697 s a corner
+  at commit e979ccb, three runs side by side (doc/attempts/startup_frames.md).
 
 ## Open items
 
@@ -1501,10 +1545,7 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   transfer at ss and ff; the kept decks use 0.3 ns breakpoint windows there, and convert at ss
   reads 0.155 % with them against 0.137 % with 0.1 ns windows (section Benches). inl runs at a
   0.1 ns ceiling throughout and was not studied.
-- ra_core: the start-up row in the readout's own sequence (startup_frames) is missed at ff
-  (5.75 %): the trims start from VSS. The preset of attempt 1 (doc/attempts/startup_frames.md)
-  waits for a netlist that the readout decks run through. The two sides' trims settle apart in
-  frames, and VHP's strap couples to SAMPLEB and AZ (section ra_core, "Start-up in the readout's
-  own sequence").
+- ra_core: the two sides' trims settle apart in frames at zero input (side N's PMOS 15-16 %
+  above side P's at tt and ff; section ra_core, "Start-up in the readout's own sequence").
 - The overshoot row (stretch) is missed at tt and ss, from the ADC capacitors' same-sign value at
   the start of a transfer (section Corner and baseline runs).

@@ -127,6 +127,25 @@ of commit c400b69, which read 0.109 % at tt (the function_typ row, 0.065 % on e3
 design kept is the loop revision's core of e68edf2: 0.087 % at ss, 0.159 % at ff, 0.105 % at tt
 (`signoff sim signoff/readout.toml convert --corner tt_1p20V_27C --samples 0` at a1785ee). At
 tt the CI run's frames read +399.45 / -399.18 mV against references of +399.55 / -398.75 mV: as at
-ff, the references carry more offset (+0.40 mV) than the frames (+0.14 mV). The row stays missed; the next step is to find where the 400 ns references' offset
-of +0.74 mV comes from (the settle bench's 400 ns transfers read +442.06 / -442.06 mV on the
+ff, the references carry more offset (+0.40 mV) than the frames (+0.14 mV). On that core the row stayed missed; the next step then was to find where the 400 ns
+references' offset of +0.74 mV comes from (the settle bench's 400 ns transfers read +442.06 / -442.06 mV on the
 schematic at ff, with no such offset).
+
+## The trims' preset (commit e979ccb)
+
+The start-up fix of the startup_frames row (doc/attempts/startup_frames.md, attempt 1) presets
+the trims' hold nodes to mid-range through the start-up reset. Before it the trims were still
+climbing from VSS through the calibration and the first frames (12.7 / 11.0 mV short 2 us after EN
+at ff), and convert's frames, 1.5 to 2.5 us after EN, ran on a stage-3 current still on its way.
+With the preset convert reads (`signoff sim signoff/readout.toml convert --corner C --samples 0`,
+extracted core, trtol 1):
+
+| Corner | held_err_pct | frame_memory_pct | cm_mv | code |
+|---|---|---|---|---|
+| tt_1p20V_27C | 0.0338 % | 0.0043 % | +1.09 | 32 |
+| ss_1p08V_m20C | 0.0565 % | 0.0070 % | -1.91 | 43 |
+| ff_1p32V_85C | 0.0753 % | 0.0082 % | -15.1 | 20 |
+
+(tt and ff in a work tree of the attempt's branch with the same deck and netlist, ss on e979ccb.)
+Both rows are met. The frames and the references still differ in offset at ff (+0.44 mV in the
+frames, +0.68 mV in the references), now by less than the limit's share.

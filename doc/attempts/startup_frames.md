@@ -6,26 +6,27 @@ the synthesised sequencer from EN, zero input, the extracted core. The startseq 
 (benches/startseq.sp) reads each stage-3 current over the last 3 ns of each transfer, interpolates
 it at 2 us after EN and compares it with the transfer that ends 4.96 us after EN.
 
-## The design kept (the core of commit 837acc7)
+## Before the fix (the core of commit 837acc7)
 
 `signoff sim signoff/readout.toml startseq --corner ff_1p32V_85C --samples 0`, extracted core:
 iq_err_pct 5.747 % (PMOS side P -5.32 %, side N -4.88 %, NMOS -5.75 %), reset_err_pct 8.68 %,
 hold nodes 12.7 / 11.0 mV below their final values 2 us after EN, final Iq 1.899 / 2.388 uA
 (PMOS, sides P / N), code 17. The CI run of commit 0b624e7 (`bash .ci/run` on a clean clone)
-reads the same 5.747 % at ff, 1.99 % at tt and 0.33 % at ss.
+read the same 5.747 % at ff, 1.99 % at tt and 0.33 % at ss.
 
 Cause, from a copy of the front end driven in the sequencer's start-up timing by PWL phases with
 the search's codes (deck not kept; `signoff sim` on the extracted core at ff_1p32V_85C): while the
-core is off, XOFH holds each trim's hold node VH at VSS. Once enabled, the trims climb from there
+core is off, XOFH holds each trim's hold node VH at VSS. Once enabled, the trims climbed from there
 at their slew rate, about 0.5 V/us (0.8 uA into 1.5 pF), and at 60 % of it in frames; in the
-start-up reset they also integrate the replica loop's own start-up transient (stage 3 carries up
-to 16 uA while VCTRLP comes down from its park). VH is at 329 mV when the frames begin, against 456 / 508 mV (sides P / N) in frames and 482 mV after a 3 us static hold. The
-trims are not settled when the hold ends; the difference between the hold's and the frames'
-operating points (about 25 mV) comes on top.
+start-up reset they also integrated the replica loop's own start-up transient (stage 3 carried up
+to 16 uA while VCTRLP came down from its park). VH was at 329 mV when the frames began, against
+456 / 508 mV (sides P / N) in frames and 482 mV after a 3 us static hold. The trims were not
+settled when the hold ended; the difference between the hold's and the frames' operating points
+(about 25 mV) came on top.
 
-## Attempt 1: preset the hold nodes to mid-range through the start-up reset (not kept)
+## Attempt 1: preset the hold nodes to mid-range through the start-up reset (kept)
 
-Change (kept on the local branch attempt-preset, commit 1d19db5, not on main):
+Change (commit e979ccb):
 
 - rtl/seq.sv: a PRESET output, a flop, high in cycles 0-31 (the start-up reset), low otherwise;
   tests/seq_tb.sv checks it in every cycle (3221 checks passed); tools/synth_seq.tcl lists it.
@@ -39,34 +40,50 @@ Change (kept on the local branch attempt-preset, commit 1d19db5, not on main):
   switches had stretched VHP's strap beside SAMPLE's (15 fF, 13 mV steps of VHP at each edge of the
   sampling window). 209.8 x 374.7 um, 78571 um2; `signoff run signoff/ra_core.toml`: SIGNOFF PASS.
 
-Figures:
+First runs (the attempt's first session, default truncation-error factor): the readout decks
+stopped at clock edges with "timestep too small" at tt and ff (convert at 1.2001 us at tt and
+0.2202 us at ff, startseq at 0.2401 us at tt and 0.9402 us at ff; at ss startseq read 0.300 % and
+convert 0.063 %). Tying PRESET low in a copy of startseq did not change it; copies with the old
+sequencer or the old core ran past the edge. abstol 1e-13, a 1 Tohm leak from every node
+(rshunt), a 5e-14 C charge floor and trtol 3 each moved the stop or left it in place.
+
+The mechanism, on a reduced case (convert to 230 ns at ff_1p32V_85C, 96 s of one core; runs in
+build/, decks not kept): the last accepted step, 220.066 to 220.199 ns, lies inside CLK's rising
+edge, with the flops' internal clocks half-way; the next step fails Newton, and every retry fails
+too while the step is cut by eight each time down to 1.25e-21 s. Node guesses do not matter then:
+with REXC at 1 mohm, gmin 1e-11, itl4 100 or maxord 2 it stopped at the same point. What let it
+through was a shorter step inside the edge: a 0.1 ns step ceiling (180 s), trtol 1 (125 s), the
+default charge floor (132 s), or trapezoidal integration (58 s). Trapezoidal integration then
+stopped startseq at tt at 2.941 us, inside a clock edge again. ngspice's OSDI models evaluate at
+the last Newton iterate, and a failed iterate is what a retry starts from; that would explain why
+no shorter retry recovers, but it was not traced in ngspice.
+
+Fix: trtol 1 (default 7) with gear in the three readout decks (convert, power, startseq). It
+costs about 40 % more time: startseq took 2652-2697 s a corner and convert 1555-1827 s (three or
+five runs side by side), against 1848-2103 s and 1271-1479 s in the CI run of 0b624e7.
+
+Figures (extracted core, `signoff sim signoff/readout.toml BENCH --corner C --samples 0`):
 
 | Run | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C |
 |---|---|---|---|
-| Front-end copy in the sequencer's timing (deck not kept), Iq 2.0 us after EN_BIAS against its value 3.8 us after, worse side | about 0.6 % | about 0.4 % | about 0.7 % |
-| startseq, `signoff sim signoff/readout.toml startseq --corner C --samples 0` | stopped at 0.2401 us ("timestep too small") | 0.300 % | stopped at 0.9402 us |
-| convert, `signoff sim signoff/readout.toml convert --corner C --samples 0` | stopped at 1.2001 us | 0.063 % (function), frame_memory 0.0082 % | stopped at 0.2202 us |
-| stab (schematic with the new extraction's wiring) | loop_pm 67.5 deg at 36.0 MHz | 62.2 deg at 45.8 MHz | 71.6 deg at 28.8 MHz |
-| power | 467.8 uW | - | - |
+| startseq: iq_err_pct (row startup_frames, at most 5 %) | 0.501 % | 0.318 % | 0.659 % |
+| startseq: hold nodes 2 us after EN from their final values, P / N (mV) | +0.67 / -0.82 | +0.31 / +0.21 | +1.39 / -1.41 |
+| startseq: final Iq, PMOS P / N, NMOS (uA) | 1.653 / 1.920 / 1.704 | 1.314 / 1.518 / 1.322 | 1.814 / 2.090 / 1.890 |
+| startseq: final_drift_pct | 0.0036 % | 0.0023 % | 0.0121 % |
+| convert: held_err_pct (rows function_typ and function, at most 0.1 %) | 0.0338 % | 0.0565 % | 0.0753 % |
+| convert: frame_memory_pct, code | 0.0043 %, 32 | 0.0070 %, 43 | 0.0082 %, 20 |
+| VHP just after the preset ends (760 ns into a copy of convert run to 800 ns, EN at 15 ns) | 0.537 V | 0.687 V | 0.434 V |
+| power (row power) | 470.5 uW | - | - |
+| stab: loop_pm at f_u / cm_pm / reg_pm (deg, MHz) | 67.5 at 36.0 / 64.0 / 72.4 | 62.2 at 45.8 / 61.4 / 72.4 | 71.6 at 28.8 / 68.5 / 74.4 |
 
-The readout decks (startseq, convert) stopped at clock edges with "timestep too small" on the
-attempt's netlist at tt and ff. Tying PRESET low in a copy of startseq did not change it; copies
-with the old sequencer or the old core ran past the edge. No numerical setting let both decks run
-at tt and ff: with abstol 1e-13 they stopped at 0.2202 to 1.2201 us, with a 1 Tohm leak from
-every node (rshunt) at 0.2401 to 1.2001 us, with a 5e-14 C charge floor convert stopped at ff at
-1.0458 us, and with trtol 3 startseq stopped at tt at 0.2401 us. The row is met wherever the attempt ran, but the readout's own decks
-could not be run on it, so it is not kept, and the row stays in signoff/pending with the kept
-design's figure.
+The convert figures at tt and ff come from the same deck and netlist in a work tree of the
+attempt's branch; the others from commit e979ccb.
 
-Found on the way, on the kept core: in frames the two sides' trims settle apart at zero input
-(side N's PMOS carries 20-26 % more than side P's at the end of a transfer at tt and ff, in the
-front-end copy), and the kept layout couples VHP to SAMPLEB (11.3 fF) and AZ (4.9 fF) along
-Metal5 straps, which steps VHP by -1.6 and +6.9 mV at the edges of each sampling window at ff.
-The reset window's error signal is still moving when the window ends (from +97 mV 2 ns into it
-to -53 mV at its end on side P at ff), so what each trim integrates depends on its wiring.
+The row is met at every corner, and so are function_typ and function, which the trims' drift in
+the first frames had held above 0.1 % (doc/attempts/function.md).
 
-Next: the same preset with a netlist the readout decks run through. The reduced case is startseq
-at tt up to 0.26 us (two minutes of one core): it stops at 0.2401 us, 0.1 ns after a clock edge;
-a 10 pF capacitor on VEXC or on VCM does not move the stop, and the default charge floor (1e-14 C)
-runs through it; a 0.1 ns step ceiling ran a copy of convert at ff through its stop at 0.2202 us
-(runs of copies of the decks, not kept).
+Found on the way: in frames the two sides' trims still settle apart at zero input (side N's PMOS
+carries 16 % more than side P's at the end of a transfer at tt and 15 % at ff, startseq's final
+values). The reset window's error signal is still moving when the window ends (from +97 mV 2 ns
+into it to -53 mV at its end on side P at ff, on the core before the fix), so what each trim
+integrates depends on its wiring.
