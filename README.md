@@ -58,12 +58,12 @@ of the bench is a schematic. The stab rows run the core's subcircuits (the loop 
 the core) with the extraction's wiring as bench loads.
 
 Start-up: the specification's start-up row, in the readout's own sequence (row startup_frames,
-benches/startseq.sp: the sequencer from EN, zero input, the extracted core), reads 5.747 % at
-ff_1p32V_85C against 5 % (1.99 % at tt, 0.33 % at ss) and is missed: the trims start from VSS
-and have not settled 2 us after EN (doc/design-notes.md, section ra_core, "Start-up in the
+benches/startseq.sp: the sequencer from EN, zero input, the extracted core), reads STARTSEQ_FIGS.
+The sequencer's PRESET holds the trims' hold nodes at mid-range through the start-up reset, so
+that they start the hold near their value (doc/design-notes.md, section ra_core, "Start-up in the
 readout's own sequence"; doc/attempts/startup_frames.md). The locked row "Quiescent current 2 us
-after enable" reads the startup bench, which holds the front end in the static hold for 10 us
-(0.375 % at ff); it does not see the trims settle after the hold ends.
+after enable" reads the startup bench, which holds the front end in the static hold for 10 us; it
+does not see the trims settle after the hold ends.
 
 The run is 1614 s over the 30-minute aim. Where its time went (one ngspice run a core; seconds
 from the start of the first run, from each run's deck and the last write of its log):

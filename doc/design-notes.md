@@ -1513,7 +1513,7 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   0.62 V on both hold nodes (0.60 V in the hold at tt) let it through.
 - With the trims' preset the readout decks stopped with "timestep too small" inside clock edges
   at tt and ff. Once Newton fails at a step there, every retry fails too as the step is cut down
-  to 1.25e-21 s, whatever the starting guesses (REXC at 1 mohm, gmin 1e-11, itl4 100 and maxord 2
+  to 1.25e-21 s, whatever the starting guesses (REXC at 0.001 ohm, gmin 1e-11, itl4 100 and maxord 2
   changed nothing on convert run to 230 ns at ff), so the edge has to be taken in short enough
   steps. Fix: convert, power and startseq use trtol 1 (default 7) beside the charge floor; trtol 3,
   abstol 1e-13, rshunt and a 5e-14 C floor each left a stop, and trapezoidal integration (twice as
