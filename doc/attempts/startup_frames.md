@@ -50,14 +50,14 @@ sequencer or the old core ran past the edge. abstol 1e-13, a 1 Tohm leak from ev
 The mechanism, on a reduced case (convert to 230 ns at ff_1p32V_85C, 96 s of one core; runs in
 build/, decks not kept): the last accepted step, 220.066 to 220.199 ns, lies inside CLK's rising
 edge, with the flops' internal clocks half-way; the next step fails Newton, and every retry fails
-too while the step is cut by eight each time down to 1.25e-21 s. Node guesses do not matter then:
+too while the step is cut by eight each time down to 1.25e-21 s. Other settings did not help:
 with REXC at 0.001 ohm, gmin 1e-11, itl4 100 or maxord 2 it stopped at the same point. What let it
 through was a shorter step inside the edge, or another integration rule; the reduced run took a
 0.1 ns step ceiling 180 s, trtol 1 125 s, the default charge floor 132 s, and trapezoidal
 integration 58 s. Trapezoidal integration then
-stopped startseq at tt at 2.941 us, inside a clock edge again. ngspice's OSDI models evaluate at
-the last Newton iterate, and a failed iterate is what a retry starts from; that would explain why
-no shorter retry recovers, but it was not traced in ngspice.
+stopped startseq at tt at 2.941 us, inside a clock edge again. ngspice's OSDI load routine evaluates
+the models at the previous Newton iterate; if a retry starts from the failed iterate, no shorter
+step can recover, which would explain it. That was not traced in ngspice.
 
 Fix: trtol 1 (default 7) with gear in the three readout decks (convert, power, startseq). It
 costs about 40 % more time: startseq took 2652-2697 s a corner and convert 1555-1827 s (beside up
