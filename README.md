@@ -44,13 +44,12 @@ runs its subcircuits with the extraction's wiring as loads.
 ## 2. Results
 
 The tables below are signoff's specification tables (build/signoff/readout/spec/table.md and
-build/signoff/ra_core/spec/table.md) from `bash .ci/run` on a clean clone of commit 0b624e7
-(2026-12-22; the whole run took 3414 s on 8 cores, the two configurations side by side:
-`signoff run signoff/ra_core.toml` 187 s, verdict SIGNOFF PASS; `signoff run
-signoff/readout.toml` 3394 s, verdict SIGNOFF OPEN: every row that failed stands in
-signoff/pending). Commits after 0b624e7 change documents, and add to startseq a stop when a
-final stage-3 current lies outside half to twice the typical Iq, which that run's values
-(1.52-2.39 uA) pass; nothing else that CI simulates changed. The ring-amplifier core is
+build/signoff/ra_core/spec/table.md) from `bash .ci/run` on a clean clone of commit e979ccb
+(2026-12-23; the whole run took 5154 s on 8 cores, the two configurations side by side:
+`signoff run signoff/ra_core.toml` 220 s, verdict SIGNOFF PASS; `signoff run
+signoff/readout.toml` 5121 s, verdict SIGNOFF OPEN: every row that failed stands in
+signoff/pending). Commits after e979ccb change documents and one comment of ip/ra_core.spice;
+nothing that CI simulates changed. The ring-amplifier core is
 simulated as its extracted layout in every bench that instantiates it; the other analog blocks
 are schematics with estimated wire loads, and the sequencer runs as its synthesised netlist of
 kit standard cells. Status "on the schematic" in the readout table means that at least one block
@@ -58,74 +57,78 @@ of the bench is a schematic. The stab rows run the core's subcircuits (the loop 
 the core) with the extraction's wiring as bench loads.
 
 Start-up: the specification's start-up row, in the readout's own sequence (row startup_frames,
-benches/startseq.sp: the sequencer from EN, zero input, the extracted core), reads STARTSEQ_FIGS.
+benches/startseq.sp: the sequencer from EN, zero input, the extracted core), reads 0.659 % at
+ff_1p32V_85C against 5 % (0.501 % at tt, 0.318 % at ss).
 The sequencer's PRESET holds the trims' hold nodes at mid-range through the start-up reset, so
 that they start the hold near their value (doc/design-notes.md, section ra_core, "Start-up in the
 readout's own sequence"; doc/attempts/startup_frames.md). The locked row "Quiescent current 2 us
 after enable" reads the startup bench, which holds the front end in the static hold for 10 us; it
 does not see the trims settle after the hold ends.
 
-The run is 1614 s over the 30-minute aim. Where its time went (one ngspice run a core; seconds
+The run is 3354 s over the 30-minute aim. Where its time went (one ngspice run a core; seconds
 from the start of the first run, from each run's deck and the last write of its log):
 
 | Bench | Runs | Each (s) | Started | Ended |
 |---|---|---|---|---|
-| settle | 13 | 171-273 | 0 | 616 |
-| convert | 3 | 1271-1479 | 0 | 1479 |
-| inl | 3 | 629-717 | 447 | 1236 |
-| iq | 13 | 61-86 | 614 | 1133 |
-| noise | 2 | 8-10 | 1071 | 1089 |
-| startup | 3 | 143-154 | 1089 | 1287 |
-| power | 1 | 669 | 1173 | 1842 |
-| stab | 3 | 36-106 | 1232 | 1343 |
-| startseq | 3 | 1848-2103 | 1271 | 3390 |
-| clkgen | 3 | 204-234 | 1294 | 1573 |
-| sampler | 3 | 112-128 | 1479 | 1664 |
+| settle | 13 | 183-303 | 0 | 676 |
+| convert | 3 | 2113-2125 | 0 | 2125 |
+| inl | 3 | 648-729 | 490 | 1306 |
+| iq | 13 | 74-84 | 672 | 1208 |
+| noise | 2 | 8-13 | 1144 | 1165 |
+| startup | 3 | 129-147 | 1165 | 1346 |
+| power | 1 | 1197 | 1228 | 2425 |
+| stab | 3 | 49-139 | 1294 | 1445 |
+| startseq | 3 | 3658-3740 | 1346 | 5116 |
+| clkgen | 3 | 188-204 | 1446 | 2041 |
+| sampler | 3 | 113-121 | 2041 | 2229 |
 
-startseq (5 us of the readout a corner) starts at 1271 s, once the runs of every row of the
-limits file have started, and sets the end. The rest of .ci/run (install checks, tables, logic,
-layout, Python tests, the sequencer's Icarus bench) takes about 20 s.
+startseq (5 us of the readout a corner) starts at 1346 s, once the runs of every row of the
+limits file have started, and sets the end. The readout decks (convert, power, startseq) run at
+a truncation-error factor of 1 (default 7) since commit e979ccb: against the CI run of 0b624e7,
+startseq took 3658-3740 s instead of 1848-2103 s and convert 2113-2125 s instead of 1271-1479 s
+(doc/design-notes.md, section Benches). The rest of .ci/run (install checks, tables, logic,
+layout, Python tests, the sequencer's Icarus bench) takes about 30 s.
 
 Front end (signoff/readout.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Full-scale frame at 10 MS/s: held value against a 400 ns transfer, typical | at most 0.1 | 0.10458 | % | tt_1p20V_27C | 0.10458 | 0.10458 | missed on the schematic |
-| Full-scale frame at 10 MS/s: held value against a 400 ns transfer, every corner | at most 0.1 | 0.15938 | % | ff_1p32V_85C | 0.087352 | 0.15938 | missed on the schematic |
-| Settling error at 40 ns, 400 mV differential step, against a 400 ns transfer | at most 0.1 | 0.039481 | % | ss_1p08V_m20C | 0.020316 | 0.039481 | met on the schematic |
-| Settling error at 40 ns under mismatch, 10 fixed seeds | at most 0.1 | 0.065889 | % | tt_1p20V_27C sample 4 | 0.022979 | 0.065889 | met on the schematic |
-| Integral nonlinearity of a 17-point capacitance sweep, share of the 800 mV span | at most 0.2 | 0.055283 | % | ff_1p32V_85C | 0.036964 | 0.055283 | met on the schematic |
-| Output-stage quiescent current against its typical value | at least -25, at most 25 | 9.5532 | % | ff_1p32V_85C | -5.9354 | 9.5532 | met on the schematic |
-| The typical value that iq is held to is the typical corner's | at least -2, at most 2 | -1.0354 | % | tt_1p20V_27C | -1.0354 | -1.0354 | met on the schematic |
-| Output-stage quiescent current under replica-to-core mismatch, 10 fixed seeds | at least -25, at most 25 | -16.353 | % | tt_1p20V_27C sample 4 | -16.353 | 14.475 | met on the schematic |
-| Amplifier output noise, transfer phase, 1 kHz to 1 GHz, differential rms (.noise, no switch kT/C) | at most 300 | 196.67 | uV | tt_1p20V_27C temp=85 | 184.94 | 196.67 | met on the schematic |
-| Quiescent current 2 us after enable, against its final value | at most 5 | 0.37497 | % | ff_1p32V_85C | 0.030212 | 0.37497 | met on the schematic |
-| No oscillation: peak-to-peak quiescent current over the last quarter of the start-up run, share of final | at most 1 | 0.0093076 | % | ff_1p32V_85C | 0.00071088 | 0.0093076 | met on the schematic |
-| Supply power at 10 MS/s with replica and CMFB, without the excitation drivers | at most 500 | 467.41 | uW | tt_1p20V_27C | 467.41 | 467.41 | met on the schematic |
+| Full-scale frame at 10 MS/s: held value against a 400 ns transfer, typical | at most 0.1 | 0.033771 | % | tt_1p20V_27C | 0.033771 | 0.033771 | met on the schematic |
+| Full-scale frame at 10 MS/s: held value against a 400 ns transfer, every corner | at most 0.1 | 0.075291 | % | ff_1p32V_85C | 0.033771 | 0.075291 | met on the schematic |
+| Settling error at 40 ns, 400 mV differential step, against a 400 ns transfer | at most 0.1 | 0.026464 | % | ss_1p08V_m20C | 0.001427 | 0.026464 | met on the schematic |
+| Settling error at 40 ns under mismatch, 10 fixed seeds | at most 0.1 | 0.0097518 | % | tt_1p20V_27C sample 7 | 0.0032097 | 0.0097518 | met on the schematic |
+| Integral nonlinearity of a 17-point capacitance sweep, share of the 800 mV span | at most 0.2 | 0.053283 | % | ff_1p32V_85C | 0.037832 | 0.053283 | met on the schematic |
+| Output-stage quiescent current against its typical value | at least -25, at most 25 | 8.4257 | % | ff_1p32V_85C | -5.9409 | 8.4257 | met on the schematic |
+| The typical value that iq is held to is the typical corner's | at least -2, at most 2 | -1.0466 | % | tt_1p20V_27C | -1.0466 | -1.0466 | met on the schematic |
+| Output-stage quiescent current under replica-to-core mismatch, 10 fixed seeds | at least -25, at most 25 | -19.738 | % | tt_1p20V_27C sample 5 | -19.738 | 12.758 | met on the schematic |
+| Amplifier output noise, transfer phase, 1 kHz to 1 GHz, differential rms (.noise, no switch kT/C) | at most 300 | 196.52 | uV | tt_1p20V_27C temp=85 | 184.81 | 196.52 | met on the schematic |
+| Quiescent current 2 us after enable, against its final value | at most 5 | 0.21333 | % | ss_1p08V_m20C | 0.077822 | 0.21333 | met on the schematic |
+| No oscillation: peak-to-peak quiescent current over the last quarter of the start-up run, share of final | at most 1 | 0.009358 | % | ff_1p32V_85C | 0.00043436 | 0.009358 | met on the schematic |
+| Supply power at 10 MS/s with replica and CMFB, without the excitation drivers | at most 500 | 470.49 | uW | tt_1p20V_27C | 470.49 | 470.49 | met on the schematic |
 | Model against transistors at each of the 17 sweep points, share of the 800 mV span | at most 0.2 |  | % |  |  |  | not measured |
-| Differential ringamp loop phase margin, transfer-phase configuration | at least 60 | 62.691 | deg | ss_1p08V_m20C | 62.691 | 71.936 | met on the schematic |
-| Common-mode loop phase margin, transfer-phase configuration | at least 45 | 61.928 | deg | ss_1p08V_m20C | 61.928 | 68.829 | met on the schematic |
-| Deadzone regulation loop phase margin, worse of its two loops | at least 60 | 72.244 | deg | tt_1p20V_27C | 72.244 | 74.449 | met on the schematic |
+| Differential ringamp loop phase margin, transfer-phase configuration | at least 60 | 62.213 | deg | ss_1p08V_m20C | 62.213 | 71.595 | met on the schematic |
+| Common-mode loop phase margin, transfer-phase configuration | at least 45 | 61.374 | deg | ss_1p08V_m20C | 61.374 | 68.475 | met on the schematic |
+| Deadzone regulation loop phase margin, worse of its two loops | at least 60 | 72.366 | deg | ss_1p08V_m20C | 72.366 | 74.431 | met on the schematic |
 | Self-checking bench of the sequencer RTL: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
 | SNDR from the model over 4096 samples | at least 54 |  | dB |  |  |  | not measured (stretch) |
-| Overshoot of the full-scale step, share of the step | at most 1 | 2.0849 | % | ss_1p08V_m20C | 1.1261 | 2.0849 | missed on the schematic (stretch) |
-| Output common mode at the sampling instant, from VCM, worst frame | at least -30, at most 30 | -19.118 | mV | ss_1p08V_m20C | -19.118 | -5.1897 | met on the schematic |
-| Quiescent current at the end of the start-up run against its typical value | at least -25, at most 25 | -10.036 | % | ss_1p08V_m20C | -10.036 | 8.7052 | met on the schematic |
-| Start-up in the readout's own sequence (sequencer from EN, zero input): quiescent current 2 us after EN against its value in frames 4.96 us after EN | at most 5 | 5.747 | % | ff_1p32V_85C | 0.33261 | 5.747 | missed on the schematic |
-| Shortest break-before-make gap between the switch phases | at least 0.5 | 0.614 | ns | ff_1p32V_85C | 0.614 | 1.0419 | met on the schematic |
+| Overshoot of the full-scale step, share of the step | at most 1 | 1.6877 | % | ff_1p32V_85C | 1.4304 | 1.6877 | missed on the schematic (stretch) |
+| Output common mode at the sampling instant, from VCM, worst frame | at least -30, at most 30 | -15.137 | mV | ff_1p32V_85C | -15.137 | 1.0884 | met on the schematic |
+| Quiescent current at the end of the start-up run against its typical value | at least -25, at most 25 | 8.1197 | % | ff_1p32V_85C | -6.3034 | 8.1197 | met on the schematic |
+| Start-up in the readout's own sequence (sequencer from EN, zero input): quiescent current 2 us after EN against its value in frames 4.96 us after EN | at most 5 | 0.65913 | % | ff_1p32V_85C | 0.31848 | 0.65913 | met on the schematic |
+| Shortest break-before-make gap between the switch phases | at least 0.5 | 0.6141 | ns | ff_1p32V_85C | 0.6141 | 1.0419 | met on the schematic |
 | Sampler charge injection: held value against the outputs at full scale, share of the value | at most 1 | 0.3186 | % | ss_1p08V_m20C | 0.2014 | 0.3186 | met on the schematic |
-| Frame memory at 10 MS/s: held values of equal input after opposite predecessors, largest difference, share of the held value | at most 0.02 | 0.0095237 | % | ff_1p32V_85C | 0.0038582 | 0.0095237 | met on the schematic |
+| Frame memory at 10 MS/s: held values of equal input after opposite predecessors, largest difference, share of the held value | at most 0.02 | 0.0081893 | % | ff_1p32V_85C | 0.0043328 | 0.0081893 | met on the schematic |
 
-Drawn core alone (signoff/ra_core.toml, extracted; 196.4 x 352.7 um, signoff's area figure
-69229 um2):
+Drawn core alone (signoff/ra_core.toml, extracted; 209.8 x 374.7 um, signoff's area figure
+78571 um2):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output-stage quiescent current of the extracted core alone, worse half, against its typical value | at least -25, at most 25 | -5.9181 | % | ss_1p08V_m20C | -5.9181 | 5.6366 | met |
+| Output-stage quiescent current of the extracted core alone, worse half, against its typical value | at least -25, at most 25 | -5.9159 | % | ss_1p08V_m20C | -5.9159 | 4.474 | met |
 
 doc/frame.png, written by tools/plot_frame.py from the convert bench at tt (`make` writes it
 anew; the committed one is from `signoff sim signoff/readout.toml convert --corner tt_1p20V_27C

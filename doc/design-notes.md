@@ -813,6 +813,8 @@ change moves both the wrong way (attempts 22 and 23: three times the bypass gave
 The faster loop did not bring the full-scale frame within its row: convert reads 0.105 % at tt
 (0.065 % on e3045a0's core), 0.087 % at ss and 0.159 % at ff, with the frames and the 400 ns
 references differing in offset rather than in gain (doc/attempts/function.md, attempts 11 and 12).
+The trims' preset then did (0.034 / 0.057 / 0.075 % at tt/ss/ff; section "Start-up in the
+readout's own sequence").
 
 Attribution at the crossover (the same runs; stab prints `at_fu`): the gain of each stage at f_u
 and its phase lag against 10 kHz; "stages 2-3" is the outputs over stage 1's outputs, which holds
@@ -1517,8 +1519,9 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   changed nothing on convert run to 230 ns at ff), so the edge has to be taken in short enough
   steps. Fix: convert, power and startseq use trtol 1 (default 7) beside the charge floor; trtol 3,
   abstol 1e-13, rshunt and a 5e-14 C floor each left a stop, and trapezoidal integration (twice as
-  fast) stopped startseq at tt. It costs about 40 % more time: startseq took 2652-2697 s a corner
-  at commit e979ccb, three runs side by side (doc/attempts/startup_frames.md).
+  fast) stopped startseq at tt. It costs time: startseq took 2652-2697 s a corner under signoff
+  sim (doc/attempts/startup_frames.md) and 3658-3740 s in the CI run of e979ccb, against
+  1848-2103 s in the CI run of 0b624e7 at the default factor.
 
 ## Open items
 
@@ -1536,9 +1539,9 @@ sampler has closed onto the cleared ADC capacitors (section ra_core, settling at
   (section Sensitivity of Iq to each device) against a 6 % target. The ten seeds of iq_mismatch
   on the extracted core find no operating point for five seeds at ss and reach +24.1 % at ff
   (section Mismatch). The trim range is estimated, not yet swept.
-- The CI run takes 3414 s (commit 0b624e7), 27 minutes over the 30-minute aim: startseq (31 to
-  35 minutes of one core a corner) starts only once the runs of every locked row have started
-  (at 21 minutes) and sets the end. Next: a shorter startseq (its final value read earlier,
+- The CI run takes 5154 s (commit e979ccb), 56 minutes over the 30-minute aim: startseq (61 to
+  62 minutes of one core a corner at trtol 1) starts only once the runs of every locked row have
+  started (at 22 minutes) and sets the end. Next: a shorter startseq (its final value read earlier,
   with final_drift_pct showing that it has settled), and a convert whose reference does not
   double the run.
 - The sampled values of settle and convert depend on the step within the first 40 ns of a
