@@ -137,7 +137,7 @@ XOFH  VH EN_AMPB VSS VSS      sg13_lv_nmos w=0.5u l=0.13u    as=0.17p ad=0.17p p
 * ---- preset: VH to mid-range through the start-up reset -------------------
 * The trims do not sample then; they start from mid-range at the hold instead
 * of climbing from VSS at their slew rate.
-XPSN  VH PRS VHPRE VSS        sg13_lv_nmos w=1u l=0.5u       as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; preset switch; L 0.5 um for low leakage onto VH while open
+XPSN  VH PRS VHPRE VSS        sg13_lv_nmos w=1u l=0.5u       as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; preset switch; L 0.5 um for low leakage onto VH while open (settle: the hold nodes move 0.6/1.1/1.0 mV at tt/ss/ff from the sampling instant to 400 ns)
 XPSP  VH PRSB VHPRE VDD       sg13_lv_pmos w=2u l=0.5u       as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; PMOS half: mid-range reaches 0.7 V at ss, above the NMOS's reach
 .ends dztrim
 
@@ -243,8 +243,8 @@ XHMD  VHMID VHMID SHMD VSS   sg13_lv_nmos w=0.5u l=4u        as=0.17p ad=0.17p p
 XRHMD SHMD VSS VSS           rhigh        w=0.5u l=40.5u
 
 * ---- preset level for the trims' hold nodes: mid-range at eight times the current ---
-XPGS  PGS PRSB VDD VDD       sg13_lv_pmos w=2u l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; on only in the start-up reset
-XPGC  VHPRE VBP PGS VDD      sg13_lv_pmos w=8u l=1.6u        as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; eight XHMS, 8.8 uA: VH follows VHPRE as VBP comes up, 0.54/0.69/0.43 V at the reset's end at tt/ss/ff
+XPGS  PGS PRSB VDD VDD       sg13_lv_pmos w=2u l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; on only in the start-up reset; 2 um, so that it drops little of XPGC's 8.8 uA
+XPGC  VHPRE VBP PGS VDD      sg13_lv_pmos w=8u l=1.6u        as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; eight XHMS (1.1 uA each), 8.8 uA: VH follows VHPRE as VBP comes up, 0.54/0.69/0.43 V at the reset's end at tt/ss/ff
 XPGD  VHPRE VHPRE SPGD VSS   sg13_lv_nmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; eight XHMD: the same density, so VHPRE sits at mid-range
 XRPGD SPGD VSS VSS           rhigh        w=0.5u l=5.06u                                                 ; an eighth of XRHMD (5.0625 um is off the 5 nm grid)
 XPGOF VHPRE PRSB VSS VSS     sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; at VSS outside the preset
@@ -291,17 +291,17 @@ XSMPN2  SMP0B HOLD VSS VSS     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 XSMPN0  SMP0B EN_AMPB VSS VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; NOR pull-down, disable
 XSMPIP  SMP0 SMP0B VDD VDD     sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; its inverter
 XSMPIN  SMP0 SMP0B VSS VSS     sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; its inverter
-XSMQN1  SAMPLEB SMP0 SMQ VSS   sg13_lv_nmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NAND with PRSB: no sampling in
-XSMQN2  SMQ PRSB VSS VSS       sg13_lv_nmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; the start-up reset, while the
-XSMQP1  SAMPLEB SMP0 VDD VDD   sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; hold nodes are preset
-XSMQP2  SAMPLEB PRSB VDD VDD   sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSMQN1  SAMPLEB SMP0 SMQ VSS   sg13_lv_nmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; NAND with PRSB, no sampling in the start-up reset while the hold nodes are preset: two 1 um NMOS in series pull down as one 0.5 um
+XSMQN2  SMQ PRSB VSS VSS       sg13_lv_nmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; the NAND's series NMOS, as XSMQN1
+XSMQP1  SAMPLEB SMP0 VDD VDD   sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; the NAND's PMOS, 1 um as the inverters' PMOS
+XSMQP2  SAMPLEB PRSB VDD VDD   sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XSMQP1
 XSMRP   SAMPLE SAMPLEB VDD VDD sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; SAMPLE inverter
 XSMRN   SAMPLE SAMPLEB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; SAMPLE inverter
 * ---- preset: the sequencer's start-up reset -----------------------------------
 XPRIP   PRSB PRESET VDD VDD    sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; local inverter
 XPRIN   PRSB PRESET VSS VSS    sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; local inverter
 XPRJP   PRS PRSB VDD VDD       sg13_lv_pmos w=1u l=0.13u   as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; PRS for the preset switches' NMOS
-XPRJN   PRS PRSB VSS VSS       sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPRJN   PRS PRSB VSS VSS       sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, as the local inverters
 * ---- blocks ----------------------------------------------------------------
 XAMP INP INN OUTP OUTN CMC CMCREF VCTRLP VCTRLN VHP VHN GPP GNP GPN GNN
 + AZ AZB EN_AMP EN_AMPB VDD VSS VDDOP VDDON VSSO ringamp

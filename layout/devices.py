@@ -7,14 +7,25 @@
 
 import json
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path.insert(0, kit)
 sys.path.insert(0, kit + "/pycell4klayout-api/source/python")
 
 import pya  # noqa: E402
+
+# The kit's library writes its preprocessed PCell modules to fixed names in the
+# temporary directory and deletes them after import, so two builds side by side
+# (signoff builds each fault's copy at once) delete each other's files. Each
+# run imports it from a directory of its own.
+own_tmp = tempfile.mkdtemp(prefix="devices-")
+tempfile.tempdir = own_tmp
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+tempfile.tempdir = None
+shutil.rmtree(own_tmp, ignore_errors=True)
 
 entries = json.load(open(sys.argv[1]))
 layout = pya.Layout()

@@ -860,7 +860,9 @@ VHPRE follows VBP as the bias comes up, and VHP is at 0.537/0.687/0.434 V at tt/
 the preset ends (a copy of convert run to 800 ns, deck not kept), against 0.58/0.70/0.46 V in
 frames. The trims then start the hold near their value and have only their offset from mid-range
 left to settle. Outside the preset XPGOF holds VHPRE at VSS; the gates' 0.5 um length keeps their
-leakage onto VH small. Benches that do not run the sequencer's start-up tie PRESET low.
+leakage onto VH small: from the sampling instant to the end of a 400 ns transfer the hold nodes
+move by at most 0.60/1.10/1.01 mV at tt/ss/ff (settle's hold_drift_mv, CI run of e979ccb), within
+the 2 mV they kept before the preset. Benches that do not run the sequencer's start-up tie PRESET low.
 
 Layout: the preset switches stand at the ends of stage 3's rows, below the integrator outputs, so
 that VH's Metal5 strap spans only the rows of its other pins. Placed among the rest of the

@@ -47,8 +47,9 @@ convert 0.063 %). Tying PRESET low in a copy of startseq did not change it; copi
 sequencer or the old core ran past the edge. abstol 1e-13, a 1 Tohm leak from every node
 (rshunt), a 5e-14 C charge floor and trtol 3 each moved the stop or left it in place.
 
-The mechanism, on a reduced case (convert to 230 ns at ff_1p32V_85C, 96 s of one core; runs in
-build/, decks not kept): the last accepted step, 220.066 to 220.199 ns, lies inside CLK's rising
+The mechanism, on a reduced case (convert to 230 ns at ff_1p32V_85C, 96 s of one core; the
+signoff run's deck rerun by hand with ngspice, HSPICE compatibility set in its .spiceinit, where
+it stopped at the same 220.199 ns; decks not kept): the last accepted step, 220.066 to 220.199 ns, lies inside CLK's rising
 edge, with the flops' internal clocks half-way; the next step fails Newton, and every retry fails
 too while the step is cut by eight each time down to 1.25e-21 s. Other settings did not help:
 with REXC at 0.001 ohm, gmin 1e-11, itl4 100 or maxord 2 it stopped at the same point. What let it
