@@ -48,8 +48,10 @@ build/signoff/ra_core/spec/table.md) from `bash .ci/run` on a clean clone of com
 (2026-12-23; the whole run took 5154 s on 8 cores, the two configurations side by side:
 `signoff run signoff/ra_core.toml` 220 s, verdict SIGNOFF PASS; `signoff run
 signoff/readout.toml` 5121 s, verdict SIGNOFF OPEN: every row that failed stands in
-signoff/pending). Commits after e979ccb change documents and one comment of ip/ra_core.spice;
-nothing that CI simulates changed. The ring-amplifier core is
+signoff/pending). Commits after e979ccb change documents, comments in ip/ra_core.spice and the
+temporary directory that layout/devices.py imports the kit's PCell library from; the core's GDS
+is rebuilt with the same cells, polygons and placements (compared with gdstk), so nothing that CI
+simulates changed. The ring-amplifier core is
 simulated as its extracted layout in every bench that instantiates it; the other analog blocks
 are schematics with estimated wire loads, and the sequencer runs as its synthesised netlist of
 kit standard cells. Status "on the schematic" in the readout table means that at least one block
