@@ -243,6 +243,8 @@ XHMD  VHMID VHMID SHMD VSS   sg13_lv_nmos w=0.5u l=4u        as=0.17p ad=0.17p p
 XRHMD SHMD VSS VSS           rhigh        w=0.5u l=40.5u
 
 * ---- preset level for the trims' hold nodes: mid-range at eight times the current ---
+* A copy and not VHMID itself: XHMS's 1.1 uA would take about 1.6 us to charge the two
+* 1.5 pF hold nodes, and VHMID also biases the replica's trim units XRTA and XRTB.
 XPGS  PGS PRSB VDD VDD       sg13_lv_pmos w=2u l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; on only in the start-up reset; 2 um, so that it drops little of XPGC's 8.8 uA
 XPGC  VHPRE VBP PGS VDD      sg13_lv_pmos w=8u l=1.6u        as=2.72p ad=2.72p ps=16.68u pd=16.68u        ; eight XHMS (1.1 uA each), 8.8 uA: VH follows VHPRE as VBP comes up, 0.54/0.69/0.43 V at the reset's end at tt/ss/ff
 XPGD  VHPRE VHPRE SPGD VSS   sg13_lv_nmos w=4u l=4u          as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; eight XHMD: the same density, so VHPRE sits at mid-range
